@@ -1,0 +1,428 @@
+# ------------------------------------------------------------------------------
+# pumpcells.tcl   Magic layout primitives of the pulse pump
+# ------------------------------------------------------------------------------
+
+package provide pumpcells 0.1
+
+namespace eval pumpcells {
+    variable kit      ihp-sg13g2
+    variable grid     0.005
+    variable libdir   [file dirname [file normalize [info script]]]
+
+    # rated drawn lengths, SG13G2 Process Specification sections 2.1 to 2.6
+    variable rated_length
+    array set rated_length {
+        sg13_hv_nmos 0.60
+        sg13_hv_pmos 0.50
+    }
+
+    # ruled dimensions used below (SG13G2 Layout Rules)
+    variable rule
+    array set rule {
+        cont          0.16
+        cont_activ    0.07
+        m1_endcap     0.05
+        via1          0.20
+        sd_metal_half 0.15
+        gate_to_cont  0.19
+        polycont_gap  0.22
+        polycont_half 0.10
+        tie_width     0.30
+        tie_gap       0.80
+        nwell_tie_tgo 0.62
+        iso_activ_nw  0.65
+        iso_ring      1.60
+        iso_nbl_in    0.50
+        iso_gap       1.60
+        bus_gap       0.30
+    }
+}
+
+# ==============================================================================
+# Kit and parameters
+# ==============================================================================
+
+proc pumpcells::use_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        error "pumpcells: kit '$name' is not supported, the library draws for $kit only"
+    }
+    if {[info commands ::tech] ne "" && [catch {::tech name} loaded] == 0} {
+        if {$loaded ne $kit} {
+            error "pumpcells: Magic has technology '$loaded' loaded, not $kit"
+        }
+    }
+    return $kit
+}
+
+proc pumpcells::fmt {value} {
+    return [format %.3f $value]
+}
+
+proc pumpcells::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Checks a parameter dict against a spec of {key kind minimum maximum} rows.
+# kind is "um" (a length on the manufacturing grid) or "count" (an integer).
+proc pumpcells::check_params {primitive spec params} {
+    if {[catch {dict size $params}]} {
+        error "$primitive: parameters are not a dict: '$params'"
+    }
+    set known {}
+    foreach row $spec {
+        lassign $row key kind minimum maximum
+        lappend known $key
+        if {![dict exists $params $key]} {
+            error "$primitive: missing parameter '$key'"
+        }
+        set value [dict get $params $key]
+        switch -- $kind {
+            um {
+                if {![string is double -strict $value]} {
+                    error "$primitive: parameter '$key' is not a number: '$value'"
+                }
+                if {![on_grid $value]} {
+                    error "$primitive: parameter '$key' = $value um is off the 0.005 um grid"
+                }
+            }
+            count {
+                if {![string is integer -strict $value]} {
+                    error "$primitive: parameter '$key' is not a whole number: '$value'"
+                }
+            }
+        }
+        if {$value < $minimum - 1e-9} {
+            error "$primitive: parameter '$key' = $value is below its least value $minimum"
+        }
+        if {$value > $maximum + 1e-9} {
+            error "$primitive: parameter '$key' = $value is above its greatest value $maximum"
+        }
+    }
+    dict for {key value} $params {
+        if {$key ni $known} {
+            error "$primitive: unknown parameter '$key' (known: [join $known {, }])"
+        }
+    }
+}
+
+proc pumpcells::check_length {primitive device key length} {
+    variable rated_length
+    set rated $rated_length($device)
+    if {$length < $rated - 1e-9} {
+        error "$primitive: parameter '$key' = $length um is shorter than the rated length $rated um of $device"
+    }
+}
+
+proc pumpcells::finger_width {primitive w nf} {
+    set finger [expr {$w / double($nf)}]
+    if {![on_grid $finger]} {
+        error "$primitive: finger width w/nf = [fmt $finger] um is off the 0.005 um grid"
+    }
+    if {$finger < 1.0 - 1e-9} {
+        error "$primitive: finger width w/nf = [fmt $finger] um is below 1.0 um"
+    }
+    return $finger
+}
+
+proc pumpcells::size_word {value} {
+    set text [string trimright [string trimright [fmt $value] 0] .]
+    return [string map {. p} $text]
+}
+
+proc pumpcells::size_tag {w l nf} {
+    return "w[size_word $w]_l[size_word $l]_f$nf"
+}
+
+# ==============================================================================
+# Drawing helpers, all in um
+# ==============================================================================
+
+proc pumpcells::paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pumpcells::pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# Draws one kit device in a cell of its own and returns the bbox of its gates.
+proc pumpcells::device_cell {cell device w l nf} {
+    load $cell -silent
+    select top cell
+    erase *
+    set params [dict merge [sg13g2::${device}_defaults] [list \
+        w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]]
+    sg13g2::${device}_draw $params
+    select clear
+    box values -1000um -1000um 1000um 1000um
+    if {[string match *pmos $device]} {
+        select area hvpfet
+    } else {
+        select area hvnfet
+    }
+    set gates [select bbox]
+    select clear
+    return $gates
+}
+
+proc pumpcells::place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    select clear
+}
+
+# Routes a fingered device placed at (x0, 0): gate strap on the top contacts,
+# drains and sources to two Metal2 buses. Returns the strip and bus geometry.
+proc pumpcells::route_fingers {gates x0 l nf upper_role} {
+    variable rule
+    lassign $gates gx1 gy1 gx2 gy2
+    set gx1 [expr {$gx1 + $x0}]
+    set gx2 [expr {$gx2 + $x0}]
+    set pitch [expr {$l + 2 * $rule(gate_to_cont)}]
+    set half  $rule(sd_metal_half)
+
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$gx1 - $rule(gate_to_cont) + $i * $pitch}]
+    }
+    set xleft  [expr {[lindex $strips 0] - $half}]
+    set xright [expr {[lindex $strips end] + $half}]
+
+    # gate strap
+    set sy1 [expr {$gy2 + $rule(polycont_gap) - $rule(polycont_half)}]
+    set sy2 [expr {$gy2 + $rule(polycont_gap) + $rule(polycont_half)}]
+    paint_box metal1 [expr {$gx1 + $l / 2.0 - 0.215}] $sy1 [expr {$gx2 - $l / 2.0 + 0.215}] $sy2
+
+    # buses
+    set ymid [expr {($gy1 + $gy2) / 2.0}]
+    set top  [expr {$gy2 - $rule(cont_activ)}]
+    set bot  [expr {$gy1 + $rule(cont_activ)}]
+    set gap  [expr {$rule(bus_gap) / 2.0}]
+    set upper [list $xleft [expr {$ymid + $gap}] $xright $top]
+    set lower [list $xleft $bot $xright [expr {$ymid - $gap}]]
+    paint_box metal2 {*}$upper
+    paint_box metal2 {*}$lower
+
+    # vias: drains are the even strips
+    set vh [expr {$rule(via1) / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [lindex $strips $i]
+        set role [expr {$i % 2 == 0 ? "drain" : "source"}]
+        if {$role eq $upper_role} {
+            paint_box via1 [expr {$x - $vh}] [expr {$ymid + $gap + 0.05}] [expr {$x + $vh}] [expr {$top - 0.05}]
+        } else {
+            paint_box via1 [expr {$x - $vh}] [expr {$bot + 0.05}] [expr {$x + $vh}] [expr {$ymid - $gap - 0.05}]
+        }
+    }
+    return [dict create strips $strips xleft $xleft xright $xright \
+        gy1 $gy1 gy2 $gy2 strap [list $sy1 $sy2] upper $upper lower $lower \
+        gx1 $gx1 gx2 $gx2]
+}
+
+# A vertical contacted strip of diffusion, the height of the device.
+proc pumpcells::tie_strip {diff cont x1 y1 y2} {
+    variable rule
+    set x2 [expr {$x1 + $rule(tie_width)}]
+    paint_box $diff $x1 $y1 $x2 $y2
+    set c $rule(cont_activ)
+    paint_box $cont [expr {$x1 + $c}] [expr {$y1 + $c}] [expr {$x2 - $c}] [expr {$y2 - $c}]
+    paint_box metal1 $x1 [expr {$y1 + $c - $rule(m1_endcap)}] \
+        $x2 [expr {$y2 - $c + $rule(m1_endcap)}]
+    return [list $x1 $x2]
+}
+
+# A tie's label goes on its Metal1 end cap, clear of the contact.
+proc pumpcells::tie_pin_y {y2} {
+    variable rule
+    return [expr {$y2 - $rule(cont_activ) + $rule(m1_endcap) / 2.0}]
+}
+
+# A bus label goes between the first two strips, clear of the vias.
+proc pumpcells::bus_pin_x {strips} {
+    return [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0}]
+}
+
+# Saves the edit cell with its timestamps zeroed, so that a rebuilt view
+# compares equal to the committed one.
+proc pumpcells::save_cell {cell outdir} {
+    property generator "magic/build_primitives.tcl (pumpcells)"
+    select top cell
+    box values 0 0 0 0
+    set path [file join $outdir $cell]
+    save $path
+    set fd [open $path.mag r]
+    set text [read $fd]
+    close $fd
+    regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    set fd [open $path.mag w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+# ==============================================================================
+# hv_pmos_welltied
+# ==============================================================================
+
+proc pumpcells::hv_pmos_welltied_check {params} {
+    check_params hv_pmos_welltied {
+        {w  um    1.0 200.0}
+        {l  um    0.1 10.0}
+        {nf count 1   40}
+    } $params
+    check_length hv_pmos_welltied sg13_hv_pmos l [dict get $params l]
+    finger_width hv_pmos_welltied [dict get $params w] [dict get $params nf]
+}
+
+proc pumpcells::hv_pmos_welltied_name {params} {
+    hv_pmos_welltied_check $params
+    dict with params {}
+    return "hv_pmos_welltied_[size_tag $w $l $nf]"
+}
+
+proc pumpcells::hv_pmos_welltied {params outdir} {
+    variable rule
+    set finger [hv_pmos_welltied_check $params]
+    dict with params {}
+    set cell [hv_pmos_welltied_name $params]
+
+    addpath $outdir
+    set devcell "${cell}_mp"
+    set gates [device_cell $devcell sg13_hv_pmos $finger $l $nf]
+    save_cell $devcell $outdir
+
+    load $cell -silent
+    select top cell
+    erase *
+    place $devcell 0 0
+    set geo [route_fingers $gates 0 $l $nf drain]
+    dict with geo {}
+
+    # well tie to the left of the first drain
+    set diff_left [expr {[lindex $strips 0] - 0.15}]
+    set tx1 [expr {$diff_left - $rule(tie_gap) - $rule(tie_width)}]
+    lassign [tie_strip hvnsd hvnsc $tx1 $gy1 $gy2] tx1 tx2
+
+    # one n-well over device and tie
+    set nw $rule(nwell_tie_tgo)
+    paint_box nwell [expr {$tx1 - $nw}] [expr {$gy1 - $nw}] \
+        [expr {[lindex $strips end] + 0.15 + $nw}] [expr {[lindex $strap 1] + $nw}]
+
+    # pins
+    set ymid [expr {($gy1 + $gy2) / 2.0}]
+    pin D metal2 [bus_pin_x $strips] [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
+    pin S metal2 [bus_pin_x $strips] [expr {([lindex $lower 1] + [lindex $lower 3]) / 2.0}]
+    pin G metal1 [expr {($gx1 + $gx2) / 2.0}] [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
+    pin W metal1 [expr {($tx1 + $tx2) / 2.0}] [tie_pin_y $gy2]
+
+    save_cell $cell $outdir
+    return $cell
+}
+
+# ==============================================================================
+# hv_switch_pair
+# ==============================================================================
+
+proc pumpcells::hv_switch_pair_check {params} {
+    check_params hv_switch_pair {
+        {w  um    1.0 100.0}
+        {l  um    0.1 10.0}
+        {nf count 1   20}
+    } $params
+    check_length hv_switch_pair sg13_hv_nmos l [dict get $params l]
+    finger_width hv_switch_pair [dict get $params w] [dict get $params nf]
+}
+
+proc pumpcells::hv_switch_pair_name {params} {
+    hv_switch_pair_check $params
+    dict with params {}
+    return "hv_switch_pair_[size_tag $w $l $nf]"
+}
+
+proc pumpcells::hv_switch_pair {params outdir} {
+    variable rule
+    set finger [hv_switch_pair_check $params]
+    dict with params {}
+    set cell [hv_switch_pair_name $params]
+
+    addpath $outdir
+    set devcell "${cell}_mn"
+    set gates [device_cell $devcell sg13_hv_nmos $finger $l $nf]
+    save_cell $devcell $outdir
+    lassign $gates gx1 gy1 gx2 gy2
+    set span [expr {($gx2 - $gx1) + 2 * ($rule(gate_to_cont) + 0.15)}]
+
+    load $cell -silent
+    select top cell
+    erase *
+
+    # MN2 on the substrate at x = 0
+    place $devcell 0 0
+    set mn2 [route_fingers $gates 0 $l $nf drain]
+    set mn2_right [lindex [dict get $mn2 strips] end]
+    set mn2_right [expr {$mn2_right + 0.15}]
+    set mn2_left  [expr {[lindex [dict get $mn2 strips] 0] - 0.15}]
+
+    # isolation box: ring outer edge, then MN3 inside it
+    set ring_x1 [expr {$mn2_right + $rule(iso_gap)}]
+    set ring_in_x1 [expr {$ring_x1 + $rule(iso_ring)}]
+    set mn3_left [expr {$ring_in_x1 + $rule(iso_activ_nw)}]
+    set x3 [expr {$mn3_left - $mn2_left}]
+    place $devcell $x3 0
+    set mn3 [route_fingers $gates $x3 $l $nf source]
+    set mn3_right [expr {[lindex [dict get $mn3 strips] end] + 0.15}]
+
+    # MN3 bulk tie in the isolated p-well, joined to MID
+    set bx1 [expr {$mn3_right + $rule(tie_gap)}]
+    lassign [tie_strip hvpsd hvpsc $bx1 $gy1 $gy2] bx1 bx2
+    set ring_in_x2 [expr {$bx2 + $rule(iso_activ_nw)}]
+    set ring_x2 [expr {$ring_in_x2 + $rule(iso_ring)}]
+    set strap_top [lindex [dict get $mn3 strap] 1]
+    set ring_in_y1 [expr {$gy1 - $rule(iso_activ_nw)}]
+    set ring_in_y2 [expr {$strap_top + 0.30}]
+    set ring_y1 [expr {$ring_in_y1 - $rule(iso_ring)}]
+    set ring_y2 [expr {$ring_in_y2 + $rule(iso_ring)}]
+
+    set nbl $rule(iso_nbl_in)
+    paint_box dnwell [expr {$ring_x1 + $nbl}] [expr {$ring_y1 + $nbl}] \
+        [expr {$ring_x2 - $nbl}] [expr {$ring_y2 - $nbl}]
+    paint_box nwell $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    paint_box pwell $ring_in_x1 $ring_in_y1 $ring_in_x2 $ring_in_y2
+
+    # n+ tie of the ring on its right side, the isolation pin
+    set ix1 [expr {$ring_in_x2 + ($rule(iso_ring) - $rule(tie_width)) / 2.0}]
+    lassign [tie_strip hvnsd hvnsc $ix1 $gy1 $gy2] ix1 ix2
+
+    # MID joins MN2's drain bus, MN3's source bus and the bulk tie
+    lassign [dict get $mn2 upper] ux1 uy1 ux2 uy2
+    paint_box metal2 $ux1 $uy1 $bx2 $uy2
+    paint_box via1 [expr {$bx1 + 0.05}] [expr {$uy1 + 0.05}] [expr {$bx2 - 0.05}] [expr {$uy2 - 0.05}]
+
+    # substrate tie left of MN2
+    set vx1 [expr {$mn2_left - $rule(tie_gap) - $rule(tie_width)}]
+    lassign [tie_strip hvpsd hvpsc $vx1 $gy1 $gy2] vx1 vx2
+
+    # pins
+    set ymid [expr {($gy1 + $gy2) / 2.0}]
+    set uyc [expr {($uy1 + $uy2) / 2.0}]
+    lassign [dict get $mn2 lower] lx1 ly1 lx2 ly2
+    lassign [dict get $mn3 lower] tx1 ty1 tx2 ty2
+    pin MID metal2 [expr {($ux2 + $bx1) / 2.0}] $uyc
+    pin BOT metal2 [bus_pin_x [dict get $mn2 strips]] [expr {($ly1 + $ly2) / 2.0}]
+    pin TOP metal2 [bus_pin_x [dict get $mn3 strips]] [expr {($ty1 + $ty2) / 2.0}]
+    set s2 [dict get $mn2 strap]
+    set s3 [dict get $mn3 strap]
+    pin G2 metal1 [expr {([dict get $mn2 gx1] + [dict get $mn2 gx2]) / 2.0}] [expr {([lindex $s2 0] + [lindex $s2 1]) / 2.0}]
+    pin G3 metal1 [expr {([dict get $mn3 gx1] + [dict get $mn3 gx2]) / 2.0}] [expr {([lindex $s3 0] + [lindex $s3 1]) / 2.0}]
+    pin ISO metal1 [expr {($ix1 + $ix2) / 2.0}] [tie_pin_y $gy2]
+    pin VSS metal1 [expr {($vx1 + $vx2) / 2.0}] [tie_pin_y $gy2]
+
+    save_cell $cell $outdir
+    return $cell
+}
