@@ -2,26 +2,36 @@
 # Makefile   layouts, netlists, tests and sign-off of aalprim
 # ------------------------------------------------------------------------------
 
-PDK      = ihp-sg13g2
+PDK       = ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK PDK_ROOT
 
-MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
-BUILD    = build
+MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD     = build
+CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout netlist check signoff clean
+.PHONY: all deps layout netlist check signoff clean
 
 all: layout netlist
 
-layout:
+deps:
+	@tools/deps.sh
+
+layout: deps
 	rm -rf $(BUILD)/mag
 	mkdir -p $(BUILD)/mag
 	MAG_OUT=$(BUILD)/mag $(MAGIC) magic/build_primitives.tcl </dev/null
 
-netlist:
+netlist: deps
 	mkdir -p $(BUILD)/netlist
 	tclsh netlist/write_primitives.tcl $(BUILD)/netlist
+
+check: layout
+	tclsh tests/run_tests.tcl
+
+signoff: layout netlist
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -19,7 +19,6 @@ if {[catch {
     }
 } message]} {
     puts stderr "build_primitives: $message"
-    quit -noprompt
     exit 1
 }
 quit -noprompt

@@ -119,7 +119,7 @@ proc pumpcells::check_length {primitive device key length} {
 proc pumpcells::finger_width {primitive w nf} {
     set finger [expr {$w / double($nf)}]
     if {![on_grid $finger]} {
-        error "$primitive: finger width w/nf = [fmt $finger] um is off the 0.005 um grid"
+        error "$primitive: finger width w/nf = [format %.4f $finger] um is off the 0.005 um grid"
     }
     if {$finger < 1.0 - 1e-9} {
         error "$primitive: finger width w/nf = [fmt $finger] um is below 1.0 um"
@@ -153,9 +153,7 @@ proc pumpcells::pin {name layer x y} {
 
 # Draws one kit device in a cell of its own and returns the bbox of its gates.
 proc pumpcells::device_cell {cell device w l nf} {
-    load $cell -silent
-    select top cell
-    erase *
+    fresh_cell $cell
     set params [dict merge [sg13g2::${device}_defaults] [list \
         w $w l $l nf $nf guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 doports 0]]
@@ -170,6 +168,15 @@ proc pumpcells::device_cell {cell device w l nf} {
     set gates [select bbox]
     select clear
     return $gates
+}
+
+# Loads a cell and removes whatever an earlier run left in it.
+proc pumpcells::fresh_cell {cell} {
+    load $cell -silent
+    select top cell
+    select area
+    delete
+    select clear
 }
 
 proc pumpcells::place {cell x y} {
@@ -297,9 +304,7 @@ proc pumpcells::hv_pmos_welltied {params outdir} {
     set gates [device_cell $devcell sg13_hv_pmos $finger $l $nf]
     save_cell $devcell $outdir
 
-    load $cell -silent
-    select top cell
-    erase *
+    fresh_cell $cell
     place $devcell 0 0
     set geo [route_fingers $gates 0 $l $nf drain]
     dict with geo {}
@@ -358,9 +363,7 @@ proc pumpcells::hv_switch_pair {params outdir} {
     lassign $gates gx1 gy1 gx2 gy2
     set span [expr {($gx2 - $gx1) + 2 * ($rule(gate_to_cont) + 0.15)}]
 
-    load $cell -silent
-    select top cell
-    erase *
+    fresh_cell $cell
 
     # MN2 on the substrate at x = 0
     place $devcell 0 0

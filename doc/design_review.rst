@@ -1,0 +1,90 @@
+=========================================
+Pulse pump: design review table
+=========================================
+
+1. Findings of the plan review
+==============================
+
+The design review of the pulse pump plan reported the findings below. Each row names the test
+or run that covers the finding and its status. A finding whose test does not exist yet says so,
+and its parts are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Finding
+     - Test or run that covers it
+     - Status
+   * - 1. Stage wiring
+     - None yet. The stage schematic and the timing bench (handoff_ns, reclose_ns) will cover it.
+     - open, schematic not drawn
+   * - 2. Non-overlap fault against threshold skew
+     - None yet. rise_chain_short is applied in the schematic study before its entry is written.
+     - open, timing bench not built
+   * - 3. Probes and device voltages under layout faults
+     - Partly: mn3_bulk_ground is caught by LVS in ``signoff run signoff/primitives.toml``.
+       Its stress half needs the stress command bench.
+     - lvs half closed, stress half open
+   * - 4. Shorted stack mid node against the stress row
+     - None yet. stack_midnode_short and stack_midnode_ground need the stress and pulse benches.
+       The pair's own blocking figure (section 4 of the primitives datasheet) shows MID at 0.56 to
+       0.60 of 3.3 V with MN3's gate on a 2.0 V tap.
+     - open, faults not built
+   * - 5. Wells absent from every simulation
+     - None yet. The primitive figures leave the well junctions out, and the datasheet says so.
+     - open, well-junction script not written
+   * - 6. Rise time at ss_cold and the parasitic budget
+     - Partly: rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5%
+       at ss_cold (221.9 kOhm·um measured). The parasitic budget needs the hand analysis.
+     - switch resistance closed, budget open
+   * - 7. Narrow MP2 against the rise row
+     - None yet. mp2_narrow needs the pump and the pulse bench.
+     - open, fault not built
+   * - 8. Elmore comparison
+     - None yet. The hand analysis and its step simulation are not written.
+     - open, hand analysis not written
+   * - 9. Thresholds used for the switch events
+     - None yet. The timing bench will read each threshold from a reference device.
+     - open, timing bench not built
+   * - 10. Standby at the fast, hot crossing
+     - None yet. The lv delay cells are not drawn. The hv off currents at 27 C are in the
+       primitives datasheet (12.9 pA for the 100 um PMOS at ff).
+     - open, lv cells not drawn
+   * - 11. CI time
+     - The whole CI run of this commit (tests and both configurations) takes under two minutes.
+       The pump benches are not timed yet.
+     - open until the first extraction of the pump
+   * - 12. Gate drive of MP2 across one VDD
+     - None yet. The stage drivers are not drawn.
+     - open, schematic not drawn
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification gave the cases below. The pump they concern is
+not built yet, so each is held as project rows in ``signoff/pulse_pump.toml``, written now and
+pending until their benches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Case
+     - How the project holds it
+     - Status
+   * - 1. A short Enable pulse, or a short gap, breaks the switching order
+     - The open-loop command of stage 5, EN OR EN delayed by four slots, drops between the end of
+       a 40 ns pulse and 68 ns while stages 4 and 3 are lifted. The sequencer must therefore latch
+       Enable, accepting a fall only after stage 1 has switched and a rise only after stage 5 has
+       released and recharged. Row burst_order_faults (at most 0) over a bench that sweeps short
+       pulses and gaps from rest.
+     - not built yet, row pending
+   * - 2. No row checks that the pump returns to rest and can pulse again
+     - Rows repeat_rest_mv (output at most 40 mV before the second pulse at 10 kHz) and
+       repeat_peak_ratio (second peak at least 3.0 VDD), at every corner.
+     - not built yet, rows pending
+   * - 3. A pump that fails to pump at VDD 1.2 V passes every row
+     - Rows peak_ratio_1v2 (from the stress run) and the four timing orders at VDD 1.2 V, at
+       every corner.
+     - not built yet, rows pending

@@ -1,0 +1,69 @@
+# aalprim
+
+aalprim is a Tcl library of Magic layout primitives for IHP SG13G2 (`pumpcells`), proved on a
+five-stage, single-pulse, oscillator-free charge pump after "A Compact Pulse-Based Charge Pump in
+0.13 μm CMOS" (Holleman, Otis and Diorio). Each pump stage holds a MIM capacitor that is charged to
+VDD while Enable is low and switched into series, stage by stage, while Enable is high, so that one
+Enable pulse gives one output pulse of up to five times VDD into a capacitive load. The
+primitives draw the thick-oxide switches, the pump capacitors, the guard rings and the lv timing
+cells around the kit's own device generators. An active rectifier and a cold-start block built from
+the same primitives follow in the next release.
+
+## 1. Status
+
+The hv switch pair (S_GND) and the well-tied hv PMOS (S_VDD and S_CPL) are drawn at three sizes
+each and signed off in `signoff/primitives.toml`. The pump itself is not drawn yet. Every open row,
+cell, bench and fault is listed in `signoff/pending`, which CI prints first. Only a `signoff run`
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+on the pending list.
+
+## 2. Tools
+
+The project needs the tools below. `make` installs the Debian packages when they are missing and
+stops with a message when a tool of the machine image is absent.
+
+| Tool | Use |
+|---|---|
+| Magic | layout primitives (`magic/`), extraction |
+| netgen | LVS, run by signoff |
+| ngspice | benches and the own tests |
+| KLayout | the kit's DRC deck, run by signoff |
+| xschem | stage and pump schematics (not drawn yet) |
+| OpenVAF | Verilog-A model of the pump (not written yet) |
+| tclsh with tcllib | own checks, tests and netlist generation |
+| signoff | the project's sign-off command (`signoff help`) |
+
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. The Makefile and CI set `PDK=ihp-sg13g2`,
+because the machine's environment names another kit.
+
+## 3. Use
+
+Two commands set up and check everything on a fresh machine.
+
+| Command | Does |
+|---|---|
+| `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
+| `make check` | builds the layouts and runs the project's own tests (`tests/run_tests.tcl`) |
+
+A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
+
+```tcl
+lappend auto_path magic/pumpcells
+package require pumpcells
+pumpcells::use_kit ihp-sg13g2
+pumpcells::hv_pmos_welltied {w 30.0 l 0.5 nf 3} build/mag
+```
+
+## 4. Repository
+
+The folders are listed below.
+
+| Path | Contents |
+|---|---|
+| `magic/` | the `pumpcells` package, the sizes under test and the script that draws them |
+| `layout/` | committed Magic views of the primitives, equal to a fresh build |
+| `netlist/` | SPICE schematics of the primitives and their generator |
+| `benches/` | ngspice decks and the kit's `.spiceinit` |
+| `signoff/` | configurations, copies of the locked limits, `pending` |
+| `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
+| `doc/` | datasheets and the design review table |
