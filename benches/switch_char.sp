@@ -76,22 +76,11 @@ let block_leak_w10_pa = abs(i(vbn10)) * 1e12
 let block_mid_w2_ratio  = v(mid2) / block_v
 let block_mid_w5_ratio  = v(mid5) / block_v
 let block_mid_w10_ratio = v(mid10) / block_v
-let mn2_share = v(mid2) / block_v
-let mn3_share = (block_v - v(mid2)) / block_v
-let gd3_share = (block_v - v(tap)) / block_v
-let block_stress_ratio = mn2_share
-if mn3_share > block_stress_ratio
-  let block_stress_ratio = mn3_share
-end
-if gd3_share > block_stress_ratio
-  let block_stress_ratio = gd3_share
-end
 print ron_mp_w4_ohm ron_mp_w30_ohm ron_mp_w100_ohm
 print ron_mp_w4_ohm_um ron_mp_w30_ohm_um ron_mp_w100_ohm_um
 print leak_mp_w4_pa leak_mp_w30_pa leak_mp_w100_pa
 print ron_mn_w2_ohm ron_mn_w5_ohm ron_mn_w10_ohm
 print leak_mn_w2_pa leak_mn_w5_pa leak_mn_w10_pa
 print block_leak_w10_pa block_mid_w2_ratio block_mid_w5_ratio block_mid_w10_ratio
-print block_stress_ratio
 .endc
 .end

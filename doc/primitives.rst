@@ -54,7 +54,9 @@ Each primitive takes a dict with the keys w (total width, um), l (drawn length, 
 (fingers). A length below the rated one (0.60 um for sg13_hv_nmos, 0.50 um for sg13_hv_pmos,
 SG13G2 Process Specification sections 2.1 to 2.6), a value off the 0.005 um grid, a finger under
 1.0 um, a missing, unknown or garbled key, and any kit but ihp-sg13g2 are refused with a message
-that names the parameter. The cell name carries the size, for example
+that names the parameter. The tie lies on one side of the fingers only, so a device whose farthest
+diffusion would lie more than 20 um from it (LU.a, LU.b) is refused as well. That allows 21
+fingers of the PMOS at 0.5 um and 19 of the pair at 0.6 um. The cell name carries the size, for example
 ``hv_pmos_welltied_w30_l0p5_f3``.
 
 The sizes under test are given below, with the layout area that signoff measured.
@@ -114,7 +116,7 @@ pair w10     0.062   0.019   0.253   0.033   0.124
 
 The pair blocks 3.3 V on TOP with MN2's gate at VSS, MN3's gate on a 2.0 V tap and ISO at 3.3 V.
 MID then settles at 0.56 (ss_cold) to 0.60 (the other corners) of the blocked voltage, so MN2 sees
-at most 2.0 V and MN3 at most 1.45 V, and the largest pair voltage is 0.60 of the 3.3 V rating.
+at most 2.0 V and MN3 at most 1.45 V across drain and source, 0.60 of the 3.3 V rating.
 The widest pair draws 20 pA from TOP at ff_hot and under 0.4 pA at every corner at 27 C.
 
 5. Rows
@@ -130,14 +132,16 @@ mp_ron_w4            switch.ron_mp_w4_ohm_um            at most 233000    218527
 mp_ron_w30           switch.ron_mp_w30_ohm_um           at most 233000    221901, ss_cold
 mp_ron_w100          switch.ron_mp_w100_ohm_um          at most 233000    221901, ss_cold
 mn_leak_w10          switch.leak_mn_w10_pa (27 C)       at most 10 pA     0.253, ff
-pair_block_share     switch.block_mid_w2_ratio          0.25 to 0.75      0.603, ff_hot
-pair_block_stress    switch.block_stress_ratio          at most 1.0       0.603, ff_hot
+pair_block_share_w2  switch.block_mid_w2_ratio          0.25 to 0.75      0.603, ff_hot
+pair_block_share_w5  switch.block_mid_w5_ratio          0.25 to 0.75      0.603, ff_hot
+pair_block_share_w10 switch.block_mid_w10_ratio         0.25 to 0.75      0.603, ff_hot
 ==================== ================================== ================= ====================
 
 The rise-time budget of the pump assumes 222 kOhm·um for the hv PMOS at ss_cold and 0.8 V of
 gate drive. The three PMOS rows allow 5% above that for the layout, and the widest cell meets them
 with 4.8% to spare. The leakage row gives each of the five S_GND stacks a fifth of the 50 pA hold
-target.
+target. The share rows hold each device of a blocking pair to between a quarter and three quarters
+of the blocked voltage.
 
 6. Checks
 =========

@@ -28,6 +28,15 @@ proc refused {name pattern script} {
     }
 }
 
+# A call that must pass.
+proc accepted {name script} {
+    if {[catch {uplevel #0 $script} message]} {
+        report $name 0 "refused: $message"
+    } else {
+        report $name 1 ""
+    }
+}
+
 # A call that must draw the named cell into the output folder.
 proc drawn {name primitive params} {
     global outdir
@@ -75,6 +84,11 @@ refused pair_nf_21 "*'nf' = 21 is above its greatest value 20*" \
     {pumpcells::hv_switch_pair_check {w 40.0 l 0.6 nf 21}}
 refused pair_w_above "*'w' = 100.005 is above its greatest value 100.0*" \
     {pumpcells::hv_switch_pair_check {w 100.005 l 0.6 nf 20}}
+refused pair_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
+    {pumpcells::hv_switch_pair_check {w 2.0 l 10.005 nf 1}}
+refused pair_tie_reach_20 "*farthest n+ diffusion lies 20.700 um from its tie*" \
+    {pumpcells::hv_switch_pair_check {w 40.0 l 0.6 nf 20}}
+accepted pair_tie_reach_19 {pumpcells::hv_switch_pair_check {w 38.0 l 0.6 nf 19}}
 refused pair_finger_narrow "*finger width w/nf = 0.995 um is below 1.0 um*" \
     {pumpcells::hv_switch_pair {w 1.99 l 0.6 nf 2} $outdir}
 drawn pair_finger_1um hv_switch_pair {w 2.0 l 0.6 nf 2}
@@ -98,6 +112,16 @@ refused pmos_unknown_key "*unknown parameter 'ng'*" \
     {pumpcells::hv_pmos_welltied {w 4.0 l 0.5 nf 1 ng 2} $outdir}
 refused pmos_w_above "*'w' = 200.005 is above its greatest value 200.0*" \
     {pumpcells::hv_pmos_welltied_check {w 200.005 l 0.5 nf 40}}
+refused pmos_w_below "*'w' = 0.995 is below its least value 1.0*" \
+    {pumpcells::hv_pmos_welltied_check {w 0.995 l 0.5 nf 1}}
+accepted pmos_w_1um {pumpcells::hv_pmos_welltied_check {w 1.0 l 0.5 nf 1}}
+refused pmos_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
+    {pumpcells::hv_pmos_welltied_check {w 4.0 l 10.005 nf 1}}
+refused pmos_tie_reach_22 "*farthest p+ diffusion lies 20.460 um from its tie*" \
+    {pumpcells::hv_pmos_welltied_check {w 44.0 l 0.5 nf 22}}
+accepted pmos_tie_reach_21 {pumpcells::hv_pmos_welltied_check {w 42.0 l 0.5 nf 21}}
+refused pmos_finger_narrow "*finger width w/nf = 0.995 um is below 1.0 um*" \
+    {pumpcells::hv_pmos_welltied_check {w 3.98 l 0.5 nf 4}}
 refused pmos_nf_41 "*'nf' = 41 is above its greatest value 40*" \
     {pumpcells::hv_pmos_welltied_check {w 100.0 l 0.5 nf 41}}
 

@@ -127,6 +127,17 @@ proc pumpcells::finger_width {primitive w nf} {
     return $finger
 }
 
+# Every finger must lie within 20 um of its tie (LU.a for p+ in an n-well,
+# LU.b for n+ in a p-well), and the tie sits on one side only.
+proc pumpcells::check_tie_reach {primitive what l nf} {
+    variable rule
+    set pitch [expr {$l + 2 * $rule(gate_to_cont)}]
+    set reach [expr {$rule(tie_gap) + $nf * $pitch + 2 * $rule(sd_metal_half)}]
+    if {$reach > 20.0 + 1e-9} {
+        error "$primitive: the farthest $what lies [fmt $reach] um from its tie, over the 20 um of the latch-up rules; use fewer fingers"
+    }
+}
+
 proc pumpcells::size_word {value} {
     set text [string trimright [string trimright [fmt $value] 0] .]
     return [string map {. p} $text]
@@ -284,6 +295,7 @@ proc pumpcells::hv_pmos_welltied_check {params} {
         {nf count 1   40}
     } $params
     check_length hv_pmos_welltied sg13_hv_pmos l [dict get $params l]
+    check_tie_reach hv_pmos_welltied "p+ diffusion" [dict get $params l] [dict get $params nf]
     finger_width hv_pmos_welltied [dict get $params w] [dict get $params nf]
 }
 
@@ -341,6 +353,7 @@ proc pumpcells::hv_switch_pair_check {params} {
         {nf count 1   20}
     } $params
     check_length hv_switch_pair sg13_hv_nmos l [dict get $params l]
+    check_tie_reach hv_switch_pair "n+ diffusion" [dict get $params l] [dict get $params nf]
     finger_width hv_switch_pair [dict get $params w] [dict get $params nf]
 }
 
