@@ -3,8 +3,11 @@
 # ------------------------------------------------------------------------------
 
 PDK       = ihp-sg13g2
-PDK_ROOT ?= /opt/pdk
 export PDK PDK_ROOT
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)

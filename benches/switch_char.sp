@@ -3,7 +3,7 @@
 * switch_char.sp   characterisation bench of the hv switch primitives
 * -----------------------------------------------------------------------------
 
-.param vdd=0.8 vsd=0.05 vblock=3.3 vtap=2.0
+.param vsd=0.05 vblock=3.3 vtap=2.0
 
 * -----------------------------------------------------------------------------
 * hv_pmos_welltied, on (gate at VSS) and off (gate at VDD)
@@ -55,8 +55,11 @@ xn10blk bn10 mid10 lo lo tap high lo hv_switch_pair_w10_l0p6_f2
 
 .control
 op
+
+* .control cannot read .param values, so these repeat vsd and vblock
 let step_v  = 0.05
 let block_v = 3.3
+
 let ron_mp_w4_ohm     = step_v / abs(i(vdp4))
 let ron_mp_w30_ohm    = step_v / abs(i(vdp30))
 let ron_mp_w100_ohm   = step_v / abs(i(vdp100))

@@ -8,8 +8,12 @@ source [file join $top magic primitives.tcl]
 lappend auto_path [file join $top magic pumpcells]
 package require pumpcells
 
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set magicrc  [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+if {![info exists env(PDK_ROOT)]} {
+    puts "PDK_ROOT is not set"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set work     [file join $top build tests]
 file delete -force $work
 file mkdir $work

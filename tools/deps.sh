@@ -25,7 +25,7 @@ for tool in magic netgen ngspice klayout signoff tclsh; do
         exit 1
     fi
 done
-if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
-    echo "deps: missing kit ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "deps: no kit ihp-sg13g2 under PDK_ROOT '${PDK_ROOT:-}'" >&2
     exit 1
 fi
