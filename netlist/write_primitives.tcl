@@ -27,7 +27,7 @@ proc write_cell {outdir cell ports body} {
 }
 
 foreach {primitive params} $primitive_sizes {
-    set cell [pumpcells::${primitive}_name $params]
+    set cell [pumpcells::cell_name $primitive $params]
     dict with params {}
     set size "w=[um $w] l=[um $l] ng=$nf m=1"
     switch -- $primitive {

@@ -81,14 +81,14 @@ refused pair_nf_fraction "*'nf' is not a whole number: '1.5'*" \
 refused pair_nf_zero "*'nf' = 0 is below its least value 1*" \
     {pumpcells::hv_switch_pair {w 2.0 l 0.6 nf 0} $outdir}
 refused pair_nf_21 "*'nf' = 21 is above its greatest value 20*" \
-    {pumpcells::hv_switch_pair_check {w 40.0 l 0.6 nf 21}}
+    {pumpcells::check_switch hv_switch_pair {w 40.0 l 0.6 nf 21}}
 refused pair_w_above "*'w' = 100.005 is above its greatest value 100.0*" \
-    {pumpcells::hv_switch_pair_check {w 100.005 l 0.6 nf 20}}
+    {pumpcells::check_switch hv_switch_pair {w 100.005 l 0.6 nf 20}}
 refused pair_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
-    {pumpcells::hv_switch_pair_check {w 2.0 l 10.005 nf 1}}
+    {pumpcells::check_switch hv_switch_pair {w 2.0 l 10.005 nf 1}}
 refused pair_tie_reach_20 "*farthest n+ diffusion lies 20.700 um from its tie*" \
-    {pumpcells::hv_switch_pair_check {w 40.0 l 0.6 nf 20}}
-accepted pair_tie_reach_19 {pumpcells::hv_switch_pair_check {w 38.0 l 0.6 nf 19}}
+    {pumpcells::check_switch hv_switch_pair {w 40.0 l 0.6 nf 20}}
+accepted pair_tie_reach_19 {pumpcells::check_switch hv_switch_pair {w 38.0 l 0.6 nf 19}}
 refused pair_finger_narrow "*finger width w/nf = 0.995 um is below 1.0 um*" \
     {pumpcells::hv_switch_pair {w 1.99 l 0.6 nf 2} $outdir}
 drawn pair_finger_1um hv_switch_pair {w 2.0 l 0.6 nf 2}
@@ -111,27 +111,27 @@ refused pmos_off_grid "*'l' = 0.502 um is off the 0.005 um grid*" \
 refused pmos_unknown_key "*unknown parameter 'ng'*" \
     {pumpcells::hv_pmos_welltied {w 4.0 l 0.5 nf 1 ng 2} $outdir}
 refused pmos_w_above "*'w' = 200.005 is above its greatest value 200.0*" \
-    {pumpcells::hv_pmos_welltied_check {w 200.005 l 0.5 nf 40}}
+    {pumpcells::check_switch hv_pmos_welltied {w 200.005 l 0.5 nf 40}}
 refused pmos_w_below "*'w' = 0.995 is below its least value 1.0*" \
-    {pumpcells::hv_pmos_welltied_check {w 0.995 l 0.5 nf 1}}
-accepted pmos_w_1um {pumpcells::hv_pmos_welltied_check {w 1.0 l 0.5 nf 1}}
+    {pumpcells::check_switch hv_pmos_welltied {w 0.995 l 0.5 nf 1}}
+accepted pmos_w_1um {pumpcells::check_switch hv_pmos_welltied {w 1.0 l 0.5 nf 1}}
 refused pmos_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
-    {pumpcells::hv_pmos_welltied_check {w 4.0 l 10.005 nf 1}}
+    {pumpcells::check_switch hv_pmos_welltied {w 4.0 l 10.005 nf 1}}
 refused pmos_tie_reach_22 "*farthest p+ diffusion lies 20.460 um from its tie*" \
-    {pumpcells::hv_pmos_welltied_check {w 44.0 l 0.5 nf 22}}
-accepted pmos_tie_reach_21 {pumpcells::hv_pmos_welltied_check {w 42.0 l 0.5 nf 21}}
+    {pumpcells::check_switch hv_pmos_welltied {w 44.0 l 0.5 nf 22}}
+accepted pmos_tie_reach_21 {pumpcells::check_switch hv_pmos_welltied {w 42.0 l 0.5 nf 21}}
 refused pmos_finger_narrow "*finger width w/nf = 0.995 um is below 1.0 um*" \
-    {pumpcells::hv_pmos_welltied_check {w 3.98 l 0.5 nf 4}}
+    {pumpcells::check_switch hv_pmos_welltied {w 3.98 l 0.5 nf 4}}
 refused pmos_nf_41 "*'nf' = 41 is above its greatest value 40*" \
-    {pumpcells::hv_pmos_welltied_check {w 100.0 l 0.5 nf 41}}
+    {pumpcells::check_switch hv_pmos_welltied {w 100.0 l 0.5 nf 41}}
 
 # ==============================================================================
 # Cell names carry the size
 # ==============================================================================
 
-set name [pumpcells::hv_pmos_welltied_name {w 100.0 l 0.5 nf 10}]
+set name [pumpcells::cell_name hv_pmos_welltied {w 100.0 l 0.5 nf 10}]
 report name_pmos [expr {$name eq "hv_pmos_welltied_w100_l0p5_f10"}] "got $name"
-set name [pumpcells::hv_switch_pair_name {w 2.5 l 0.65 nf 1}]
+set name [pumpcells::cell_name hv_switch_pair {w 2.5 l 0.65 nf 1}]
 report name_pair [expr {$name eq "hv_switch_pair_w2p5_l0p65_f1"}] "got $name"
 
 puts "done magic_params"

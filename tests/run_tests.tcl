@@ -107,7 +107,7 @@ lassign [run_magic magic/build_primitives.tcl $work/build.log [list MAG_OUT $mag
 result build:exit [expr {$code == 0}] "build_primitives.tcl failed: [string range $output end-300 end]"
 
 foreach {primitive params} $primitive_sizes {
-    set cell [pumpcells::${primitive}_name $params]
+    set cell [pumpcells::cell_name $primitive $params]
     set path [file join $mag_out $cell.mag]
     if {![file exists $path]} {
         result build:$cell 0 "no file $path"
@@ -139,7 +139,7 @@ if {[catch {exec tclsh netlist/write_primitives.tcl $net_out 2>@1} output]} {
     result netlist:generate 0 $output
 } else {
     foreach {primitive params} $primitive_sizes {
-        set cell [pumpcells::${primitive}_name $params]
+        set cell [pumpcells::cell_name $primitive $params]
         set fresh [file join $net_out $cell.spice]
         set committed [file join netlist $cell.spice]
         set same [expr {[file exists $committed] && [read_file $fresh] eq [read_file $committed]}]

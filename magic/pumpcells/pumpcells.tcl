@@ -285,36 +285,67 @@ proc pumpcells::save_cell {cell outdir} {
 }
 
 # ==============================================================================
+# Switch primitives
+# ==============================================================================
+
+namespace eval pumpcells {
+    variable switches {
+        hv_switch_pair {
+            device sg13_hv_nmos
+            reach  "n+ diffusion"
+            spec   {{w um 1.0 100.0} {l um 0.1 10.0} {nf count 1 20}}
+        }
+        hv_pmos_welltied {
+            device sg13_hv_pmos
+            reach  "p+ diffusion"
+            spec   {{w um 1.0 200.0} {l um 0.1 10.0} {nf count 1 40}}
+        }
+    }
+}
+
+# Checks the parameters of a switch primitive and returns its finger width.
+proc pumpcells::check_switch {primitive params} {
+    variable switches
+    if {![dict exists $switches $primitive]} {
+        error "pumpcells: unknown primitive '$primitive'"
+    }
+    set entry [dict get $switches $primitive]
+    check_params $primitive [dict get $entry spec] $params
+    set l  [dict get $params l]
+    set nf [dict get $params nf]
+    check_length $primitive [dict get $entry device] l $l
+    check_tie_reach $primitive [dict get $entry reach] $l $nf
+    return [finger_width $primitive [dict get $params w] $nf]
+}
+
+proc pumpcells::cell_name {primitive params} {
+    check_switch $primitive $params
+    dict with params {}
+    return "${primitive}_[size_tag $w $l $nf]"
+}
+
+# Draws the fingered device of a primitive in a cell of its own and returns
+# the cell and the bbox of its gates.
+proc pumpcells::device_child {primitive params suffix outdir} {
+    variable switches
+    set finger [check_switch $primitive $params]
+    set cell "[cell_name $primitive $params]_$suffix"
+    addpath $outdir
+    dict with params {}
+    set gates [device_cell $cell [dict get $switches $primitive device] $finger $l $nf]
+    save_cell $cell $outdir
+    return [list $cell $gates]
+}
+
+# ==============================================================================
 # hv_pmos_welltied
 # ==============================================================================
 
-proc pumpcells::hv_pmos_welltied_check {params} {
-    check_params hv_pmos_welltied {
-        {w  um    1.0 200.0}
-        {l  um    0.1 10.0}
-        {nf count 1   40}
-    } $params
-    check_length hv_pmos_welltied sg13_hv_pmos l [dict get $params l]
-    check_tie_reach hv_pmos_welltied "p+ diffusion" [dict get $params l] [dict get $params nf]
-    finger_width hv_pmos_welltied [dict get $params w] [dict get $params nf]
-}
-
-proc pumpcells::hv_pmos_welltied_name {params} {
-    hv_pmos_welltied_check $params
-    dict with params {}
-    return "hv_pmos_welltied_[size_tag $w $l $nf]"
-}
-
 proc pumpcells::hv_pmos_welltied {params outdir} {
     variable rule
-    set finger [hv_pmos_welltied_check $params]
+    lassign [device_child hv_pmos_welltied $params mp $outdir] devcell gates
+    set cell [cell_name hv_pmos_welltied $params]
     dict with params {}
-    set cell [hv_pmos_welltied_name $params]
-
-    addpath $outdir
-    set devcell "${cell}_mp"
-    set gates [device_cell $devcell sg13_hv_pmos $finger $l $nf]
-    save_cell $devcell $outdir
 
     fresh_cell $cell
     place $devcell 0 0
@@ -332,7 +363,6 @@ proc pumpcells::hv_pmos_welltied {params outdir} {
         [expr {[lindex $strips end] + 0.15 + $nw}] [expr {[lindex $strap 1] + $nw}]
 
     # pins
-    set ymid [expr {($gy1 + $gy2) / 2.0}]
     pin D metal2 [bus_pin_x $strips] [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
     pin S metal2 [bus_pin_x $strips] [expr {([lindex $lower 1] + [lindex $lower 3]) / 2.0}]
     pin G metal1 [expr {($gx1 + $gx2) / 2.0}] [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
@@ -346,35 +376,12 @@ proc pumpcells::hv_pmos_welltied {params outdir} {
 # hv_switch_pair
 # ==============================================================================
 
-proc pumpcells::hv_switch_pair_check {params} {
-    check_params hv_switch_pair {
-        {w  um    1.0 100.0}
-        {l  um    0.1 10.0}
-        {nf count 1   20}
-    } $params
-    check_length hv_switch_pair sg13_hv_nmos l [dict get $params l]
-    check_tie_reach hv_switch_pair "n+ diffusion" [dict get $params l] [dict get $params nf]
-    finger_width hv_switch_pair [dict get $params w] [dict get $params nf]
-}
-
-proc pumpcells::hv_switch_pair_name {params} {
-    hv_switch_pair_check $params
-    dict with params {}
-    return "hv_switch_pair_[size_tag $w $l $nf]"
-}
-
 proc pumpcells::hv_switch_pair {params outdir} {
     variable rule
-    set finger [hv_switch_pair_check $params]
+    lassign [device_child hv_switch_pair $params mn $outdir] devcell gates
+    set cell [cell_name hv_switch_pair $params]
     dict with params {}
-    set cell [hv_switch_pair_name $params]
-
-    addpath $outdir
-    set devcell "${cell}_mn"
-    set gates [device_cell $devcell sg13_hv_nmos $finger $l $nf]
-    save_cell $devcell $outdir
     lassign $gates gx1 gy1 gx2 gy2
-    set span [expr {($gx2 - $gx1) + 2 * ($rule(gate_to_cont) + 0.15)}]
 
     fresh_cell $cell
 
@@ -425,7 +432,6 @@ proc pumpcells::hv_switch_pair {params outdir} {
     lassign [tie_strip hvpsd hvpsc $vx1 $gy1 $gy2] vx1 vx2
 
     # pins
-    set ymid [expr {($gy1 + $gy2) / 2.0}]
     set uyc [expr {($uy1 + $uy2) / 2.0}]
     lassign [dict get $mn2 lower] lx1 ly1 lx2 ly2
     lassign [dict get $mn3 lower] tx1 ty1 tx2 ty2
