@@ -28,15 +28,15 @@ and its parts are listed in ``signoff/pending``.
      - lvs half closed, stress half open
    * - 4. Shorted stack mid node against the stress row
      - None yet. stack_midnode_short and stack_midnode_ground need the stress and pulse benches.
-       The pair's own blocking figure (section 4 of the primitives datasheet) shows MID at 0.56 to
-       0.60 of 3.3 V with MN3's gate on a 2.0 V tap.
+       The pair's own blocking figure (section 4 of the primitives datasheet, same run) shows MID
+       at 0.56 to 0.60 of 3.3 V with MN3's gate on a 2.0 V tap.
      - open, faults not built
    * - 5. Wells absent from every simulation
      - None yet. The primitive figures leave the well junctions out, and the datasheet says so.
      - open, well-junction script not written
    * - 6. Rise time at ss_cold and the parasitic budget
      - Partly: rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5%
-       at ss_cold (221.9 kOhm·um measured). The parasitic budget needs the hand analysis.
+       at ss_cold (221.9 kOhm·um in the run ``signoff run signoff/primitives.toml`` of 2026-12-23). The parasitic budget needs the hand analysis.
      - switch resistance closed, budget open
    * - 7. Narrow MP2 against the rise row
      - None yet. mp2_narrow needs the pump and the pulse bench.
@@ -49,11 +49,11 @@ and its parts are listed in ``signoff/pending``.
      - open, timing bench not built
    * - 10. Standby at the fast, hot crossing
      - None yet. The lv delay cells are not drawn. The hv off currents at 27 C are in the
-       primitives datasheet (12.9 pA for the 100 um PMOS at ff).
+       primitives datasheet (12.9 pA for the 100 um PMOS at ff, same run).
      - open, lv cells not drawn
    * - 11. CI time
-     - The whole CI run of this commit (tests and both configurations) takes under two minutes.
-       The pump benches are not timed yet.
+     - A whole ``.ci/run`` on a clean clone took 18 s on 8 cores on 2026-12-23 (tests and both
+       configurations). The pump benches are not timed yet.
      - open until the first extraction of the pump
    * - 12. Gate drive of MP2 across one VDD
      - None yet. The stage drivers are not drawn.

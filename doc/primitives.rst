@@ -59,7 +59,8 @@ diffusion would lie more than 20 um from it (LU.a, LU.b) is refused as well. Tha
 fingers of the PMOS at 0.5 um and 19 of the pair at 0.6 um. The cell name carries the size, for example
 ``hv_pmos_welltied_w30_l0p5_f3``.
 
-The sizes under test are given below, with the layout area that signoff measured.
+The sizes under test are given below, with the layout area that signoff measured in the run of
+section 4.
 
 =================================== ====== ====== ==== ============
 Cell                                w (um) l (um) nf   Area (um2)

@@ -58,7 +58,7 @@ proc run_magic {script out env_pairs} {
         }
         set ::env($key) $value
     }
-    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} output]
+    set code [catch {exec timeout 600 magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} output]
     foreach {key value} $saved {
         if {$value eq ""} {
             unset -nocomplain ::env($key)
@@ -184,7 +184,7 @@ proc ron_agree {bench single} {
 
 proc ron_test {} {
     global work
-    if {[catch {exec signoff sim signoff/primitives.toml switch --corner tt 2>@1} sim]} {
+    if {[catch {exec timeout 600 signoff sim signoff/primitives.toml switch --corner tt 2>@1} sim]} {
         error "signoff sim failed: [string range $sim end-400 end]"
     }
     set bench [bench_figure $sim switch ron_mp_w4_ohm]
@@ -194,7 +194,7 @@ proc ron_test {} {
     file copy -force tests/cases/ron_op.sp tests/fixtures/.spiceinit $run
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd $run && ngspice -b ron_op.sp" 2>@1} op]} {
+    if {[catch {exec sh -c "cd $run && timeout 300 ngspice -b ron_op.sp" 2>@1} op]} {
         error "ngspice failed: [string range $op end-400 end]"
     }
     set single [op_figure $op ron_op_ohm]
