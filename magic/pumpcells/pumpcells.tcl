@@ -7,7 +7,6 @@ package provide pumpcells 0.1
 namespace eval pumpcells {
     variable kit      ihp-sg13g2
     variable grid     0.005
-    variable libdir   [file dirname [file normalize [info script]]]
 
     # rated drawn lengths, SG13G2 Process Specification sections 2.1 to 2.6
     variable rated_length
@@ -19,7 +18,6 @@ namespace eval pumpcells {
     # ruled dimensions used below (SG13G2 Layout Rules)
     variable rule
     array set rule {
-        cont          0.16
         cont_activ    0.07
         m1_endcap     0.05
         via1          0.20
@@ -27,6 +25,7 @@ namespace eval pumpcells {
         gate_to_cont  0.19
         polycont_gap  0.22
         polycont_half 0.10
+        polycont_side 0.215
         tie_width     0.30
         tie_gap       0.80
         nwell_tie_tgo 0.62
@@ -216,7 +215,8 @@ proc pumpcells::route_fingers {gates x0 l nf upper_role} {
     # gate strap
     set sy1 [expr {$gy2 + $rule(polycont_gap) - $rule(polycont_half)}]
     set sy2 [expr {$gy2 + $rule(polycont_gap) + $rule(polycont_half)}]
-    paint_box metal1 [expr {$gx1 + $l / 2.0 - 0.215}] $sy1 [expr {$gx2 - $l / 2.0 + 0.215}] $sy2
+    set side $rule(polycont_side)
+    paint_box metal1 [expr {$gx1 + $l / 2.0 - $side}] $sy1 [expr {$gx2 - $l / 2.0 + $side}] $sy2
 
     # buses
     set ymid [expr {($gy1 + $gy2) / 2.0}]
