@@ -56,29 +56,25 @@ xn10blk bn10 mid10 lo lo tap high lo hv_switch_pair_w10_l0p6_f2
 .control
 op
 
-* .control cannot read .param values, so these repeat vsd and vblock
-let step_v  = 0.05
-let block_v = 3.3
-
-let ron_mp_w4_ohm     = step_v / abs(i(vdp4))
-let ron_mp_w30_ohm    = step_v / abs(i(vdp30))
-let ron_mp_w100_ohm   = step_v / abs(i(vdp100))
+let ron_mp_w4_ohm     = (v(sup) - v(dp4)) / abs(i(vdp4))
+let ron_mp_w30_ohm    = (v(sup) - v(dp30)) / abs(i(vdp30))
+let ron_mp_w100_ohm   = (v(sup) - v(dp100)) / abs(i(vdp100))
 let ron_mp_w4_ohm_um   = ron_mp_w4_ohm * 4
 let ron_mp_w30_ohm_um  = ron_mp_w30_ohm * 30
 let ron_mp_w100_ohm_um = ron_mp_w100_ohm * 100
 let leak_mp_w4_pa     = abs(i(vlp4)) * 1e12
 let leak_mp_w30_pa    = abs(i(vlp30)) * 1e12
 let leak_mp_w100_pa   = abs(i(vlp100)) * 1e12
-let ron_mn_w2_ohm     = step_v / abs(i(vtn2))
-let ron_mn_w5_ohm     = step_v / abs(i(vtn5))
-let ron_mn_w10_ohm    = step_v / abs(i(vtn10))
+let ron_mn_w2_ohm     = v(tn2) / abs(i(vtn2))
+let ron_mn_w5_ohm     = v(tn5) / abs(i(vtn5))
+let ron_mn_w10_ohm    = v(tn10) / abs(i(vtn10))
 let leak_mn_w2_pa     = abs(i(vln2)) * 1e12
 let leak_mn_w5_pa     = abs(i(vln5)) * 1e12
 let leak_mn_w10_pa    = abs(i(vln10)) * 1e12
 let block_leak_w10_pa = abs(i(vbn10)) * 1e12
-let block_mid_w2_ratio  = v(mid2) / block_v
-let block_mid_w5_ratio  = v(mid5) / block_v
-let block_mid_w10_ratio = v(mid10) / block_v
+let block_mid_w2_ratio  = v(mid2) / v(high)
+let block_mid_w5_ratio  = v(mid5) / v(high)
+let block_mid_w10_ratio = v(mid10) / v(high)
 print ron_mp_w4_ohm ron_mp_w30_ohm ron_mp_w100_ohm
 print ron_mp_w4_ohm_um ron_mp_w30_ohm_um ron_mp_w100_ohm_um
 print leak_mp_w4_pa leak_mp_w30_pa leak_mp_w100_pa

@@ -22,6 +22,7 @@ namespace eval pumpcells {
         m1_endcap     0.05
         via1          0.20
         sd_metal_half 0.15
+        sd_diff_half  0.15
         gate_to_cont  0.19
         polycont_gap  0.22
         polycont_half 0.10
@@ -353,14 +354,14 @@ proc pumpcells::hv_pmos_welltied {params outdir} {
     dict with geo {}
 
     # well tie to the left of the first drain
-    set diff_left [expr {[lindex $strips 0] - 0.15}]
+    set diff_left [expr {[lindex $strips 0] - $rule(sd_diff_half)}]
     set tx1 [expr {$diff_left - $rule(tie_gap) - $rule(tie_width)}]
     lassign [tie_strip hvnsd hvnsc $tx1 $gy1 $gy2] tx1 tx2
 
     # one n-well over device and tie
     set nw $rule(nwell_tie_tgo)
     paint_box nwell [expr {$tx1 - $nw}] [expr {$gy1 - $nw}] \
-        [expr {[lindex $strips end] + 0.15 + $nw}] [expr {[lindex $strap 1] + $nw}]
+        [expr {[lindex $strips end] + $rule(sd_diff_half) + $nw}] [expr {[lindex $strap 1] + $nw}]
 
     # pins
     pin D metal2 [bus_pin_x $strips] [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
@@ -389,8 +390,8 @@ proc pumpcells::hv_switch_pair {params outdir} {
     place $devcell 0 0
     set mn2 [route_fingers $gates 0 $l $nf drain]
     set mn2_right [lindex [dict get $mn2 strips] end]
-    set mn2_right [expr {$mn2_right + 0.15}]
-    set mn2_left  [expr {[lindex [dict get $mn2 strips] 0] - 0.15}]
+    set mn2_right [expr {$mn2_right + $rule(sd_diff_half)}]
+    set mn2_left  [expr {[lindex [dict get $mn2 strips] 0] - $rule(sd_diff_half)}]
 
     # isolation box: ring outer edge, then MN3 inside it
     set ring_x1 [expr {$mn2_right + $rule(iso_gap)}]
@@ -399,7 +400,7 @@ proc pumpcells::hv_switch_pair {params outdir} {
     set x3 [expr {$mn3_left - $mn2_left}]
     place $devcell $x3 0
     set mn3 [route_fingers $gates $x3 $l $nf source]
-    set mn3_right [expr {[lindex [dict get $mn3 strips] end] + 0.15}]
+    set mn3_right [expr {[lindex [dict get $mn3 strips] end] + $rule(sd_diff_half)}]
 
     # MN3 bulk tie in the isolated p-well, joined to MID
     set bx1 [expr {$mn3_right + $rule(tie_gap)}]
