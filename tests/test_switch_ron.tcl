@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# test_switch_ron.tcl   switch on-resistance against a bare device
+# ------------------------------------------------------------------------------
+
+# Both figures must agree within 5%, far inside a factor of 2.
+proc ron_agree {bench single} {
+    if {![string is double -strict $bench] || ![string is double -strict $single] || $single <= 0} {
+        error "cannot compare '$bench' with '$single'"
+    }
+    set ratio [expr {double($bench) / $single}]
+    if {$ratio < 1 / 1.05 || $ratio > 1.05} {
+        error "bench $bench ohm against operating point $single ohm (ratio [format %.3f $ratio])"
+    }
+}
+
+proc ron_test {} {
+    global work
+    if {[catch {exec timeout 600 signoff sim signoff/primitives.toml switch --corner tt 2>@1} sim]} {
+        error "signoff sim failed: [string range $sim end-400 end]"
+    }
+    set bench [bench_figure $sim switch ron_mp_w4_ohm]
+
+    set run [file join $work ron_op]
+    file mkdir $run
+    file copy -force tests/cases/ron_op.sp tests/fixtures/.spiceinit $run
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd $run && timeout 300 ngspice -b ron_op.sp" 2>@1} op]} {
+        error "ngspice failed: [string range $op end-400 end]"
+    }
+    set single [op_figure $op ron_op_ohm]
+    ron_agree $bench $single
+    return [format "bench %.1f ohm, operating point %.1f ohm" $bench $single]
+}
+
+if {[catch {ron_test} message]} {
+    result ron:bench_vs_op 0 $message
+} else {
+    result ron:bench_vs_op 1
+    puts "        $message"
+}
+
+# ==============================================================================
+# The comparison itself refuses what it cannot read
+# ==============================================================================
+
+set garbled "switch tt: ron_mp_w30_ohm=2573"
+result ron:missing_figure [catch {bench_figure $garbled switch ron_mp_w4_ohm}] \
+    "a missing bench figure was read as a value"
+result ron:missing_op [catch {op_figure "ron_op_ohm: nan" ron_op_ohm}] \
+    "a garbled ngspice line was read as a value"
+result ron:garbled_value [catch {ron_agree 18751 nan}] "a figure of nan was compared"
+result ron:high_inside [expr {![catch {ron_agree 1049 1000}]}] "4.9% high was refused"
+result ron:high_past [catch {ron_agree 1051 1000}] "5.1% high was accepted"
+result ron:low_inside [expr {![catch {ron_agree 1000 1049}]}] "4.7% low was refused"
+result ron:low_past [catch {ron_agree 1000 1051}] "4.9% low past 1/1.05 was accepted"
+result ron:factor_two [catch {ron_agree 2000 1000}] "a factor of 2 was accepted"
+
