@@ -1,6 +1,8 @@
 =======================================
-pumpcells primitives: hv switches
+pumpcells primitives
 =======================================
+
+Sections 1 to 6 describe the hv switches, section 7 the MIM capacitor arrays.
 
 1. Design
 =========
@@ -156,3 +158,150 @@ catches it in every run.
 Not covered yet: well junctions (n-well to substrate and the isolation box) are not in these
 figures, because Magic's extraction gives the wells no junction. They enter with the
 well-junction include.
+
+7. cmim_array
+=============
+
+7.1 Design
+----------
+
+cmim_array is the pump capacitor C_k: rows by cols cap_cmim units in parallel. Each unit is drawn
+by the kit's Magic generator ``sg13g2::cap_cmim_draw`` in a cell of its own (``CELL_unit``),
+with ``guard 0``: the guard ring's pblock would make it a cap_rfcmim. The array cell places the
+units at a pitch of the side plus 0.6 um (MIM.b) and draws the shared plates. One Metal5 sheet
+reaches 0.6 um beyond the outer MIM edges (MIM.c) and joins every bottom plate (BOT). One
+TopMetal1 sheet covers every unit's contact and the gaps between the units and joins every top
+plate (TOP). The contacts are Vmim squares, as the kit's Magic writes them.
+
+The array has nothing on Metal4 or below and no pblock, so it may lie over active circuitry, which
+keeps Metal1 to Metal4 for the circuit underneath. ``make check`` lays the largest array over the
+30 um hv PMOS and runs both KLayout decks on it (``tests/test_cmim_over_active.tcl``), and they
+find nothing.
+
+The rules come from the SG13G2 Layout Rules Rev. 0.4, section 6.11 (``libs.doc``). The KLayout
+deck checks MIM.c, MIM.d and MIM.gR in ``rule_decks/beol/6_11_mim.drc``, and the rest in
+``rule_decks/sg13g2_maximal.drc``. The values are in ``docs/main_rules.md`` and
+``docs/extra_rules.md``.
+
+* Over active: there is no rule. The revision history says "Chapter 6.11: Remove MIM.i", and
+  figure 6.13 still draws the removed rule i against N+ or P+ Activ. Neither deck relates a
+  cap_cmim's MIM to Activ, GatPoly or the wells. Only a cap_rfcmim's pblock enters the
+  substrate-tie rules, and only a pad (Pad.jR) keeps MIM away. A MIM is recognised as MIM over
+  Metal5.
+* Spacing and enclosure: MIM at least 1.14 um wide (MIM.a) and 0.6 um apart (MIM.b). Metal5
+  encloses MIM by 0.6 um (MIM.c), and MIM encloses TopVia1 by 0.36 um (MIM.d). TopMetal1 outside a
+  MIM stays 0.6 um from it (MIM.e). One device holds 1.3 um2 to 5625 um2 of MIM (MIM.f, MIM.g), and
+  TopVia1 must lie over MIM (MIM.h). The array meets these with the generator's unit (contacts
+  0.2 um inside the MIM edge), 0.6 um gaps and a 0.6 um Metal5 border.
+* Slits: none are needed on MIM (Slt.e1). Slt.c asks for a slit only where Metal5 or TopMetal1
+  outside MIM is wider than 30 um, and here that is the 0.6 um gaps and border only. A slit would
+  have to stay 0.6 um from MIM (Slt.g).
+* Plate density: Metal5 must cover 35% to 60% of the chip (M5.j, M5.k) and 25% to 75% of any
+  800 um by 800 um window (M5Fil.h, M5Fil.k). TopMetal1 must cover 25% to 70% of the chip (TM1.c,
+  TM1.d). ``density.drc`` gives MIM no exemption. The array itself is nearly all Metal5 and
+  TopMetal1, so its density is a budget of the floor plan. The largest array is 1584 um2, 0.25% of
+  one window, and five pump stages take 1.2%. signoff runs the density rules only on cells with
+  ``density = true``, so they are not checked here.
+* Total MIM: MIM.gR recommends at most 174800 um2 of MIM for a chip. Five stages of the largest
+  array hold 6771 um2, 3.9% of that.
+
+7.2 Ports
+---------
+
+The ports of cmim_array are listed below.
+
+====== ========= ==============================================================
+Port   Layer     Function
+====== ========= ==============================================================
+TOP    TopMetal1 every top plate (PLUS of cap_cmim), the stage's charged node
+BOT    Metal5    every bottom plate (MINUS of cap_cmim)
+====== ========= ==============================================================
+
+7.3 Parameters and sizes
+------------------------
+
+cmim_array takes a dict with the keys w and l (the MIM sides of one unit, um) and rows and cols
+(counts). A side must lie from 2 um to 30 um, the generator's range. It must also be a multiple
+of 0.01 um, not only of the 0.005 um grid: the generator centres the plate on its origin and
+rounds both halves up, so 9.005 um would be drawn 9.01 um. Rows and cols run from 1 to 16. Sixteen
+by sixteen units of 30 um would already hold more MIM than MIM.gR allows for a whole chip. A
+missing, unknown or garbled key is refused with a message that names the parameter. The cell name
+carries the size, for example ``cmim_array_w9p2_l9p2_r4_c4``. The schematic holds one
+``cap_cmim`` per unit, top plate first.
+
+The sizes under test are given below, with the layout area that signoff measured in the run of
+section 7.4.
+
+=============================== ====== ====== ==== ==== =========== ============
+Cell                            w (um) l (um) rows cols MIM (um2)   Area (um2)
+=============================== ====== ====== ==== ==== =========== ============
+cmim_array_w2_l2_r1_c1          2      2      1    1    4           10.24
+cmim_array_w12_l8_r2_c3         12     8      2    3    576         683.5
+cmim_array_w9p2_l9p2_r4_c4      9.2    9.2    4    4    1354.2      1584
+=============================== ====== ====== ==== ==== =========== ============
+
+The smallest is the generator's least unit, where the TopMetal1 is widened to 1.64 um (TM1.a).
+The middle one has unequal sides and unequal rows and cols. The largest is one pump stage.
+Sixteen units of 9 um would give 1772.6 fF at the bcs corner by hand, under the 1800 fF row, so
+the sides are 9.2 um.
+
+7.4 Characterisation
+--------------------
+
+The bench ``benches/cmim_char.sp`` runs on the extracted cells at every corner of the primitives'
+limits. It puts 1 V of AC at 1 kHz on TOP with BOT grounded, and reads C = Im(I) / (2 pi f). The
+substrate is ground too, so the extracted TOP-to-substrate capacitance is counted in. Every
+figure below comes from the run ``signoff run signoff/primitives.toml`` of 2026-12-23, which ended
+SIGNOFF PASS. ss_cold takes the wcs capacitor corner and ff_hot the bcs corner, and the other
+three take typ.
+
+The capacitance from TOP to BOT is given below in fF.
+
+============ ======= ======= ======= ======= =======
+Cell         tt      ss_cold ff_hot  sf      fs
+============ ======= ======= ======= ======= =======
+w2 r1 c1     6.674   7.273   6.076   6.674   6.674
+w12 r2 c3    881.1   967.2   794.8   881.1   881.1
+w9p2 r4 c4   2068.9  2271.5  1866.2  2068.9  2068.9
+============ ======= ======= ======= ======= =======
+
+The row of ``signoff/primitives.toml`` is given below. It holds at every corner on the extracted
+netlist.
+
+==================== ================================== ================= ====================
+Row                  Figure                             Limit             Worst, where
+==================== ================================== ================= ====================
+cmim_c_w9p2_r4_c4    cmim.c_w9p2_l9p2_r4_c4_ff          at least 1800 fF  1866.2, ff_hot
+==================== ================================== ================= ====================
+
+A pump stage needs C_k = 2 pF. The bcs corner takes 10% off the MIM's area capacitance, so the
+row asks for 1800 fF at every corner. The largest array meets it with 3.7% to spare.
+
+7.5 Hand comparison
+-------------------
+
+The kit's cap_cmim is a 55 mOhm resistor in series with the model cmim_core. That model takes
+CJ = cap_carea, which is 1.5 fF/um2 in cap_typ of ``cornerCAP.lib`` (x0.9 in cap_bcs, x1.1 in
+cap_wcs). It also takes CJSW = 40 aF/um of perimeter in ``capacitors_mod.lib``, the same in every
+corner. One unit is therefore 1.5 w l + 0.08 (w + l) fF at typ. The temperature coefficients
+(3.6 ppm/K) move the figures by less than 0.03% between -40 C and 85 C.
+
+The bench at tt is compared with that hand figure below, in fF. The extracted plate parasitics
+are listed with it: TopMetal1 over the Metal5 of the gaps (TOP to BOT) and the plates' wiring to
+the substrate.
+
+=========== ======== ======== ====== =========== =========== ===========
+Cell        Hand     Bench    Ratio  TOP-BOT     TOP-sub     BOT-sub
+=========== ======== ======== ====== =========== =========== ===========
+w2 r1 c1    6.32     6.674    1.056  0.12        0.23        0.43
+w12 r2 c3   873.6    881.1    1.009  3.68        3.79        7.97
+w9p2 r4 c4  2054.9   2068.9   1.007  8.54        5.46        15.7
+=========== ======== ======== ====== =========== =========== ===========
+
+The bench exceeds the hand figure by exactly the TOP-BOT and TOP-sub parasitics. ``make check``
+holds the largest array to the hand figure within 2% (``tests/test_cmim_capacitance.tcl``), with
+the coefficients read from the kit's model files. That tolerance takes the 0.7% of parasitics
+with room to spare. It still fails a lost unit (6%), a wrong corner (10%) or a side 0.2 um short
+(4%). The test also checks the comparison itself at 1.99% and 2.01% on either side, at a factor
+of 2, and with a garbled or missing figure. In the pump the bottom plate moves, and its 15.7 fF to
+the substrate (0.8% of C_k) loads the node that drives it.

@@ -9,4 +9,7 @@ set primitive_sizes {
     hv_pmos_welltied {w 4.0   l 0.5 nf 1}
     hv_pmos_welltied {w 30.0  l 0.5 nf 3}
     hv_pmos_welltied {w 100.0 l 0.5 nf 10}
+    cmim_array       {w 2.0   l 2.0 rows 1 cols 1}
+    cmim_array       {w 12.0  l 8.0 rows 2 cols 3}
+    cmim_array       {w 9.2   l 9.2 rows 4 cols 4}
 }

@@ -128,7 +128,7 @@ foreach {primitive params} $primitive_sizes {
     regexp -line "^\\.subckt $cell (.*)$" $netlist -> ports
     set unlabelled {}
     foreach port $ports {
-        if {![regexp -line "^rlabel metal\[12\] \[-0-9 \]+ $port\$" $text]} {
+        if {![regexp -line "^rlabel metal\[1-7\] \[-0-9 \]+ $port\$" $text]} {
             lappend unlabelled $port
         }
     }
