@@ -174,20 +174,15 @@ TopMetal1 sheet covers every unit's contact and the gaps between the units and j
 plate (TOP). The contacts are Vmim squares, as the kit's Magic writes them.
 
 The array has nothing on Metal4 or below and no pblock, so it may lie over active circuitry, which
-keeps Metal1 to Metal4 for the circuit underneath. ``make check`` lays the largest array over the
-30 um hv PMOS and runs both KLayout decks on it (``tests/test_cmim_over_active.tcl``), and they
-find nothing.
+keeps Metal1 to Metal4 for the circuit underneath. No array is placed over devices yet. The first
+layout that does so is the pump, where signoff's DRC judges the overlap.
 
-The rules come from the SG13G2 Layout Rules Rev. 0.4, section 6.11 (``libs.doc``). The KLayout
-deck checks MIM.c, MIM.d and MIM.gR in ``rule_decks/beol/6_11_mim.drc``, and the rest in
-``rule_decks/sg13g2_maximal.drc``. The values are in ``docs/main_rules.md`` and
-``docs/extra_rules.md``.
+The rules below come from the SG13G2 Layout Rules, section 6.11, as the kit's KLayout deck states
+them.
 
-* Over active: there is no rule. The revision history says "Chapter 6.11: Remove MIM.i", and
-  figure 6.13 still draws the removed rule i against N+ or P+ Activ. Neither deck relates a
-  cap_cmim's MIM to Activ, GatPoly or the wells. Only a cap_rfcmim's pblock enters the
-  substrate-tie rules, and only a pad (Pad.jR) keeps MIM away. A MIM is recognised as MIM over
-  Metal5.
+* Over active: the deck holds no rule that relates a cap_cmim's MIM to Activ, GatPoly or the
+  wells. Only a cap_rfcmim's pblock enters the substrate-tie rules, and only a pad (Pad.jR) keeps
+  MIM away.
 * Spacing and enclosure: MIM at least 1.14 um wide (MIM.a) and 0.6 um apart (MIM.b). Metal5
   encloses MIM by 0.6 um (MIM.c), and MIM encloses TopVia1 by 0.36 um (MIM.d). TopMetal1 outside a
   MIM stays 0.6 um from it (MIM.e). One device holds 1.3 um2 to 5625 um2 of MIM (MIM.f, MIM.g), and
@@ -198,7 +193,7 @@ deck checks MIM.c, MIM.d and MIM.gR in ``rule_decks/beol/6_11_mim.drc``, and the
   have to stay 0.6 um from MIM (Slt.g).
 * Plate density: Metal5 must cover 35% to 60% of the chip (M5.j, M5.k) and 25% to 75% of any
   800 um by 800 um window (M5Fil.h, M5Fil.k). TopMetal1 must cover 25% to 70% of the chip (TM1.c,
-  TM1.d). ``density.drc`` gives MIM no exemption. The array itself is nearly all Metal5 and
+  TM1.d). The density rules give MIM no exemption. The array itself is nearly all Metal5 and
   TopMetal1, so its density is a budget of the floor plan. The largest array is 1584 um2, 0.25% of
   one window, and five pump stages take 1.2%. signoff runs the density rules only on cells with
   ``density = true``, so they are not checked here.
@@ -281,9 +276,8 @@ row asks for 1800 fF at every corner. The largest array meets it with 3.7% to sp
 -------------------
 
 The kit's cap_cmim is a 55 mOhm resistor in series with the model cmim_core. That model takes
-CJ = cap_carea, which is 1.5 fF/um2 in cap_typ of ``cornerCAP.lib`` (x0.9 in cap_bcs, x1.1 in
-cap_wcs). It also takes CJSW = 40 aF/um of perimeter in ``capacitors_mod.lib``, the same in every
-corner. One unit is therefore 1.5 w l + 0.08 (w + l) fF at typ. The temperature coefficients
+CJ = cap_carea, which is 1.5 fF/um2 in the kit's cap_typ corner (x0.9 in cap_bcs, x1.1 in
+cap_wcs). It also takes CJSW = 40 aF/um of perimeter, the same in every corner. One unit is therefore 1.5 w l + 0.08 (w + l) fF at typ. The temperature coefficients
 (3.6 ppm/K) move the figures by less than 0.03% between -40 C and 85 C.
 
 The bench at tt is compared with that hand figure below, in fF. The extracted plate parasitics

@@ -2,11 +2,8 @@
 # cmim_array.tcl   rows and columns of cap_cmim units joined into one capacitor
 # ------------------------------------------------------------------------------
 
-# The units are drawn by the kit's generator sg13g2::cap_cmim_draw, one unit
-# in a cell of its own. The array cell places the units and draws the shared
-# plates: one Metal5 sheet under every unit (BOT) and one TopMetal1 sheet over
-# every unit's contact (TOP). Nothing is drawn on Metal4 or below and there is
-# no pblock, so the array may lie over active circuitry.
+# Nothing is drawn on Metal4 or below and no pblock, so that the array can
+# lie over active circuitry.
 
 namespace eval pumpcells {
     # w and l are the MIM sides of one unit (the generator allows 2 um to
