@@ -30,6 +30,21 @@ netlist: deps
 	mkdir -p $(BUILD)/netlist
 	tclsh netlist/write_primitives.tcl $(BUILD)/netlist
 
+# well-junction includes of the cells that have one in netlist/wells
+WELL_MAG   = $(BUILD)/mag
+WELL_DIR   = $(BUILD)/wells
+WELL_CELLS = $(basename $(notdir $(wildcard netlist/wells/*.spice)))
+
+.PHONY: wells
+wells: layout
+	mkdir -p $(WELL_DIR) $(BUILD)/wells
+	@for cell in $(WELL_CELLS); do \
+	    WELLS_LAYOUT=$(WELL_MAG)/$$cell.mag WELLS_OUT=$(WELL_DIR)/$$cell.spice \
+	        $(MAGIC) checks/well_junctions.tcl </dev/null >$(BUILD)/wells/$$cell.log 2>&1; \
+	    status=$$?; grep '^well_junctions:' $(BUILD)/wells/$$cell.log; \
+	    [ $$status -eq 0 ] || exit 1; \
+	done
+
 check: layout
 	tclsh tests/run_tests.tcl
 
