@@ -32,8 +32,11 @@ and its parts are listed in ``signoff/pending``.
        at 0.56 to 0.60 of 3.3 V with MN3's gate on a 2.0 V tap.
      - open, faults not built
    * - 5. Wells absent from every simulation
-     - None yet. The primitive figures leave the well junctions out, and the datasheet says so.
-     - open, well-junction script not written
+     - Partly: ``checks/well_junctions.tcl`` writes the kit diodes of each cell's wells, tested
+       against hand calculations in ``make check``, and the primitives' bench carries them in the
+       run ``signoff run signoff/primitives.toml`` of 2026-12-23 (primitives datasheet, sections
+       4 and 7). The pump benches and well_forward_v are not built.
+     - script closed, pump benches open
    * - 6. Rise time at ss_cold and the parasitic budget
      - Partly: rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5%
        at ss_cold (221.9 kOhm·um in the run ``signoff run signoff/primitives.toml`` of 2026-12-23). The parasitic budget needs the hand analysis.

@@ -79,8 +79,18 @@ hv_pmos_welltied_w100_l0p5_f10      100    0.5    10   132.3
 The bench ``benches/switch_char.sp`` runs on the extracted cells at every corner of the
 primitives' limits. On-resistance is taken at VDD 0.8 V of gate drive (PMOS gate at VSS with its
 source at VDD, pair gates at VDD) and 50 mV across the switch. Off current is taken with VDD
-across the switch and the gates off, and the pair's MN3 gate at VDD. Every figure below comes from
-the run ``signoff run signoff/primitives.toml`` of 2026-12-23, which ended SIGNOFF PASS.
+across the switch and the gates off, and the pair's MN3 gate at VDD. Each device instance has the
+kit diodes of its wells beside it, from the includes of section 7 on the same nodes. Every figure
+below comes from the run ``signoff run signoff/primitives.toml`` of 2026-12-23 with the
+well-junction includes in the bench, which ended SIGNOFF PASS.
+
+ngspice puts its gmin (1 pS by default) across every diode. The six diodes of an isolation box
+would then hold MID near ISO far harder than the fA leakage of the junction and of the off devices,
+and the blocking pair would put more than 0.99 of 3.3 V on MID. The bench therefore sets gmin to
+1e-18, and the figures at 1e-17 and 1e-20 differ from those by 0.2% at most. It also sets
+noopiter, which starts the operating point with gmin stepping. In a deck of the conducting 2 um
+pair alone, the plain Newton start ends on a false solution (MID at -2.1 V, 36 mA from VDD) in
+which a p-well diode of the kit's isolbox (nbv = 0.1) breaks down at its inner node.
 
 The on-resistance of the PMOS times its width is given below in kOhm·um.
 
@@ -110,10 +120,13 @@ Cell         tt      ss      ff      sf      fs
 PMOS w4      0.14    0.038   0.56    0.28    0.073
 PMOS w30     1.01    0.28    3.88    1.97    0.52
 PMOS w100    3.36    0.92    12.9    6.57    1.75
-pair w2      0.019   0.0057  0.079   0.010   0.038
-pair w5      0.031   0.0095  0.126   0.017   0.062
-pair w10     0.062   0.019   0.253   0.033   0.124
+pair w2      0.019   0.0056  0.079   0.010   0.038
+pair w5      0.031   0.0093  0.126   0.016   0.062
+pair w10     0.062   0.019   0.252   0.033   0.124
 ============ ======= ======= ======= ======= =======
+
+The well junctions leave the on-resistance unchanged and lower the pair's off current by up to
+2.4%, because the isolation junction's leakage from ISO lifts MID a little.
 
 The pair blocks 3.3 V on TOP with MN2's gate at VSS, MN3's gate on a 2.0 V tap and ISO at 3.3 V.
 MID then settles at 0.56 (ss_cold) to 0.60 (the other corners) of the blocked voltage, so MN2 sees
@@ -132,7 +145,7 @@ Row                  Figure                             Limit             Worst,
 mp_ron_w4            switch.ron_mp_w4_ohm_um            at most 233000    218527, ss_cold
 mp_ron_w30           switch.ron_mp_w30_ohm_um           at most 233000    221901, ss_cold
 mp_ron_w100          switch.ron_mp_w100_ohm_um          at most 233000    221901, ss_cold
-mn_leak_w10          switch.leak_mn_w10_pa (27 C)       at most 10 pA     0.253, ff
+mn_leak_w10          switch.leak_mn_w10_pa (27 C)       at most 10 pA     0.252, ff
 pair_block_share_w2  switch.block_mid_w2_ratio          0.25 to 0.75      0.603, ff_hot
 pair_block_share_w5  switch.block_mid_w5_ratio          0.25 to 0.75      0.603, ff_hot
 pair_block_share_w10 switch.block_mid_w10_ratio         0.25 to 0.75      0.603, ff_hot
@@ -153,6 +166,85 @@ of the same size at the same bias (``tests/cases/ron_op.sp``, 18750.7 ohm), and 
 5%. The fault mn3_bulk_ground straps MN3's bulk tie to VSS in the layout script, and signoff's LVS
 catches it in every run.
 
-Not covered yet: well junctions (n-well to substrate and the isolation box) are not in these
-figures, because Magic's extraction gives the wells no junction. They enter with the
-well-junction include.
+Not covered yet: the bench is a DC operating point, so the well junctions enter its figures
+through their leakage only. Their capacitance (section 7) loads the pump's nodes in the pulse and
+timing benches, which are not built yet. The bench holds ISO at VDD or at the blocked voltage,
+while the pump ties ISO to the pair's own MID node (Pulse Charge Pump on SG13G2: Architecture,
+section 5), so the blocking figures of section 4 are not yet those of the pump's connection.
+
+7. Well junctions
+=================
+
+Magic's extraction rules for the kit give the n-well, p-well and nBuLay nets no junction, and the
+MOS models carry none. Every bench therefore adds the wells as the kit's diodes, from an include
+written for each cell by ``checks/well_junctions.tcl``. The script runs in Magic batch mode with
+the kit's magicrc and takes its inputs from the environment (WELLS_LAYOUT, the .mag file,
+WELLS_OUT, the include, and WELLS_PATH, more folders of subcells). ``make wells`` writes the
+includes of every cell in ``netlist/wells`` to ``build/wells`` from ``build/mag``. The committed
+includes are written from ``layout`` by ``make wells WELL_MAG=layout WELL_DIR=netlist/wells``, and
+``make check`` compares them with fresh ones.
+
+The script reads the layout and each of its subcells line by line first, because Magic reads a
+broken or truncated file in part without an error. A missing, unreadable or garbled layout stops
+it with a message and a non-zero exit, and no include is left behind. It then flattens the cell,
+selects the net under each label of the top cell from the label's own layer, and saves the
+selection, whose n-well, nBuLay and p-well rectangles it reads back. Area and perimeter are those
+of the union of a net's rectangles, so that overlaps count once and a notched or L-shaped well
+comes out right. Every piece of well must lie on a labelled net, and the net names the well.
+
+A net with n-well or nBuLay gets ddnwpsub to the substrate, sized by the union of its n-well and
+nBuLay. When the p-well of another net lies over its nBuLay, the pair becomes one isolbox, whose
+outer box counts toward the substrate junction and whose inner p-well toward the p-well junction.
+A p-well that lies partly off its nBuLay, or two p-well nets over one nBuLay, are refused. A p-well
+over no nBuLay is the substrate and gets no diode. The kit's subcircuits take ab, pb, aw and pw
+from the instance over their own ``.params`` (in ngspice, ddnwpsub with w = 5.28 um and
+l = 11.56 um gives 25.77 fF at 0 V, exactly as w = l = 3 um with ab and pb of the same well), so
+the include gives the measured values and no w or l. This matters for the isolation box, whose
+model would otherwise derive the p-well from a 1.05 um ring, while the pair's ring is 1.6 um wide.
+
+The include holds one subcircuit, ``CELL_wells``. Its first line names the cell, the second the
+script and the layout it read, and a comment before each diode gives its area and perimeter. A
+cell with no well gets a subcircuit with the SUB port alone and a line that says so. The deck
+loads the diode models (``.lib cornerDIO.lib dio_tt`` or its corner). The ports are listed below.
+
+=================== ===============================================================================
+Port                Connects
+=================== ===============================================================================
+well nets           one port for each n-well, nBuLay or isolated p-well net, in the cell's port order
+SUB                 the substrate (VSS of hv_switch_pair, ground for hv_pmos_welltied)
+=================== ===============================================================================
+
+The include of hv_pmos_welltied has the ports W SUB, and that of hv_switch_pair the ports
+MID ISO SUB, with isolbox MID ISO SUB inside.
+
+The wells of the six cells are given below. Areas and perimeters are those of the committed
+includes. The capacitances come from the ngspice AC analysis of ``tests/cases/wells_cap.sp``
+(tt, 27 C, 1 MHz) in the ``make check`` of 2026-12-23, with the n-well or ISO driven and MID and
+the substrate at 0 V. For the pair they hold both junctions of the box.
+
+=============================== ======== ================ ============== ========== ==========
+Cell                            Diode    n-well, nBuLay   p-well         C at 0 V   C at 1 V
+                                         um2 / um         um2 / um       fF         fF
+=============================== ======== ================ ============== ========== ==========
+hv_pmos_welltied_w4_l0p5_f1     ddnwpsub 19.57 / 18.16    none           15.54      11.39
+hv_pmos_welltied_w30_l0p5_f3    ddnwpsub 61.04 / 33.68    none           25.77      18.69
+hv_pmos_welltied_w100_l0p5_f10  ddnwpsub 132.25 / 46.00   none           36.57      26.05
+hv_switch_pair_w2_l0p6_f1       isolbox  44.51 / 26.70    12.03 / 13.90  37.71      27.72
+hv_switch_pair_w5_l0p6_f1       isolbox  65.15 / 32.70    23.07 / 19.90  55.28      40.63
+hv_switch_pair_w10_l0p6_f2      isolbox  74.43 / 34.66    29.22 / 21.86  63.65      46.78
+=============================== ======== ================ ============== ========== ==========
+
+The n-wells agree with Pulse Charge Pump on SG13G2: Architecture, section 4.3 (26 fF for the
+30 um PMOS, 37 fF for the 100 um one). Its 69 fF for the 5 um isolation box came from isolbox
+at w and l alone, whose 1.05 um ring leaves a p-well of 4.78 um x 7.37 um (35.23 um2, 24.3 um)
+and 43.4 fF of p-well junction. The drawn 1.6 um ring leaves 3.68 um x 6.27 um, so the p-well
+junction is 29.7 fF and the box 55.3 fF. The substrate part, 25.6 fF, is the 26 fF of that table.
+
+``make check`` compares the script with hand calculations from the drawing procedures and rule
+values: the n-well of hv_pmos_welltied_w30_l0p5_f3 (5.28 um x 11.56 um), the isolation box of
+hv_switch_pair_w5_l0p6_f1 (6.88 um x 9.47 um around a 3.68 um x 6.27 um p-well) and a U-shaped
+test well, each within 0.001 um2 or um. It compares every capacitance of the table at 0 V and 1 V
+with the kit's junction coefficients within 1%, and refuses both includes with their diode
+terminals exchanged, which are forward-biased at 1 V (60.5 fF and 59.9 fF). A cell without
+wells, a missing, a garbled and a non-.mag layout, and a well on no labelled net are tested as
+well. Only the top cell's labels name nets, and wells must be Manhattan.
