@@ -34,7 +34,7 @@ proc wells_geometry_agree {measured hand} {
         error "cannot compare '$measured' with '$hand'"
     }
     if {abs($measured - $hand) > 0.001} {
-        error "measured $measured against $hand by hand"
+        error "measured $measured against $hand from the hand calculation"
     }
 }
 
@@ -45,7 +45,7 @@ proc wells_cap_agree {simulated hand} {
     }
     set ratio [expr {double($simulated) / $hand}]
     if {$ratio < 0.99 || $ratio > 1.01} {
-        error "simulated $simulated fF against $hand fF by hand (ratio [format %.4f $ratio])"
+        error "simulated $simulated fF against $hand fF from the hand calculation (ratio [format %.4f $ratio])"
     }
 }
 
