@@ -30,10 +30,10 @@ netlist: deps
 	mkdir -p $(BUILD)/netlist
 	tclsh netlist/write_primitives.tcl $(BUILD)/netlist
 
-# well-junction includes of the cells that have one in netlist/wells
+# well-junction includes of every primitive cell
 WELL_MAG   = $(BUILD)/mag
 WELL_DIR   = $(BUILD)/wells
-WELL_CELLS = $(basename $(notdir $(wildcard netlist/wells/*.spice)))
+WELL_CELLS = $(shell tclsh magic/cell_names.tcl)
 
 .PHONY: wells
 wells: layout

@@ -34,7 +34,7 @@ MID    Metal2    drain of MN2, source and bulk of MN3
 BOT    Metal2    source of MN2 (VSS in the pump)
 G2     Metal1    gate of MN2
 G3     Metal1    gate of MN3 (a tap of a lower pumped node in the pump)
-ISO    Metal1    isolation n-well and nBuLay (A_k in the pump)
+ISO    Metal1    isolation n-well and nBuLay (MID in the pump)
 VSS    Metal1    substrate tie, bulk of MN2
 ====== ========= ==============================================================
 

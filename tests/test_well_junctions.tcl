@@ -105,14 +105,12 @@ proc wells_isolbox_ff {ab pb aw pw reverse} {
 
 set wells_cells {}
 foreach {primitive params} $primitive_sizes {
-    if {$primitive in {hv_switch_pair hv_pmos_welltied}} {
-        lappend wells_cells [pumpcells::cell_name $primitive $params]
-    }
+    lappend wells_cells [pumpcells::cell_name $primitive $params]
 }
 foreach path [glob -nocomplain netlist/wells/*.spice] {
     set cell [file rootname [file tail $path]]
     if {$cell ni $wells_cells} {
-        lappend wells_cells $cell
+        result wells:stale_$cell 0 "$path names no primitive of magic/primitives.tcl"
     }
 }
 
