@@ -252,7 +252,7 @@ cmim_array_w9p2_l9p2_r4_c4      9.2    9.2    4    4    1354.2      1584
 
 The smallest is the generator's least unit, where the TopMetal1 is widened to 1.64 um (TM1.a).
 The middle one has unequal sides and unequal rows and cols. The largest is one pump stage.
-Sixteen units of 9 um would give 1772.6 fF at the bcs corner by hand, under the 1800 fF row, so
+Sixteen units of 9 um would give 1772.6 fF at the bcs corner by the hand formula of section 7.5, under the 1800 fF row, so
 the sides are 9.2 um.
 
 7.4 Characterisation
