@@ -66,7 +66,8 @@ proc pumpcells::on_grid {value} {
 }
 
 # Checks a parameter dict against a spec of {key kind minimum maximum} rows.
-# kind is "um" (a length on the manufacturing grid) or "count" (an integer).
+# kind is "um" (a length on the manufacturing grid), "count" (an integer) or
+# "word" (one of the words listed in place of the minimum).
 proc pumpcells::check_params {primitive spec params} {
     if {[catch {dict size $params}]} {
         error "$primitive: parameters are not a dict: '$params'"
@@ -92,6 +93,12 @@ proc pumpcells::check_params {primitive spec params} {
                 if {![string is integer -strict $value]} {
                     error "$primitive: parameter '$key' is not a whole number: '$value'"
                 }
+            }
+            word {
+                if {$value ni $minimum} {
+                    error "$primitive: parameter '$key' = '$value' is not one of: [join $minimum {, }]"
+                }
+                continue
             }
         }
         if {$value < $minimum - 1e-9} {
