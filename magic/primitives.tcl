@@ -9,4 +9,7 @@ set primitive_sizes {
     hv_pmos_welltied {w 4.0   l 0.5 nf 1}
     hv_pmos_welltied {w 30.0  l 0.5 nf 3}
     hv_pmos_welltied {w 100.0 l 0.5 nf 10}
+    guard_ring       {kind p w 0.62 h 0.62}
+    guard_ring       {kind n w 0.62 h 0.62}
+    guard_ring       {kind p w 40.0 h 14.0}
 }
