@@ -156,3 +156,87 @@ catches it in every run.
 Not covered yet: well junctions (n-well to substrate and the isolation box) are not in these
 figures, because Magic's extraction gives the wells no junction. They enter with the
 well-junction include.
+
+7. Guard ring
+=============
+
+7.1 Design
+----------
+
+guard_ring draws a closed ring around a box of w by h um whose lower-left corner is the cell
+origin. The box is the area where the devices of a pump stage are placed, and no drawn layer of
+the ring enters it. A p ring is a p+ substrate tie on VSS. An n ring is an n+ tie in an n-well of
+its own, which the stage ties to a supply (VDD), and its n-well has the box as its hole. The tie
+diffusion is 0.32 um wide, carries contacts all round and lies under a Metal1 ring 0.30 um wide,
+which holds the pin. The n-well of an n ring encloses its tie by 0.62 um on both sides (NW.e1).
+
+The ring is drawn in thick-oxide diffusion (hvpsd, hvnsd) because its ThickGateOx then merges
+with that of the hv devices inside, whereas a thin-oxide ring has to keep 0.27 um (TGO.b) from the
+ThickGateOx that Magic grows 0.27 um beyond their diffusion and out of the cell of
+hv_switch_pair. The tie is 0.32 um wide, not 0.30 um, because Magic does not widen every side of
+a ThickGateOx ring to the 0.86 um of TGO.f.
+
+Devices in the box must keep the spaces below from the box edge, which follow from the SG13G2
+Layout Rules, sections 5.1 to 5.5 and 5.16.
+
+================================================ ============ ==============
+Shape in the box                                 Space (um)   Rule
+================================================ ============ ==============
+p ring: n-well                                   0.62         NW.f1
+p ring: Activ                                    0.21         Act.b
+p ring: Metal1                                   0.21         M1.e
+n ring: n-well of another net                    1.8          NW.b1
+n ring: nBuLay of another net                    2.2          NBL.d
+n ring: N+ Activ or substrate tie in ThickGateOx 0.62         NW.d1, NW.f1
+================================================ ============ ==============
+
+7.2 Ports
+---------
+
+The port of guard_ring is listed below.
+
+====== ========= ==============================================================
+Port   Layer     Function
+====== ========= ==============================================================
+VSS    Metal1    p ring, substrate tie
+VDD    Metal1    n ring, n-well and its tie
+====== ========= ==============================================================
+
+7.3 Parameters and least box
+----------------------------
+
+guard_ring takes a dict with the keys kind (p or n), w and h (um, at most 1000 um). A kind other
+than p or n, a value off the 0.005 um grid, and a missing, unknown or garbled key are refused with
+a message that names the parameter. The cell name carries the kind and the size, for example
+``guard_ring_p_w20_h10``.
+
+A box smaller than the hole that the rules allow is refused. The least box of each kind is given
+below.
+
+====== ============== ============== ============================================================
+Kind   Least w, h     Least w·h      Rule
+====== ============== ============== ============================================================
+p      0.21 um        0.15 um2       Activ space across the hole (Act.b), enclosed area (Act.e)
+n      0.62 um                       n-well notch across the hole (NW.b)
+====== ============== ============== ============================================================
+
+7.4 Sizes
+---------
+
+The sizes under test are given below, with the layout area that signoff measured in the run
+``signoff run signoff/primitives.toml`` of 2026-12-23. The area includes the ThickGateOx that
+Magic grows around the tie.
+
+=================================== ==== ====== ====== ============
+Cell                                Kind w (um) h (um) Area (um2)
+=================================== ==== ====== ====== ============
+guard_ring_p_w0p62_h0p62            p    0.62   0.62   3.24
+guard_ring_n_w0p62_h0p62            n    0.62   0.62   13.99
+guard_ring_p_w40_h14                p    40     14     625.1
+=================================== ==== ====== ====== ============
+
+All three pass the kit's DRC deck in that run. signoff's LVS refuses a schematic with no device
+("the schematic holds no device"), so the LVS of the rings is a pending row of
+``signoff/pending``. In its place ``make check`` extracts each ring in Magic and requires its one
+port and no device, and it checks that the ring's diffusion and Metal1 in the saved cell each
+form one piece around the box.
