@@ -2,10 +2,17 @@
 pumpcells primitives
 =======================================
 
-Sections 1 to 6 describe the hv switches, section 7 the MIM capacitor arrays.
+The pumpcells package draws the layout primitives of the pulse pump around the kit's Magic
+device generators: the hv switches of every stage, the pump capacitor and the guard ring. A
+script of its own sizes the well junctions that extraction does not see. Every cell passes the kit's DRC deck
+and LVS against its own schematic in ``signoff run signoff/primitives.toml``, with the exception
+given in section 3.4.
 
-1. Design
-=========
+1. hv switches
+==============
+
+1.1 Design
+----------
 
 The two hv switch primitives are the switches of every pump stage. hv_switch_pair is the S_GND
 stack, MN2 on the substrate below MN3 in a p-well isolated by nBuLay, with MN3's bulk tied to its
@@ -21,8 +28,8 @@ crossing. In hv_switch_pair the upper buses of MN2 (drain) and MN3 (source) form
 which also takes the bulk tie of MN3. The isolation n-well is a 1.6 um ring with its n+ tie on the
 right side, and nBuLay lies 0.5 um inside its outer edge.
 
-2. Ports
-========
+1.2 Ports
+---------
 
 The ports of hv_switch_pair are listed below.
 
@@ -49,8 +56,8 @@ G      Metal1    gate
 W      Metal1    n-well tie, bulk (A_k in the pump)
 ====== ========= ==============================================================
 
-3. Parameters and sizes
-=======================
+1.3 Parameters and sizes
+------------------------
 
 Each primitive takes a dict with the keys w (total width, um), l (drawn length, um) and nf
 (fingers). A length below the rated one (0.60 um for sg13_hv_nmos, 0.50 um for sg13_hv_pmos,
@@ -62,7 +69,7 @@ fingers of the PMOS at 0.5 um and 19 of the pair at 0.6 um. The cell name carrie
 ``hv_pmos_welltied_w30_l0p5_f3``.
 
 The sizes under test are given below, with the layout area that signoff measured in the run of
-section 4.
+section 1.4.
 
 =================================== ====== ====== ==== ============
 Cell                                w (um) l (um) nf   Area (um2)
@@ -75,14 +82,14 @@ hv_pmos_welltied_w30_l0p5_f3        30     0.5    3    61.0
 hv_pmos_welltied_w100_l0p5_f10      100    0.5    10   132.3
 =================================== ====== ====== ==== ============
 
-4. Characterisation
-===================
+1.4 Characterisation
+--------------------
 
 The bench ``benches/switch_char.sp`` runs on the extracted cells at every corner of the
 primitives' limits. On-resistance is taken at VDD 0.8 V of gate drive (PMOS gate at VSS with its
 source at VDD, pair gates at VDD) and 50 mV across the switch. Off current is taken with VDD
 across the switch and the gates off, and the pair's MN3 gate at VDD. Each device instance has the
-kit diodes of its wells beside it, from the includes of section 7 on the same nodes. Every figure
+kit diodes of its wells beside it, from the includes of section 4 on the same nodes. Every figure
 below comes from the run ``signoff run signoff/primitives.toml`` of 2026-12-23 with the
 well-junction includes in the bench, which ended SIGNOFF PASS.
 
@@ -135,8 +142,8 @@ MID then settles at 0.56 (ss_cold) to 0.60 (the other corners) of the blocked vo
 at most 2.0 V and MN3 at most 1.45 V across drain and source, 0.60 of the 3.3 V rating.
 The widest pair draws 20 pA from TOP at ff_hot and under 0.4 pA at every corner at 27 C.
 
-5. Rows
-=======
+1.5 Rows
+--------
 
 The rows of ``signoff/primitives.toml`` are given below. Each holds at every corner on the
 extracted netlist.
@@ -159,25 +166,24 @@ with 4.8% to spare. The leakage row gives each of the five S_GND stacks a fifth 
 target. The share rows hold each device of a blocking pair to between a quarter and three quarters
 of the blocked voltage.
 
-6. Checks
-=========
+1.6 Checks
+----------
 
 On-resistance is checked against a second simulation. ``make check`` compares
 ``ron_mp_w4_ohm`` at tt (18751 ohm) with V/I of an operating point of one bare sg13_hv_pmos
 of the same size at the same bias (``tests/cases/ron_op.sp``, 18750.7 ohm), and fails outside
-5%. The fault mn3_bulk_ground straps MN3's bulk tie to VSS in the layout script, and signoff's LVS
-catches it in every run.
+5%.
 
 Not covered yet: the bench is a DC operating point, so the well junctions enter its figures
-through their leakage only. Their capacitance (section 8) loads the pump's nodes in the pulse and
+through their leakage only. Their capacitance (section 4) loads the pump's nodes in the pulse and
 timing benches, which are not built yet. The bench holds ISO at VDD or at the blocked voltage,
 while the pump ties ISO to the pair's own MID node (Pulse Charge Pump on SG13G2: Architecture,
-section 5), so the blocking figures of section 4 are not yet those of the pump's connection.
+section 5), so the blocking figures of section 1.4 are not yet those of the pump's connection.
 
-7. cmim_array
+2. cmim_array
 =============
 
-7.1 Design
+2.1 Design
 ----------
 
 cmim_array is the pump capacitor C_k: rows by cols cap_cmim units in parallel. Each unit is drawn
@@ -215,7 +221,7 @@ them.
 * Total MIM: MIM.gR recommends at most 174800 um2 of MIM for a chip. Five stages of the largest
   array hold 6771 um2, 3.9% of that.
 
-7.2 Ports
+2.2 Ports
 ---------
 
 The ports of cmim_array are listed below.
@@ -227,7 +233,7 @@ TOP    TopMetal1 every top plate (PLUS of cap_cmim), the stage's charged node
 BOT    Metal5    every bottom plate (MINUS of cap_cmim)
 ====== ========= ==============================================================
 
-7.3 Parameters and sizes
+2.3 Parameters and sizes
 ------------------------
 
 cmim_array takes a dict with the keys w and l (the MIM sides of one unit, um) and rows and cols
@@ -240,7 +246,7 @@ carries the size, for example ``cmim_array_w9p2_l9p2_r4_c4``. The schematic hold
 ``cap_cmim`` per unit, top plate first.
 
 The sizes under test are given below, with the layout area that signoff measured in the run of
-section 7.4.
+section 2.4.
 
 =============================== ====== ====== ==== ==== =========== ============
 Cell                            w (um) l (um) rows cols MIM (um2)   Area (um2)
@@ -252,10 +258,10 @@ cmim_array_w9p2_l9p2_r4_c4      9.2    9.2    4    4    1354.2      1584
 
 The smallest is the generator's least unit, where the TopMetal1 is widened to 1.64 um (TM1.a).
 The middle one has unequal sides and unequal rows and cols. The largest is one pump stage.
-Sixteen units of 9 um would give 1772.6 fF at the bcs corner by the hand formula of section 7.5, under the 1800 fF row, so
-the sides are 9.2 um.
+Sixteen units of 9 um would give 1772.6 fF at the bcs corner by the formula of section 2.5, under
+the 1800 fF row, so the sides are 9.2 um.
 
-7.4 Characterisation
+2.4 Characterisation
 --------------------
 
 The bench ``benches/cmim_char.sp`` runs on the extracted cells at every corner of the primitives'
@@ -287,7 +293,7 @@ cmim_c_w9p2_r4_c4    cmim.c_w9p2_l9p2_r4_c4_ff          at least 1800 fF  1866.2
 A pump stage needs C_k = 2 pF. The bcs corner takes 10% off the MIM's area capacitance, so the
 row asks for 1800 fF at every corner. The largest array meets it with 3.7% to spare.
 
-7.5 Hand comparison
+2.5 Hand comparison
 -------------------
 
 The kit's cap_cmim is a 55 mOhm resistor in series with the model cmim_core. That model takes
@@ -315,7 +321,91 @@ with room to spare. It still fails a lost unit (6%), a wrong corner (10%) or a s
 of 2, and with a garbled or missing figure. In the pump the bottom plate moves, and its 15.7 fF to
 the substrate (0.8% of C_k) loads the node that drives it.
 
-8. Well junctions
+3. guard_ring
+============
+
+3.1 Design
+----------
+
+guard_ring draws a closed ring around a box of w by h um whose lower-left corner is the cell
+origin. The box is the area where the devices of a pump stage are placed, and no drawn layer of
+the ring enters it. A p ring is a p+ substrate tie on VSS. An n ring is an n+ tie in an n-well of
+its own, which the stage ties to a supply (VDD), and its n-well has the box as its hole. The tie
+diffusion is 0.32 um wide, carries contacts all round and lies under a Metal1 ring 0.30 um wide,
+which holds the pin. The n-well of an n ring encloses its tie by 0.62 um on both sides (NW.e1).
+
+The ring is drawn in thick-oxide diffusion (hvpsd, hvnsd) because its ThickGateOx then merges
+with that of the hv devices inside, whereas a thin-oxide ring has to keep 0.27 um (TGO.b) from the
+ThickGateOx that Magic grows 0.27 um beyond their diffusion and out of the cell of
+hv_switch_pair. The tie is 0.32 um wide, not 0.30 um, because Magic does not widen every side of
+a ThickGateOx ring to the 0.86 um of TGO.f.
+
+Devices in the box must keep the spaces below from the box edge, which follow from the SG13G2
+Layout Rules, sections 5.1 to 5.5 and 5.16.
+
+================================================ ============ ==============
+Shape in the box                                 Space (um)   Rule
+================================================ ============ ==============
+p ring: n-well                                   0.62         NW.f1
+p ring: Activ                                    0.21         Act.b
+p ring: Metal1                                   0.21         M1.e
+n ring: n-well of another net                    1.8          NW.b1
+n ring: nBuLay of another net                    2.2          NBL.d
+n ring: N+ Activ or substrate tie in ThickGateOx 0.62         NW.d1, NW.f1
+================================================ ============ ==============
+
+3.2 Ports
+---------
+
+The port of guard_ring is listed below.
+
+====== ========= ==============================================================
+Port   Layer     Function
+====== ========= ==============================================================
+VSS    Metal1    p ring, substrate tie
+VDD    Metal1    n ring, n-well and its tie
+====== ========= ==============================================================
+
+3.3 Parameters and least box
+----------------------------
+
+guard_ring takes a dict with the keys kind (p or n), w and h (um, at most 1000 um). A kind other
+than p or n, a value off the 0.005 um grid, and a missing, unknown or garbled key are refused with
+a message that names the parameter. The cell name carries the kind and the size, for example
+``guard_ring_p_w20_h10``.
+
+A box smaller than the hole that the rules allow is refused. The least box of each kind is given
+below.
+
+====== ============== ============== ============================================================
+Kind   Least w, h     Least w·h      Rule
+====== ============== ============== ============================================================
+p      0.21 um        0.15 um2       Activ space across the hole (Act.b), enclosed area (Act.e)
+n      0.62 um                       n-well notch across the hole (NW.b)
+====== ============== ============== ============================================================
+
+3.4 Sizes
+---------
+
+The sizes under test are given below, with the layout area that signoff measured in the run
+``signoff run signoff/primitives.toml`` of 2026-12-23. The area includes the ThickGateOx that
+Magic grows around the tie.
+
+=================================== ==== ====== ====== ============
+Cell                                Kind w (um) h (um) Area (um2)
+=================================== ==== ====== ====== ============
+guard_ring_p_w0p62_h0p62            p    0.62   0.62   3.24
+guard_ring_n_w0p62_h0p62            n    0.62   0.62   13.99
+guard_ring_p_w40_h14                p    40     14     625.1
+=================================== ==== ====== ====== ============
+
+All three pass the kit's DRC deck in that run. signoff's LVS refuses a schematic with no device
+("the schematic holds no device"), so the LVS of the rings is a pending row of
+``signoff/pending``. In its place ``make check`` extracts each ring in Magic and requires its one
+port and no device, and it checks that the ring's diffusion and Metal1 in the saved cell each
+form one piece around the box.
+
+4. Well junctions
 =================
 
 Magic's extraction rules for the kit give the n-well, p-well and nBuLay nets no junction, and the
@@ -391,3 +481,19 @@ with the kit's junction coefficients within 1%, and refuses both includes with t
 terminals exchanged, which are forward-biased at 1 V (60.5 fF and 59.9 fF). A cell without
 wells, a missing, a garbled and a non-.mag layout, and a well on no labelled net are tested as
 well. Only the top cell's labels name nets, and wells must be Manhattan.
+
+5. Faults
+=========
+
+Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project before it
+rebuilds the layouts, and each must make a passing check fail in every run. The faults of the
+primitives are listed below with the item that caught them in the run
+``signoff run signoff/primitives.toml`` of 2026-12-23.
+
+================ =============================================================== ======================================
+Fault            Patch                                                           Caught by
+================ =============================================================== ======================================
+mn3_bulk_ground  MN3's bulk tie strapped to VSS in hv_switch_pair                LVS of hv_switch_pair_w10_l0p6_f2
+metal_spacing    gap between the two Metal2 buses of the switches cut to 0.20 um DRC (M2.b, 0.21 um) of
+                 (Mn.b is 0.21 um)                                               hv_pmos_welltied_w100_l0p5_f10
+================ =============================================================== ======================================

@@ -12,4 +12,7 @@ set primitive_sizes {
     cmim_array       {w 2.0   l 2.0 rows 1 cols 1}
     cmim_array       {w 12.0  l 8.0 rows 2 cols 3}
     cmim_array       {w 9.2   l 9.2 rows 4 cols 4}
+    guard_ring       {kind p w 0.62 h 0.62}
+    guard_ring       {kind n w 0.62 h 0.62}
+    guard_ring       {kind p w 40.0 h 14.0}
 }
