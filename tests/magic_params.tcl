@@ -89,6 +89,21 @@ refused pmos_nf_41 "*'nf' = 41 is above its greatest value 40*" \
     {pumpcells::check_switch hv_pmos_welltied {w 100.0 l 0.5 nf 41}}
 
 # ==============================================================================
+# A cell drawn again into another folder and back
+# ==============================================================================
+
+foreach {step folder} {1 again_a 2 again_b 3 again_a} {
+    set path [file join $outdir $folder hv_pmos_welltied_w4_l0p5_f1.mag]
+    file mkdir [file dirname $path]
+    file delete $path
+    if {[catch {pumpcells::hv_pmos_welltied {w 4.0 l 0.5 nf 1} [file dirname $path]} message]} {
+        report save_again_$step 0 $message
+    } else {
+        report save_again_$step [file exists $path] "no file $path"
+    }
+}
+
+# ==============================================================================
 # Cell names carry the size
 # ==============================================================================
 

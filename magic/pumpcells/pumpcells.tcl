@@ -309,7 +309,16 @@ proc pumpcells::save_cell {cell outdir} {
     select top cell
     box values 0 0 0 0
     set path [file join $outdir $cell]
-    save $path
+
+    # "save PATH" renames the cell, which Magic refuses without an error
+    # once the cell was saved to another folder, so the folder is set first
+    # and the file must reappear.
+    file delete $path.mag
+    cellname filepath $cell [file normalize $outdir]
+    save
+    if {![file exists $path.mag]} {
+        error "pumpcells: Magic did not save $cell to $path.mag"
+    }
     set fd [open $path.mag r]
     set text [read $fd]
     close $fd
