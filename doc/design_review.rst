@@ -28,14 +28,14 @@ and its parts are listed in ``signoff/pending``.
      - lvs half closed, stress half open
    * - 4. Shorted stack mid node against the stress row
      - None yet. stack_midnode_short and stack_midnode_ground need the stress and pulse benches.
-       The pair's own blocking figure (section 4 of the primitives datasheet, same run) shows MID
+       The pair's own blocking figure (section 1.4 of the primitives datasheet, same run) shows MID
        at 0.56 to 0.60 of 3.3 V with MN3's gate on a 2.0 V tap.
      - open, faults not built
    * - 5. Wells absent from every simulation
      - Partly: ``checks/well_junctions.tcl`` writes the kit diodes of each cell's wells, tested
        against hand calculations in ``make check``, and the primitives' bench carries them in the
        run ``signoff run signoff/primitives.toml`` of 2026-12-23 (primitives datasheet, sections
-       4 and 7). The pump benches and well_forward_v are not built.
+       1.4 and 4). The pump benches and well_forward_v are not built.
      - script closed, pump benches open
    * - 6. Rise time at ss_cold and the parasitic budget
      - Partly: rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5%
@@ -60,6 +60,15 @@ and its parts are listed in ``signoff/pending``.
      - open until the first extraction of the pump
    * - 12. Gate drive of MP2 across one VDD
      - None yet. The stage drivers are not drawn.
+     - open, schematic not drawn
+   * - 16. Isolation wells on the chain nodes
+     - Partly: hv_switch_pair brings its isolation n-well out on the pin ISO, so that the pump can
+       tie it to the pair's own MID. The well-junction include of the 5 um pair gives 55.3 fF for
+       the whole box at 0 V (primitives datasheet, section 4, ``make check`` of 2026-12-23), of
+       which 25.6 fF lies to the substrate. The pump is not drawn.
+     - primitive closed, pump open
+   * - 17. Commands from the lv domain at ss_cold
+     - None yet. The stage drivers and the lv cells are not drawn.
      - open, schematic not drawn
 
 2. Cases of the second review
@@ -91,3 +100,31 @@ pending until their benches exist.
      - Rows peak_ratio_1v2 (from the stress run) and the four timing orders at VDD 1.2 V, at
        every corner.
      - not built yet, rows pending
+
+3. Faults
+=========
+
+The faults of the plan are listed below with the run that catches each. A fault that is not built
+yet is held in ``signoff/pending`` under ``unbuilt:fault:``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Run that catches it
+     - Status
+   * - mn3_bulk_ground
+     - LVS of hv_switch_pair in ``signoff run signoff/primitives.toml`` (run of 2026-12-23). The
+       stress half needs the stress command bench of the pump.
+     - lvs half caught, stress half not built
+   * - metal_spacing
+     - DRC (M2.b) in ``signoff run signoff/primitives.toml`` (run of 2026-12-23). The patch cuts
+       the gap between the two Metal2 buses of the switches from 0.30 um to 0.20 um.
+     - caught in every run
+   * - mp2_narrow, rise_chain_short, stack_midnode_short, stack_midnode_ground
+     - None yet. They need the pump schematic and its benches.
+     - not built
+   * - guard_ring_removed
+     - None yet. It needs the guard-ring check of the pump layout.
+     - not built

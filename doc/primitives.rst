@@ -91,7 +91,8 @@ source at VDD, pair gates at VDD) and 50 mV across the switch. Off current is ta
 across the switch and the gates off, and the pair's MN3 gate at VDD. Each device instance has the
 kit diodes of its wells beside it, from the includes of section 4 on the same nodes. Every figure
 below comes from the run ``signoff run signoff/primitives.toml`` of 2026-12-23 with the
-well-junction includes in the bench, which ended SIGNOFF PASS.
+well-junction includes in the bench. That run ended SIGNOFF OPEN, open only on the LVS of the
+guard rings (section 3.4).
 
 ngspice puts its gmin (1 pS by default) across every diode. The six diodes of an isolation box
 would then hold MID near ISO far harder than the fA leakage of the junction and of the off devices,
@@ -268,7 +269,7 @@ The bench ``benches/cmim_char.sp`` runs on the extracted cells at every corner o
 limits. It puts 1 V of AC at 1 kHz on TOP with BOT grounded, and reads C = Im(I) / (2 pi f). The
 substrate is ground too, so the extracted TOP-to-substrate capacitance is counted in. Every
 figure below comes from the run ``signoff run signoff/primitives.toml`` of 2026-12-23, which ended
-SIGNOFF PASS. ss_cold takes the wcs capacitor corner and ff_hot the bcs corner, and the other
+SIGNOFF OPEN on the LVS of the guard rings alone. ss_cold takes the wcs capacitor corner and ff_hot the bcs corner, and the other
 three take typ.
 
 The capacitance from TOP to BOT is given below in fF.

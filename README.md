@@ -11,11 +11,15 @@ the same primitives follow in the next release.
 
 ## 1. Status
 
-The hv switch pair (S_GND) and the well-tied hv PMOS (S_VDD and S_CPL) are drawn at three sizes
-each and signed off in `signoff/primitives.toml`. The pump itself is not drawn yet. Every open row,
-cell, bench and fault is listed in `signoff/pending`, which CI prints first. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-on the pending list.
+The hv switch pair (S_GND), the well-tied hv PMOS (S_VDD and S_CPL), the MIM capacitor array
+(C_k) and the guard ring are drawn at three sizes each, in `signoff/primitives.toml`. Every cell
+passes the kit's DRC deck, and every cell but the guard rings passes LVS. signoff's LVS refuses a
+schematic with no device, so the rings are held by an own extraction test and a `tool:` row of
+`signoff/pending`, and the primitives end `SIGNOFF OPEN`. `checks/well_junctions.tcl` writes the
+kit diodes of every cell's wells, which extraction does not see, into `netlist/wells/`. The pump
+itself is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
+which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## 2. Tools
 
@@ -44,6 +48,7 @@ Two commands set up and check everything on a fresh machine.
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
 | `make check` | builds the layouts and runs the project's own tests (`tests/run_tests.tcl`) |
+| `make wells` | writes the well-junction include of every cell into `build/wells/` |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
 
@@ -60,9 +65,10 @@ The folders are listed below.
 
 | Path | Contents |
 |---|---|
-| `magic/` | the `pumpcells` package, the sizes under test and the script that draws them |
+| `magic/` | the `pumpcells` package (`pumpcells.tcl` shared, one file for each primitive family), the sizes under test and the script that draws them |
 | `layout/` | committed Magic views of the primitives, equal to a fresh build |
-| `netlist/` | SPICE schematics of the primitives and their generator |
+| `netlist/` | SPICE schematics of the primitives and their generator, `wells/` the well-junction includes |
+| `checks/` | own checks (`well_junctions.tcl`) |
 | `benches/` | ngspice decks and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
