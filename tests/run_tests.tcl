@@ -181,6 +181,17 @@ proc op_figure {text name} {
     return $value
 }
 
+# Fails unless measured/reference lies within [low, high].
+proc ratio_agree {what measured reference low high} {
+    if {![string is double -strict $measured] || ![string is double -strict $reference] || $reference <= 0} {
+        error "cannot compare '$measured' with '$reference'"
+    }
+    set ratio [expr {double($measured) / $reference}]
+    if {$ratio < $low || $ratio > $high} {
+        error "$what: $measured against $reference (ratio [format %.4f $ratio])"
+    }
+}
+
 # ==============================================================================
 # Test groups, one file each
 # ==============================================================================

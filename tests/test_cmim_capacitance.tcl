@@ -19,9 +19,7 @@ set cmim_tolerance 0.02
 
 # Reads a .param of one .LIB section of a kit library.
 proc kit_lib_param {path section name} {
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
+    set text [read_file $path]
     if {![regexp -nocase "\\.lib\\s+$section\\s*\n(.*?)\\.endl" $text -> body]} {
         error "no section $section in $path"
     }
@@ -34,9 +32,7 @@ proc kit_lib_param {path section name} {
 
 # Reads one parameter of a .model line of a kit library.
 proc kit_model_param {path model name} {
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
+    set text [read_file $path]
     if {![regexp -nocase -line "^\\.model\\s+$model\\s+\\S+\\s*\\((.*)\\)" $text -> body]} {
         error "no model $model in $path"
     }
@@ -58,13 +54,7 @@ proc cmim_hand_ff {carea cjsw w l n} {
 
 proc cmim_agree {bench hand} {
     global cmim_tolerance
-    if {![string is double -strict $bench] || ![string is double -strict $hand] || $hand <= 0} {
-        error "cannot compare '$bench' with '$hand'"
-    }
-    set ratio [expr {double($bench) / $hand}]
-    if {abs($ratio - 1) > $cmim_tolerance} {
-        error "bench $bench fF against hand $hand fF (ratio [format %.4f $ratio])"
-    }
+    ratio_agree "bench fF against hand fF" $bench $hand [expr {1 - $cmim_tolerance}] [expr {1 + $cmim_tolerance}]
 }
 
 proc cmim_test {} {

@@ -4,13 +4,7 @@
 
 # Both figures must agree within 5%, far inside a factor of 2.
 proc ron_agree {bench single} {
-    if {![string is double -strict $bench] || ![string is double -strict $single] || $single <= 0} {
-        error "cannot compare '$bench' with '$single'"
-    }
-    set ratio [expr {double($bench) / $single}]
-    if {$ratio < 1 / 1.05 || $ratio > 1.05} {
-        error "bench $bench ohm against operating point $single ohm (ratio [format %.3f $ratio])"
-    }
+    ratio_agree "bench ohm against operating point ohm" $bench $single [expr {1 / 1.05}] 1.05
 }
 
 proc ron_test {} {

@@ -40,13 +40,7 @@ proc wells_geometry_agree {measured hand} {
 
 # Capacitance within 1%, far inside a factor of 2.
 proc wells_cap_agree {simulated hand} {
-    if {![string is double -strict $simulated] || ![string is double -strict $hand] || $hand <= 0} {
-        error "cannot compare '$simulated' with '$hand'"
-    }
-    set ratio [expr {double($simulated) / $hand}]
-    if {$ratio < 0.99 || $ratio > 1.01} {
-        error "simulated $simulated fF against $hand fF from the hand calculation (ratio [format %.4f $ratio])"
-    }
+    ratio_agree "simulated fF against the hand calculation" $simulated $hand 0.99 1.01
 }
 
 # ==============================================================================
