@@ -14,7 +14,7 @@ MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD     = build
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps layout netlist check signoff clean
+.PHONY: all deps layout netlist check signoff budget clean
 
 all: layout netlist
 
@@ -50,6 +50,13 @@ check: layout
 
 signoff: layout netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# hand analysis of the pump, on the last signoff run of the primitives
+budget:
+	@mkdir -p $(BUILD)
+	@tclsh analysis/pump_budget.tcl >$(BUILD)/budget.txt || { rm -f $(BUILD)/budget.txt; exit 1; }
+	@sed -n '/^summary/,$$p' $(BUILD)/budget.txt
+	@echo "written $(BUILD)/budget.txt"
 
 clean:
 	rm -rf $(BUILD)

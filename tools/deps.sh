@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 set -u
 
-apt_packages="make tcl patch git"
+apt_packages="make tcl tcllib patch git"
 missing=""
 for package in $apt_packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"

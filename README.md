@@ -49,6 +49,7 @@ Two commands set up and check everything on a fresh machine.
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
 | `make check` | builds the layouts and runs the project's own tests (`tests/run_tests.tcl`) |
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
+| `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
 
