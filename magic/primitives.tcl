@@ -15,4 +15,13 @@ set primitive_sizes {
     guard_ring       {kind p w 0.62 h 0.62}
     guard_ring       {kind n w 0.62 h 0.62}
     guard_ring       {kind p w 40.0 h 14.0}
+    lv_delay         {stages 4 drive 1 lp 0.5 load 0.0}
+    lv_delay         {stages 4 drive 2 lp 2.0 load 1.0}
+    lv_delay         {stages 6 drive 4 lp 2.0 load 1.5}
+    lv_nor2          {drive 1}
+    lv_nor2          {drive 2}
+    lv_nor2          {drive 4}
+    lv_delay_nor     {stages 4 drive 1 lp 0.5 load 0.0}
+    lv_delay_nor     {stages 4 drive 2 lp 2.0 load 1.0}
+    lv_delay_nor     {stages 6 drive 4 lp 2.0 load 1.5}
 }
