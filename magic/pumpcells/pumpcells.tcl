@@ -15,6 +15,15 @@ namespace eval pumpcells {
         sg13_hv_pmos 0.50
     }
 
+    # Magic layer of the gate area of each kit device
+    variable gate_layer
+    array set gate_layer {
+        sg13_hv_nmos hvnfet
+        sg13_hv_pmos hvpfet
+        sg13_lv_nmos nfet
+        sg13_lv_pmos pfet
+    }
+
     # ruled dimensions used below (SG13G2 Layout Rules)
     variable rule
     array set rule {
@@ -197,19 +206,20 @@ proc pumpcells::pin {name layer x y} {
 }
 
 # Draws one kit device in a cell of its own and returns the bbox of its gates.
-proc pumpcells::device_cell {cell device w l nf} {
+# options are generator parameters that replace the defaults below.
+proc pumpcells::device_cell {cell device w l nf {options {}}} {
+    variable gate_layer
+    if {![info exists gate_layer($device)]} {
+        error "pumpcells: no gate layer known for device '$device'"
+    }
     fresh_cell $cell
     set params [dict merge [sg13g2::${device}_defaults] [list \
         w $w l $l nf $nf guard 0 topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 doports 0]]
+        viasrc 0 viadrn 0 viagate 0 doports 0] $options]
     sg13g2::${device}_draw $params
     select clear
     box values -1000um -1000um 1000um 1000um
-    if {[string match *pmos $device]} {
-        select area hvpfet
-    } else {
-        select area hvnfet
-    }
+    select area $gate_layer($device)
     set gates [select bbox]
     select clear
     return $gates
