@@ -16,6 +16,6 @@ XP4 n4 n3 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 m=1
 XC4 VDD n4 VDD VDD sg13_lv_pmos w=1.5u l=1.5u ng=1 m=1
 XN5 n5 n4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XP5 n5 n4 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
-XN6 OUT n5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XP6 OUT n5 VDD VDD sg13_lv_pmos w=1.8u l=0.2u ng=1 m=1
+XN6 OUT n5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1
+XP6 OUT n5 VDD VDD sg13_lv_pmos w=1.8u l=0.2u ng=2 m=1
 .ends

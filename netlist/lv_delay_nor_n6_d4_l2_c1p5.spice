@@ -16,15 +16,15 @@ XP4 n4 n3 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 m=1
 XC4 VDD n4 VDD VDD sg13_lv_pmos w=1.5u l=1.5u ng=1 m=1
 XN5 n5 n4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XP5 n5 n4 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
-XN6 OUT n5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XP6 OUT n5 VDD VDD sg13_lv_pmos w=1.8u l=0.2u ng=1 m=1
+XN6 OUT n5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1
+XP6 OUT n5 VDD VDD sg13_lv_pmos w=1.8u l=0.2u ng=2 m=1
 .ends
 
 .subckt lv_nor2_d4 A B Y VDD VSS
-XNA Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XNB Y B VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XPA S A VDD VDD sg13_lv_pmos w=3.6u l=0.2u ng=1 m=1
-XPB Y B S VDD sg13_lv_pmos w=3.6u l=0.2u ng=1 m=1
+XNA Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1
+XNB Y B VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1
+XPA S A VDD VDD sg13_lv_pmos w=3.6u l=0.2u ng=3 m=1
+XPB Y B S VDD sg13_lv_pmos w=3.6u l=0.2u ng=3 m=1
 .ends
 
 .subckt lv_delay_nor_n6_d4_l2_c1p5 IN B OUT Y VDD VSS
