@@ -3,10 +3,10 @@ pumpcells primitives
 =======================================
 
 The pumpcells package draws the layout primitives of the pulse pump around the kit's Magic
-device generators: the hv switches of every stage, the pump capacitor and the guard ring. A
-script of its own sizes the well junctions that extraction does not see. Every cell passes the kit's DRC deck
-and LVS against its own schematic in ``signoff run signoff/primitives.toml``, with the exception
-given in section 3.4.
+device generators: the hv switches of every stage, the pump capacitor, the guard ring, and the lv
+delay cell and NOR of the sequencer. A script of its own sizes the well junctions that extraction
+does not see. Every cell passes the kit's DRC deck and LVS against its own schematic in
+``signoff run signoff/primitives.toml``, with the exception given in section 3.4.
 
 1. hv switches
 ==============
@@ -89,7 +89,7 @@ The bench ``benches/switch_char.sp`` runs on the extracted cells at every corner
 primitives' limits. On-resistance is taken at VDD 0.8 V of gate drive (PMOS gate at VSS with its
 source at VDD, pair gates at VDD) and 50 mV across the switch. Off current is taken with VDD
 across the switch and the gates off, and the pair's MN3 gate at VDD. Each device instance has the
-kit diodes of its wells beside it, from the includes of section 4 on the same nodes. Every figure
+kit diodes of its wells beside it, from the includes of section 5 on the same nodes. Every figure
 below comes from the run ``signoff run signoff/primitives.toml`` of 2026-12-23 with the
 well-junction includes in the bench. That run ended SIGNOFF OPEN, open only on the LVS of the
 guard rings (section 3.4).
@@ -176,7 +176,7 @@ of the same size at the same bias (``tests/cases/ron_op.sp``, 18750.7 ohm), and 
 5%.
 
 Not covered yet: the bench is a DC operating point, so the well junctions enter its figures
-through their leakage only. Their capacitance (section 4) loads the pump's nodes in the pulse and
+through their leakage only. Their capacitance (section 5) loads the pump's nodes in the pulse and
 timing benches, which are not built yet. The bench holds ISO at VDD or at the blocked voltage,
 while the pump ties ISO to the pair's own MID node (Pulse Charge Pump on SG13G2: Architecture,
 section 5), so the blocking figures of section 1.4 are not yet those of the pump's connection.
@@ -323,7 +323,7 @@ of 2, and with a garbled or missing figure. In the pump the bottom plate moves, 
 the substrate (0.8% of C_k) loads the node that drives it.
 
 3. guard_ring
-============
+=============
 
 3.1 Design
 ----------
@@ -406,7 +406,200 @@ All three pass the kit's DRC deck in that run. signoff's LVS refuses a schematic
 port and no device, and it checks that the ring's diffusion and Metal1 in the saved cell each
 form one piece around the box.
 
-4. Well junctions
+4. lv delay cell and NOR
+========================
+
+4.1 Design
+----------
+
+The sequencer of the pump is built from two lv cells and their combination. lv_delay is a
+non-inverting chain of ``stages`` inverters. The first stages - 2 are slow inverters, each with a
+minimum NMOS, a long narrow PMOS and a gate load on its output, a square sg13_lv_pmos of side
+``load`` whose source, drain and bulk lie on VDD. A small buffer and an output inverter of the
+chosen drive follow. lv_nor2 is a 2-input NOR with two NMOS in parallel and two PMOS in series,
+the PMOS of input A on the VDD side. lv_delay_nor is the delay cell driving input A of the NOR, so
+that Y = NOR(OUT, B), and it keeps OUT as a port.
+
+In the kit's models the lv NMOS leaks more when it is drawn longer, while the lv PMOS leaks less.
+Every NMOS therefore stays at the least length, and the delay is set by the length of the slow
+PMOS and by the gate loads. The slow stages pull up through the long PMOS and discharge through
+the short NMOS, so their count is kept even: each pair of slow stages then has one slow rise in
+the path of either input edge. The devices of the schematics are listed below.
+
+============ =========================== ======================= =======================
+Instances    Function                    NMOS W / L (um)         PMOS W / L (um)
+============ =========================== ======================= =======================
+XN1, XP1 ... slow inverters, stages - 2  0.15 / 0.13             0.15 / lp
+XC1 ...      gate load on each slow node none                    load / load
+next pair    buffer                      0.15 / 0.13             0.30 / 0.20
+last pair    output inverter             drive x 0.30 / 0.13     drive x 0.45 / 0.20
+XNA, XNB     NOR pull-down, in parallel  drive x 0.30 / 0.13     none
+XPA, XPB     NOR pull-up, in series      none                    drive x 0.90 / 0.20
+============ =========================== ======================= =======================
+
+4.2 Ports
+---------
+
+The ports of lv_delay are listed below.
+
+====== ========= ==============================================================
+Port   Layer     Function
+====== ========= ==============================================================
+IN     Metal1    input, gates of the first inverter
+OUT    Metal2    output, IN delayed and not inverted
+VDD    Metal1    supply rail, n-well ties
+VSS    Metal1    ground rail, substrate ties
+====== ========= ==============================================================
+
+The ports of lv_nor2 are listed below.
+
+====== ========= ==============================================================
+Port   Layer     Function
+====== ========= ==============================================================
+A      Metal1    input, gates of XNA and of XPA (VDD side)
+B      Metal1    input, gates of XNB and of XPB (output side)
+Y      Metal2    output, NOR of A and B
+VDD    Metal1    supply rail, n-well ties
+VSS    Metal1    ground rail, substrate ties
+====== ========= ==============================================================
+
+The ports of lv_delay_nor are listed below.
+
+====== ========= ==============================================================
+Port   Layer     Function
+====== ========= ==============================================================
+IN     Metal1    input of the delay cell
+B      Metal1    input B of the NOR
+OUT    Metal1    delayed IN, which drives input A of the NOR
+Y      Metal2    output, NOR of OUT and B
+VDD    Metal1    supply rail, n-well ties
+VSS    Metal1    ground rail, substrate ties
+====== ========= ==============================================================
+
+4.3 Parameters and sizes
+------------------------
+
+lv_delay and lv_delay_nor take a dict with the keys stages (2 to 12), drive (1 to 8), lp
+(0.13 um to 4.0 um) and load (0 or 0.5 um to 4.0 um). stages must be even, because an odd count
+would invert. A load under 0.5 um other than none is refused. lv_nor2 takes drive alone, and
+lv_delay_nor gives its NOR the drive of its delay cell. A value off the 0.005 um grid, a value out
+of range, and a missing, unknown or garbled key are refused with a message that names the
+parameter.
+
+A device wider than a finger of the row (0.6 um for an NMOS, 1.5 um for a PMOS) is split into the
+fewest equal fingers whose width lies on the grid, and its schematic carries that ng. A load that
+cannot be split that way is refused. For example, 1.535 um is 307 grid steps, a prime, while
+1.505 um becomes seven fingers of 0.215 um. The cell names carry the parameters, for example
+``lv_delay_n6_d4_l2_c1p5``, ``lv_nor2_d4`` and ``lv_delay_nor_n6_d4_l2_c1p5``.
+
+The sizes under test are given below. The width is that of the drawn rails, and every cell is
+4.77 um high (section 4.4). The area is the one that signoff measured in the run of section 4.5,
+whose bounding box adds 0.03 um of implant below the VSS tie.
+
+=============================== ====== ===== ===== ====== ========== ========== ===================
+Cell                            stages drive lp    load   Width (um) Area (um2) Split into fingers
+                                             (um)  (um)
+=============================== ====== ===== ===== ====== ========== ========== ===================
+lv_delay_n4_d1_l0p5_c0          4      1     0.5   0      5.49       26.35      none
+lv_delay_n4_d2_l2_c1            4      2     2.0   1.0    12.27      58.90      none
+lv_delay_n6_d4_l2_c1p5          6      4     2.0   1.5    24.53      117.7      output NMOS and PMOS, 2 each
+lv_nor2_d1                             1                  2.59       12.43      none
+lv_nor2_d2                             2                  3.75       18.00      PMOS, 2 each
+lv_nor2_d4                             4                  4.91       23.57      NMOS 2, PMOS 3 each
+lv_delay_nor_n4_d1_l0p5_c0      4      1     0.5   0      8.08       38.78      none
+lv_delay_nor_n4_d2_l2_c1        4      2     2.0   1.0    16.02      76.90      NOR PMOS, 2 each
+lv_delay_nor_n6_d4_l2_c1p5      6      4     2.0   1.5    29.44      141.3      as its children
+=============================== ====== ===== ===== ====== ========== ========== ===================
+
+4.4 Layout
+----------
+
+Every lv cell is one row in the manner of a standard cell, so that cells abut and can stand in a
+strip under the pump capacitor. The levels of the row are given below, from the bottom of the VSS
+tie.
+
+============================================== ==============
+Level                                          y (um)
+============================================== ==============
+VSS rail, Metal1 over a p+ substrate tie       0 to 0.30
+lowest NMOS channel edge                       0.63
+NMOS gate contacts, centre                     1.45
+track (Metal1 gate bars, Metal2 drain bars)    1.71 to 1.92
+n-well, lower edge                             1.71
+PMOS gate contacts, centre                     2.18
+highest PMOS channel edge                      3.90
+VDD rail, Metal1 over an n+ well tie           4.23 to 4.53
+n-well, upper edge                             4.77
+============================================== ==============
+
+A gate keeps 0.33 um from the tie below or above it (pSD.j and pSD.i, 0.30 um, with the
+implant's enclosure of the tie, as Magic's rules combine them). The gate contacts keep the Metal1 space (M1.b) from the bars of the track.
+Every device comes from the kit's generator in a cell of its own, with its gate contacts facing
+the track and its fingers joined by the generator's Metal1 gate strap. These cells are named by
+size (for example ``lv_pmos_w1p5_l1p5_f1``), are shared by all lv cells and are committed in
+``layout`` with the others.
+
+The NMOS and PMOS of an inverter or of a NOR input share one gate centre, and one Metal1 stub
+joins their gate contacts across the track. Source columns on a rail run on Metal1 into the rail.
+Every other column gets a Via1 and a Metal2 strap to its net's bar on the track. The Metal1 under
+such a via is 0.315 um long and grows away from the gate contacts, for the least Metal1 area
+(M1.d). In lv_delay the Metal2 bar of each node ends in a Via1 to the Metal1 bar that feeds the
+next gates and the node's gate load, placed right of the stage's own gate stub. The next stage is
+moved right until its drains keep the Metal2 space from that via. In lv_nor2 the node between
+the series PMOS runs on a Metal2 bar over the VDD rail.
+
+The kit's generator widens the Metal1 of a short gate contact for its area. On a dogbone device
+(a finger under 0.3 um) that Metal1 can then lie 0.145 um from the diffusion contacts, under
+M1.b (the 0.15 um by 0.5 um PMOS of lv_delay_n4_d1_l0p5_c0 is one). The primitive measures each
+device after drawing it and draws it again with the gate contact further out
+(``gate_to_polycont``) until the space holds. A corner is held to the space in both directions,
+as Magic's own rules check it, which also moves the contact of the 2 um long slow PMOS.
+
+The ties run across the whole cell, so every diffusion lies within the row's height of its tie,
+far inside the 20 um of LU.a and LU.b. The ties stop 0.24 um short of the cell's sides, and
+devices keep half a diffusion space (NMOS) or the n-well's enclosure (PMOS) from them, so that
+cells abut with their rails and n-wells joined. lv_delay_nor places its two children side by side
+in this way, without flattening them. A Via1 on the delay cell's output bar and a Metal1 bar on the
+track carry OUT to the NOR's input A, and the combined cell repeats the children's metal under
+each of its labels.
+
+4.5 Checks
+----------
+
+All nine cells pass the kit's DRC deck and LVS in the run ``signoff run signoff/primitives.toml``
+of 2026-12-24. signoff's LVS flattens lv_delay_nor and compares the gate loads like any other
+device, for example four 1.5 um by 1.5 um PMOS on each side in lv_delay_n6_d4_l2_c1p5. No row of
+``signoff/primitives.toml`` applies to these cells yet.
+
+``make check`` runs ``tests/magic_params_lv.tcl`` in Magic. It refuses an odd stages, a load of
+0.005 um, 0.25 um and 0.495 um, a load that cannot be split into fingers, missing, unknown and
+garbled keys, and every key just past its range, including a drive of 0 and 9. It checks the
+finger counts on either side of each limit, the clearance of the gate contacts with the pad on
+either side of the contacts and just inside and outside 0.18 um, and a garbled schematic line.
+It draws eight more sizes (two stages, twelve stages, the least load, a load split into fingers,
+drives of 3 and 8) and requires every port as a label on metal and the same row height in each.
+
+The well-junction includes (section 5) give each cell one ddnwpsub, its n-well on VDD. Their
+areas and perimeters are given below.
+
+=============================== ============== ==============
+Cell                            n-well (um2)   perimeter (um)
+=============================== ============== ==============
+lv_delay_n4_d1_l0p5_c0          16.80          17.10
+lv_delay_n4_d2_l2_c1            37.55          30.66
+lv_delay_n6_d4_l2_c1p5          75.06          55.18
+lv_nor2_d1                      7.93           11.30
+lv_nor2_d2                      11.48          13.62
+lv_nor2_d4                      15.02          15.94
+lv_delay_nor_n4_d1_l0p5_c0      24.72          22.28
+lv_delay_nor_n4_d2_l2_c1        49.02          38.16
+lv_delay_nor_n6_d4_l2_c1p5      90.09          65.00
+=============================== ============== ==============
+
+Each is the cell's width times the 3.06 um of the n-well (lv_nor2_d1: 2.59 um x 3.06 um). The
+combined cell's well is one piece across both children.
+
+5. Well junctions
 =================
 
 Magic's extraction rules for the kit give the n-well, p-well and nBuLay nets no junction, and the
@@ -483,7 +676,7 @@ terminals exchanged, which are forward-biased at 1 V (60.5 fF and 59.9 fF). A ce
 wells, a missing, a garbled and a non-.mag layout, and a well on no labelled net are tested as
 well. Only the top cell's labels name nets, and wells must be Manhattan.
 
-5. Faults
+6. Faults
 =========
 
 Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project before it

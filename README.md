@@ -12,8 +12,9 @@ the same primitives follow in the next release.
 ## 1. Status
 
 The hv switch pair (S_GND), the well-tied hv PMOS (S_VDD and S_CPL), the MIM capacitor array
-(C_k) and the guard ring are drawn at three sizes each, in `signoff/primitives.toml`. Every cell
-passes the kit's DRC deck, and every cell but the guard rings passes LVS. signoff's LVS refuses a
+(C_k), the guard ring, and the lv delay cell, NOR and their combination for the sequencer are
+drawn at three sizes each, in `signoff/primitives.toml`. Every cell passes the kit's DRC deck, and
+every cell but the guard rings passes LVS. signoff's LVS refuses a
 schematic with no device, so the rings are held by an own extraction test and a `tool:` row of
 `signoff/pending`, and the primitives end `SIGNOFF OPEN`. `checks/well_junctions.tcl` writes the
 kit diodes of every cell's wells, which extraction does not see, into `netlist/wells/`. The pump
