@@ -161,9 +161,11 @@ if {[catch {exec tclsh netlist/write_primitives.tcl $net_out 2>@1} output]} {
 # Figures from signoff sim and ngspice
 # ==============================================================================
 
+# A bench with a row held at 27 C also prints "tt temp=27", the same
+# conditions as tt itself, and may print only that line.
 proc bench_figure {text bench name} {
     foreach line [split $text \n] {
-        if {[regexp "^$bench tt: (.*)$" $line -> figures]} {
+        if {[regexp "^$bench tt(?: temp=27)?: (.*)$" $line -> figures]} {
             foreach item [split $figures ,] {
                 if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> key value] && $key eq $name} {
                     return $value

@@ -2,11 +2,11 @@
 # test_lv_delay.tcl   lv delay cell against a flat deck of kit devices
 # ------------------------------------------------------------------------------
 
-# The bench runs on the extracted lv_delay_n4_d2_l2_c1, the flat deck on the
-# same devices with no wiring. Each slow node carries the 1 um by 1 um gate
-# of its load PMOS, so the wiring should add a few percent at most, and both
-# edges must agree within 10%. At tt the fall is 1.19 times the rise, so a
-# swapped edge fails both comparisons, and so does a factor of 2.
+# The bench runs on the schematic of lv_delay_n4_d2_l2_c1 and the flat deck
+# on the same devices, so only the measurement differs, and both edges must
+# agree within 10%. At tt the fall is 1.19 times the rise, so a swapped edge
+# fails both comparisons, and so does a factor of 2. The wiring of the layout
+# is left to signoff, which runs the bench on the extracted cells.
 set lv_tolerance 0.10
 
 proc lv_agree {what bench flat} {
@@ -23,7 +23,7 @@ proc lv_edges_apart {rise fall} {
 
 proc lv_delay_test {} {
     global work
-    if {[catch {exec timeout 600 signoff sim signoff/primitives.toml lv --corner tt 2>@1} sim]} {
+    if {[catch {exec timeout 600 signoff sim signoff/primitives.toml lv --corner tt --schematic 2>@1} sim]} {
         error "signoff sim failed: [string range $sim end-400 end]"
     }
     # signoff sim lists only the first 30 figures of each corner on its line
