@@ -38,22 +38,39 @@ and its parts are listed in ``signoff/pending``.
        1.4 and 4). The pump benches and well_forward_v are not built.
      - script closed, pump benches open
    * - 6. Rise time at ss_cold and the parasitic budget
-     - Partly: rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5%
-       at ss_cold (221.9 kOhm·um in the run ``signoff run signoff/primitives.toml`` of 2026-12-23). The parasitic budget needs the hand analysis.
-     - switch resistance closed, budget open
+     - Rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5% at
+       ss_cold (221.9 kOhm·um in the run ``signoff run signoff/primitives.toml`` of 2026-12-23).
+       The hand analysis (``make budget`` on that run, hand analysis datasheet) counts the MIM
+       plates, junctions, channels, n-wells and wiring: 168.7 fF on each A node and 109.4 fF on
+       each O node with 60 um switches. It estimates a peak of 3.259 at the least (ff_hot) and a
+       rise of 101.0 ns at ss_cold with settling delays of 3.56, 9.55, 16.42 and 24.29 ns, which
+       misses rise_ns by 1.0 ns. A step simulation at ss_cold shows the settling delays of stages 5
+       and 4 too short for their steps (3.85 ns and 5.86 ns to 63%).
+     - budget written, rise estimate misses at ss_cold; the schematic study sizes the delays
    * - 7. Narrow MP2 against the rise row
      - None yet. mp2_narrow needs the pump and the pulse bench.
      - open, fault not built
    * - 8. Elmore comparison
-     - None yet. The hand analysis and its step simulation are not written.
-     - open, hand analysis not written
+     - The hand analysis prints model (1) and a second figure with S_VDD_k, and ``make check``
+       compares both, stage by stage, with the 63% time of a step simulation of the chain at tt
+       built from the primitives' netlists (hand analysis datasheet, section 4). The simulation
+       reads 3.14 times model (1) at stage 5 and 0.96 times at stage 1, not the 1.35 to 2.3 of
+       the finding, because MP2 runs saturated with one VDD of drive and C_k holds A_k while
+       S_VDD_k refills it. Five of the ten comparisons miss the band of 1/1.3 to 1.3 and are listed
+       in ``tests/misses.txt``, with a sixth on a copy of the chain with resistor switches.
+     - comparison built, five stage comparisons missed and listed
    * - 9. Thresholds used for the switch events
      - None yet. The timing bench will read each threshold from a reference device.
      - open, timing bench not built
    * - 10. Standby at the fast, hot crossing
-     - None yet. The lv delay cells are not drawn. The hv off currents at 27 C are in the
-       primitives datasheet (12.9 pA for the 100 um PMOS at ff, same run).
-     - open, lv cells not drawn
+     - The lv cells keep every NMOS at the least length and size, and set their delay with long,
+       narrow PMOS and PMOS gate loads, because the kit's lv NMOS leaks more when drawn longer.
+       Rows lv_leak_* hold each combined delay and NOR cell to 2 nA at 27 C, and the worst is 0.86
+       nA (lv_delay_nor_n6_d4_l2_c1p5 at ff) in ``signoff run signoff/primitives.toml`` of
+       2026-12-24. At ff and 85 C the same cells draw 2.2 nA to 6.4 nA (primitives datasheet,
+       section 4.5), so fifteen of the smallest would take 35 nA of the 62 nA. The crossing run
+       of the pump is not built.
+     - lv cells closed at 27 C, crossing open
    * - 11. CI time
      - A whole ``.ci/run`` on a clean clone took 18 s on 8 cores on 2026-12-23 (tests and both
        configurations). The pump benches are not timed yet.

@@ -563,13 +563,192 @@ in this way, without flattening them. A Via1 on the delay cell's output bar and 
 track carry OUT to the NOR's input A, and the combined cell repeats the children's metal under
 each of its labels.
 
-4.5 Checks
+4.5 Characterisation
+--------------------
+
+The bench ``benches/lv_char.sp`` runs the nine lv cells, each from a supply source of its own and
+with the kit diodes of its wells from its well-junction include. One input drives every cell. It
+rises at 10 ns and falls at 210 ns, each edge a 100 ps ramp from rail to rail, and every output
+port carries 10 fF to ground. Delays run from 50% of VDD at the input to 50% of VDD at the output,
+and rise and fall name the edge at the output. The cells are driven as listed below.
+
+====================== ====================== ============ ==========================================
+Cell                   Switched input         Other input  Delay measured
+====================== ====================== ============ ==========================================
+lv_delay               IN                                  IN to OUT
+lv_nor2                A                      B on VSS     A to Y
+lv_nor2, second copy   B                      A on VSS     B to Y
+lv_delay_nor           IN                     B on VSS     IN to Y (OUT loaded with 10 fF as well)
+====================== ====================== ============ ==========================================
+
+The supply leakage is the VDD current of each cell at an operating point, once with the input low
+and once with it high, with B on VSS in both. A transient average does not settle within a
+practical run, because with A high the node between the two PMOS of a NOR discharges only through
+the off upper PMOS. The transient uses gear integration with trtol=1 and a largest step of 0.5 ns,
+which keeps the delays within 1.1% of a run at 20 ps steps, where the default integration is up
+to 4.2% off for the sub-ns delays. ngspice puts gmin across every junction of the kit's well
+diodes, 3.2 pA for one ddnwpsub at 0.8 V, which is more than a whole cell draws at ss_cold, so the
+bench lowers gmin to 1e-18. No delay moves.
+
+Every figure of this section comes from the extracted cells in the run ``signoff run
+signoff/primitives.toml`` of 2026-12-24, at each corner's own temperature unless a table says
+27 C. The delays of the delay cells from IN to OUT are given below in ns.
+
+=============================== ======= ======= ======= ======= =======
+Cell, edge                      tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_delay_n4_d1_l0p5_c0 rise     1.26    1.81    0.895   1.21    1.34
+lv_delay_n4_d1_l0p5_c0 fall     1.30    1.91    0.911   1.29    1.34
+lv_delay_n4_d2_l2_c1 rise       10.3    12.3    7.86    9.73    10.9
+lv_delay_n4_d2_l2_c1 fall       12.7    14.9    9.85    12.0    13.6
+lv_delay_n6_d4_l2_c1p5 rise     40.2    46.2    31.4    37.9    42.8
+lv_delay_n6_d4_l2_c1p5 fall     43.3    49.3    34.1    40.7    46.3
+=============================== ======= ======= ======= ======= =======
+
+The wiring of the layout makes the extracted cells slower than their schematics, by 47% for
+lv_delay_n4_d1_l0p5_c0 (1.26 ns against 0.856 ns at tt) and by 15% for lv_delay_n4_d2_l2_c1
+(10.3 ns against 8.96 ns), the schematic figures from ``signoff sim signoff/primitives.toml lv
+--schematic`` of the same day. The delays spread 1.5 times (lv_delay_n6_d4_l2_c1p5) to 2.1 times
+(lv_delay_n4_d1_l0p5_c0) from ff_hot to ss_cold, less than the hv switches, so the settling delay
+is shortest against the switches' time constants at ss_cold.
+
+The delays of the NORs are given below in ns.
+
+=============================== ======= ======= ======= ======= =======
+Cell, input, edge               tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_nor2_d1 A rise               0.424   0.561   0.315   0.370   0.483
+lv_nor2_d1 A fall               0.285   0.490   0.194   0.350   0.235
+lv_nor2_d1 B rise               0.396   0.535   0.289   0.344   0.453
+lv_nor2_d1 B fall               0.258   0.445   0.175   0.314   0.215
+lv_nor2_d2 A rise               0.269   0.349   0.203   0.237   0.304
+lv_nor2_d2 A fall               0.189   0.299   0.135   0.226   0.159
+lv_nor2_d2 B rise               0.241   0.322   0.177   0.210   0.274
+lv_nor2_d2 B fall               0.164   0.261   0.117   0.193   0.141
+lv_nor2_d4 A rise               0.192   0.242   0.148   0.170   0.215
+lv_nor2_d4 A fall               0.140   0.216   0.102   0.166   0.119
+lv_nor2_d4 B rise               0.166   0.220   0.124   0.147   0.187
+lv_nor2_d4 B fall               0.118   0.182   0.0869  0.138   0.103
+=============================== ======= ======= ======= ======= =======
+
+The delays of the combined cells from IN to Y are given below in ns. The NOR inverts, so a rise
+at Y follows a fall at IN.
+
+=============================== ======= ======= ======= ======= =======
+Cell, edge                      tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_delay_nor_n4_d1_l0p5_c0 rise 1.94    2.92    1.35    1.91    2.01
+lv_delay_nor_n4_d1_l0p5_c0 fall 1.94    2.92    1.34    1.93    1.99
+lv_delay_nor_n4_d2_l2_c1 rise   13.1    15.6    10.2    12.4    14.0
+lv_delay_nor_n4_d2_l2_c1 fall   10.8    13.1    8.26    10.3    11.4
+lv_delay_nor_n6_d4_l2_c1p5 rise 43.7    49.9    34.4    41.1    46.7
+lv_delay_nor_n6_d4_l2_c1p5 fall 40.8    46.8    31.9    38.5    43.4
+=============================== ======= ======= ======= ======= =======
+
+The supply leakage with the input low is given below in pA, at each corner's own temperature.
+The bench prints it in nA.
+
+=============================== ======= ======= ======= ======= =======
+Cell                            tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_delay_n4_d1_l0p5_c0          14.8    0.450   1489    25.4    23.7
+lv_delay_n4_d2_l2_c1            37.6    5.28    1763    63.6    37.5
+lv_delay_n6_d4_l2_c1p5          110     20.1    3251    191     87.0
+lv_nor2_d1                      15.6    1.59    815     14.7    29.0
+lv_nor2_d2                      34.3    3.17    1569    30.5    61.9
+lv_nor2_d4                      69.6    6.59    3141    62.8    124
+lv_delay_nor_n4_d1_l0p5_c0      30.5    2.04    2304    40.2    52.7
+lv_delay_nor_n4_d2_l2_c1        71.8    8.45    3331    94.1    99.4
+lv_delay_nor_n6_d4_l2_c1p5      180     26.7    6391    253     211
+=============================== ======= ======= ======= ======= =======
+
+The supply leakage with the input high is given below in pA, at each corner's own temperature.
+
+=============================== ======= ======= ======= ======= =======
+Cell                            tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_delay_n4_d1_l0p5_c0          14.9    0.536   1363    23.1    25.5
+lv_delay_n4_d2_l2_c1            40.3    5.68    1711    56.1    51.5
+lv_delay_n6_d4_l2_c1p5          114     21.0    3139    163     124
+lv_nor2_d1                      10.3    0.00933 802     27.0    3.80
+lv_nor2_d2                      20.7    0.0186  1604    53.9    7.59
+lv_nor2_d4                      38.6    0.0344  2962    98.6    14.4
+lv_delay_nor_n4_d1_l0p5_c0      25.7    0.622   2168    50.5    30.0
+lv_delay_nor_n4_d2_l2_c1        62.4    5.92    3323    111     61.6
+lv_delay_nor_n6_d4_l2_c1p5      156     21.5    6116    264     143
+=============================== ======= ======= ======= ======= =======
+
+The supply leakage of the combined cells at 27 C, the condition of the pump's standby row, is
+given below in pA, first with the input low and then with it high.
+
+=============================== ======= ======= ======= ======= =======
+Cell, input low                 tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_delay_nor_n4_d1_l0p5_c0      30.5    4.12    232     40.2    52.7
+lv_delay_nor_n4_d2_l2_c1        71.8    13.8    392     94.1    99.4
+lv_delay_nor_n6_d4_l2_c1p5      180     40.3    860     253     211
+=============================== ======= ======= ======= ======= =======
+
+=============================== ======= ======= ======= ======= =======
+Cell, input high                tt      ss_cold ff_hot  sf      fs
+=============================== ======= ======= ======= ======= =======
+lv_delay_nor_n4_d1_l0p5_c0      25.7    3.02    202     50.5    30.0
+lv_delay_nor_n4_d2_l2_c1        62.4    11.6    357     111     61.6
+lv_delay_nor_n6_d4_l2_c1p5      156     35.1    753     264     143
+=============================== ======= ======= ======= ======= =======
+
+At ff and 85 C the NMOS at the least length carry most of the leakage, and the 0.20 um PMOS of
+the buffer, output and NOR stages add 0.89 nA/um (single devices with 0.8 V across them). Fifteen
+lv_delay_nor_n4_d1_l0p5_c0 cells, one for each switch command of the pump, would draw 35 nA
+there, more than half of the 62 nA of the standby row. That crossing is not a corner of the
+specification, and the pump's crossings study will judge it.
+
+4.6 Rows
+--------
+
+The rows of ``signoff/primitives.toml`` for the lv cells are listed below. Every row holds in the
+run named in section 4.5.
+
+==================== ======================================== ============== ================== ================
+Row                  Figure                                   Limit          Worst, where       Condition
+==================== ======================================== ============== ================== ================
+lv_delay_rise_n4_d1  lv.delay_rise_n4_d1_l0p5_c0_ns           at least 0.5   0.895, ff_hot      every corner
+lv_delay_fall_n4_d1  lv.delay_fall_n4_d1_l0p5_c0_ns           at least 0.5   0.911, ff_hot      every corner
+lv_leak_low_n4_d1    lv.leak_low_nor_n4_d1_l0p5_c0_na         at most 2 nA   0.232, ff_hot      27 C
+lv_leak_high_n4_d1   lv.leak_high_nor_n4_d1_l0p5_c0_na        at most 2 nA   0.202, ff_hot      27 C
+lv_leak_low_n4_d2    lv.leak_low_nor_n4_d2_l2_c1_na           at most 2 nA   0.392, ff_hot      27 C
+lv_leak_high_n4_d2   lv.leak_high_nor_n4_d2_l2_c1_na          at most 2 nA   0.357, ff_hot      27 C
+lv_leak_low_n6_d4    lv.leak_low_nor_n6_d4_l2_c1p5_na         at most 2 nA   0.860, ff_hot      27 C
+lv_leak_high_n6_d4   lv.leak_high_nor_n6_d4_l2_c1p5_na        at most 2 nA   0.753, ff_hot      27 C
+==================== ======================================== ============== ================== ================
+
+The non-overlap of a stage is one lv_delay_n4_d1_l0p5_c0 of the rising-edge chain, a NOR and the
+stage's drivers, and the hand analysis gives it 1 ns. The cell alone must give half of that at
+every corner, so that the spacing does not rest on the driver skew. The standby row of the pump
+allows 62 nA from VDD at 0.8 V at 27 C and every process corner. Half of it goes to the lv timing,
+which makes one NOR command for each of the 15 switches of five stages, so each combined cell may
+draw 2 nA.
+
+``make check`` compares the delays of lv_delay_n4_d2_l2_c1 at tt with a second simulation
+(``tests/test_lv_delay.tcl``). The bench runs on the cell's schematic through ``signoff sim
+--schematic``, and the deck ``tests/cases/lv_delay_flat.sp`` writes the same ten kit devices out
+flat, with the bench's input edges and load, and measures both edges with ``meas`` at 20 ps steps
+and the default integration. Each edge must agree with its own within 10%. At tt the fall is 1.19
+times the rise, so a swapped edge fails both comparisons, and the test also fails when the flat
+deck's two edges lie within the tolerance of each other. In ``make check`` of 2026-12-24 the
+bench gave 8.958 ns and 10.690 ns and the flat deck 8.987 ns and 10.751 ns. The comparison itself
+is checked at 9.9% and 10.1% on either side, at a factor of 2 both ways, with the two edges
+exchanged, and with a missing or garbled figure.
+
+Input edges other than 100 ps, loads other than 10 fF, input B of the combined cell and VDD 1.2 V
+are not characterised.
+
+4.7 Checks
 ----------
 
 All nine cells pass the kit's DRC deck and LVS in the run ``signoff run signoff/primitives.toml``
 of 2026-12-24. signoff's LVS flattens lv_delay_nor and compares the gate loads like any other
-device, for example four 1.5 um by 1.5 um PMOS on each side in lv_delay_n6_d4_l2_c1p5. No row of
-``signoff/primitives.toml`` applies to these cells yet.
+device, for example four 1.5 um by 1.5 um PMOS on each side in lv_delay_n6_d4_l2_c1p5.
 
 ``make check`` runs ``tests/magic_params_lv.tcl`` in Magic. It refuses an odd stages, a load of
 0.005 um, 0.25 um and 0.495 um, a load that cannot be split into fingers, missing, unknown and

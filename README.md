@@ -14,11 +14,12 @@ the same primitives follow in the next release.
 The hv switch pair (S_GND), the well-tied hv PMOS (S_VDD and S_CPL), the MIM capacitor array
 (C_k), the guard ring, and the lv delay cell, NOR and their combination for the sequencer are
 drawn at three sizes each, in `signoff/primitives.toml`. Every cell passes the kit's DRC deck, and
-every cell but the guard rings passes LVS. signoff's LVS refuses a
-schematic with no device, so the rings are held by an own extraction test and a `tool:` row of
+every cell but the guard rings passes LVS. signoff's LVS refuses a schematic with no device, so the rings are held by an own extraction test and a `tool:` row of
 `signoff/pending`, and the primitives end `SIGNOFF OPEN`. `checks/well_junctions.tcl` writes the
-kit diodes of every cell's wells, which extraction does not see, into `netlist/wells/`. The pump
-itself is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
+kit diodes of every cell's wells, which extraction does not see, into `netlist/wells/`. The hand
+analysis (`analysis/pump_budget.tcl`, `doc/budget.rst`) estimates the stage time constants, the
+settling delays, the peak and the rise of the pump from the primitives' figures. The pump itself
+is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
@@ -71,6 +72,7 @@ The folders are listed below.
 | `layout/` | committed Magic views of the primitives, equal to a fresh build |
 | `netlist/` | SPICE schematics of the primitives and their generator, `wells/` the well-junction includes |
 | `checks/` | own checks (`well_junctions.tcl`) |
+| `analysis/` | hand analysis of the pump (`pump_budget.tcl`) |
 | `benches/` | ngspice decks and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
