@@ -60,13 +60,13 @@ proc budget::slurp {path what} {
 # Inputs
 # ==============================================================================
 
-# values.csv of signoff: row,where,value,unit,netlist. Lines starting with #
-# are skipped, so a copy can carry a header naming its run.
-proc budget::read_values {path} {
-    set values [dict create]
+# Returns number, line and fields of every record after the header, which
+# must name the columns. Blank lines and lines starting with # are skipped.
+proc budget::csv_records {path what columns} {
+    set records {}
     set header 0
     set number 0
-    foreach line [split [slurp $path "values file"] \n] {
+    foreach line [split [slurp $path $what] \n] {
         incr number
         set line [string trimright $line \r]
         if {[string trim $line] eq "" || [string match #* $line]} {
@@ -74,12 +74,25 @@ proc budget::read_values {path} {
         }
         set fields [csv::split $line]
         if {!$header} {
-            if {$fields ne {row where value unit netlist}} {
-                fail "$path line $number: expected the header 'row,where,value,unit,netlist', found '$line'"
+            if {$fields ne $columns} {
+                fail "$path line $number: expected the header '[join $columns ,]', found '$line'"
             }
             set header 1
             continue
         }
+        lappend records $number $line $fields
+    }
+    if {!$header} {
+        fail "$path holds no header and no row"
+    }
+    return $records
+}
+
+# values.csv of signoff: row,where,value,unit,netlist. Lines starting with #
+# are skipped, so a copy can carry a header naming its run.
+proc budget::read_values {path} {
+    set values [dict create]
+    foreach {number line fields} [csv_records $path "values file" {row where value unit netlist}] {
         lassign $fields row where value unit netlist
         if {[llength $fields] != 5 || $row eq "" || $where eq "" || ![number $value]} {
             fail "$path line $number: cannot parse '$line'"
@@ -88,9 +101,6 @@ proc budget::read_values {path} {
             fail "$path line $number: row $row at $where is given twice"
         }
         dict set values $row $where [list $value $unit $netlist]
-    }
-    if {!$header} {
-        fail "$path holds no header and no row"
     }
     return $values
 }
@@ -144,22 +154,7 @@ proc budget::read_nodes {path} {
     variable node_columns
     variable stages
     set nodes [dict create]
-    set header 0
-    set number 0
-    foreach line [split [slurp $path "node table"] \n] {
-        incr number
-        set line [string trimright $line \r]
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        set fields [csv::split $line]
-        if {!$header} {
-            if {$fields ne $node_columns} {
-                fail "$path line $number: expected the header '[join $node_columns ,]', found '$line'"
-            }
-            set header 1
-            continue
-        }
+    foreach {number line fields} [csv_records $path "node table" $node_columns] {
         if {[llength $fields] != [llength $node_columns]} {
             fail "$path line $number: cannot parse '$line'"
         }

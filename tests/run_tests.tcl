@@ -183,6 +183,19 @@ proc op_figure {text name} {
     return $value
 }
 
+# Runs a deck in its run folder, with the kit's .spiceinit beside it, and
+# returns what ngspice printed.
+proc ngspice_in {run deck} {
+    file mkdir $run
+    file copy -force tests/fixtures/.spiceinit $run
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd $run && timeout 600 ngspice -b $deck" 2>@1} output]} {
+        error "ngspice failed on $deck: [string range $output end-400 end]"
+    }
+    return $output
+}
+
 # Fails unless measured/reference lies within [low, high].
 proc ratio_agree {what measured reference low high} {
     if {![string is double -strict $measured] || ![string is double -strict $reference] || $reference <= 0} {

@@ -32,12 +32,8 @@ proc lv_delay_test {} {
 
     set run [file join $work lv_delay_flat]
     file mkdir $run
-    file copy -force tests/cases/lv_delay_flat.sp tests/fixtures/.spiceinit $run
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd $run && timeout 300 ngspice -b lv_delay_flat.sp" 2>@1} flat]} {
-        error "ngspice failed: [string range $flat end-400 end]"
-    }
+    file copy -force tests/cases/lv_delay_flat.sp $run
+    set flat [ngspice_in $run lv_delay_flat.sp]
     set flat_rise [op_figure $flat flat_rise_ns]
     set flat_fall [op_figure $flat flat_fall_ns]
 

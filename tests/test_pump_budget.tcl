@@ -301,15 +301,11 @@ proc budget_nodes_test {} {
     global budget_work
     set run [file join $budget_work node_caps]
     file mkdir $run
-    file copy -force tests/cases/pump_node_caps.sp tests/fixtures/.spiceinit \
+    file copy -force tests/cases/pump_node_caps.sp \
         netlist/hv_pmos_welltied_w30_l0p5_f3.spice netlist/hv_switch_pair_w5_l0p6_f1.spice $run
     file copy -force netlist/wells/hv_pmos_welltied_w30_l0p5_f3.spice [file join $run hv_pmos_welltied_w30_l0p5_f3_wells.spice]
     file copy -force netlist/wells/hv_switch_pair_w5_l0p6_f1.spice [file join $run hv_switch_pair_w5_l0p6_f1_wells.spice]
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd $run && timeout 300 ngspice -b pump_node_caps.sp" 2>@1} output]} {
-        error "ngspice failed: [string range $output end-400 end]"
-    }
+    set output [ngspice_in $run pump_node_caps.sp]
     foreach name {well_w30_ff mp1_off_a_ff mp1_off_b_ff mp2_off_o_ff mp2_on_o_ff mp2_on_a_ff sgnd_top_ff} {
         set $name [op_figure $output $name]
     }
@@ -372,18 +368,14 @@ proc budget_step_run {deck} {
     global budget_work
     set run [file join $budget_work [file rootname $deck]]
     file mkdir $run
-    file copy -force tests/cases/$deck tests/fixtures/.spiceinit netlist/hv_pmos_welltied_w30_l0p5_f3.spice \
+    file copy -force tests/cases/$deck netlist/hv_pmos_welltied_w30_l0p5_f3.spice \
         netlist/cmim_array_w9p2_l9p2_r4_c4.spice $run
     file copy -force netlist/wells/hv_pmos_welltied_w30_l0p5_f3.spice [file join $run hv_pmos_welltied_w30_l0p5_f3_wells.spice]
     return $run
 }
 
 proc budget_ngspice {run deck} {
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd $run && timeout 600 ngspice -b $deck" 2>@1} output]} {
-        error "ngspice failed on $deck: [string range $output end-400 end]"
-    }
+    set output [ngspice_in $run $deck]
     set taus [dict create]
     foreach k {5 4 3 2 1} {
         set value [op_figure $output tau63_stage$k]

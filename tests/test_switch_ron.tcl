@@ -16,12 +16,8 @@ proc ron_test {} {
 
     set run [file join $work ron_op]
     file mkdir $run
-    file copy -force tests/cases/ron_op.sp tests/fixtures/.spiceinit $run
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd $run && timeout 300 ngspice -b ron_op.sp" 2>@1} op]} {
-        error "ngspice failed: [string range $op end-400 end]"
-    }
+    file copy -force tests/cases/ron_op.sp $run
+    set op [ngspice_in $run ron_op.sp]
     set single [op_figure $op ron_op_ohm]
     ron_agree $bench $single
     return [format "bench %.1f ohm, operating point %.1f ohm" $bench $single]

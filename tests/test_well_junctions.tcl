@@ -183,7 +183,7 @@ proc wells_cap_test {} {
     global wells_work wells_text hand_nwell hand_box
     set run [file join $wells_work cap]
     file mkdir $run
-    file copy -force tests/cases/wells_cap.sp tests/fixtures/.spiceinit $run
+    file copy -force tests/cases/wells_cap.sp $run
     set cells {
         p4   hv_pmos_welltied_w4_l0p5_f1
         p30  hv_pmos_welltied_w30_l0p5_f3
@@ -214,11 +214,7 @@ proc wells_cap_test {} {
     puts -nonewline $fd $swapped
     close $fd
 
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd $run && timeout 300 ngspice -b wells_cap.sp" 2>@1} output]} {
-        error "ngspice failed: [string range $output end-400 end]"
-    }
+    set output [ngspice_in $run wells_cap.sp]
 
     # each include against the kit's coefficients at its own ab, pb, aw, pw
     set report {}

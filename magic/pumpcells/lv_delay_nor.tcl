@@ -546,6 +546,15 @@ proc pumpcells::grid_up {x} {
     return [fmt [expr {$grid * ceil($x / $grid - 1e-6)}]]
 }
 
+# Draws every device cell of a schematic and returns their geometry by name.
+proc pumpcells::lv_device_cells {devices outdir} {
+    set geometry [dict create]
+    dict for {name device} $devices {
+        dict set geometry $name [lv_device_cell $device $outdir]
+    }
+    return $geometry
+}
+
 # ==============================================================================
 # lv_delay
 # ==============================================================================
@@ -563,10 +572,7 @@ proc pumpcells::lv_delay {params outdir} {
     set row [lv_row]
     addpath $outdir
 
-    set geometry [dict create]
-    dict for {name device} $devices {
-        dict set geometry $name [lv_device_cell $device $outdir]
-    }
+    set geometry [lv_device_cells $devices $outdir]
 
     fresh_cell $cell
     set via_clear [expr {$lv_rule(m1_half) + $lv_rule(m1_space) + $lv_rule(via_pad)}]
@@ -670,10 +676,7 @@ proc pumpcells::lv_nor2 {params outdir} {
     set row [lv_row]
     addpath $outdir
 
-    set geometry [dict create]
-    dict for {name device} $devices {
-        dict set geometry $name [lv_device_cell $device $outdir]
-    }
+    set geometry [lv_device_cells $devices $outdir]
 
     fresh_cell $cell
     set bars [dict create Y track S top]
