@@ -14,7 +14,7 @@ MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD     = build
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps layout netlist check signoff budget clean
+.PHONY: all deps layout netlist schematics check signoff budget clean
 
 all: layout netlist
 
@@ -26,9 +26,27 @@ layout: deps
 	mkdir -p $(BUILD)/mag
 	MAG_OUT=$(BUILD)/mag $(MAGIC) magic/build_primitives.tcl </dev/null
 
+# Top schematics, each written from xschem/CELL.tcl, in the order in which
+# they are written (a cell before the cells that use it)
+SCHEMATIC_CELLS = pump_stage pulse_pump
+DESCRIBED       = $(basename $(notdir $(wildcard $(SCHEMATIC_CELLS:%=xschem/%.tcl))))
+DRAWN           = $(wildcard $(SCHEMATIC_CELLS:%=xschem/%.sch))
+
 netlist: deps
 	mkdir -p $(BUILD)/netlist
 	tclsh netlist/write_primitives.tcl $(BUILD)/netlist
+	@for schematic in $(DRAWN); do \
+	    tclsh xschem/netlist.tcl $$schematic $(BUILD)/netlist || exit 1; \
+	done
+
+# symbols of the primitives, then each schematic, its symbol and its
+# committed netlist
+schematics: deps
+	tclsh xschem/write_symbols.tcl
+	@for cell in $(DESCRIBED); do \
+	    tclsh xschem/write_schematic.tcl xschem/$$cell.tcl xschem/$$cell.sch xschem/$$cell.sym || exit 1; \
+	    tclsh xschem/netlist.tcl xschem/$$cell.sch netlist || exit 1; \
+	done
 
 # well-junction includes of every primitive cell
 WELL_MAG   = $(BUILD)/mag

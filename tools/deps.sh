@@ -19,7 +19,7 @@ if [ -n "$missing" ]; then
 fi
 
 # The EDA tools and the kit come with the machine image, and no registry has them.
-for tool in magic netgen ngspice klayout signoff tclsh; do
+for tool in magic netgen ngspice klayout xschem signoff tclsh; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "deps: missing tool $tool" >&2
         exit 1

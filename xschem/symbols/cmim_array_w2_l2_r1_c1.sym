@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2
+* cmim_array_w2_l2_r1_c1.sym
+* written by xschem/write_symbols.tcl from netlist/cmim_array_w2_l2_r1_c1.spice
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+spice_sym_def="* cmim_array_w2_l2_r1_c1
+* written by netlist/write_primitives.tcl from magic/primitives.tcl
+
+.subckt cmim_array_w2_l2_r1_c1 TOP BOT
+XC1_1 TOP BOT cap_cmim w=2u l=2u
+.ends"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 20 60 20 {}
+L 4 -60 -20 -60 20 {}
+L 4 60 -20 60 20 {}
+L 4 -80 0 -60 0 {}
+L 4 80 0 60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=TOP dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=BOT dir=inout}
+T {TOP} -55 -6 0 0 0.2 0.2 {}
+T {BOT} 55 -6 0 1 0.2 0.2 {}
+T {@symname} 0 25 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -37 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2
+* lv_delay_n4_d2_l2_c1.sym
+* written by xschem/write_symbols.tcl from netlist/lv_delay_n4_d2_l2_c1.spice
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+spice_sym_def="* lv_delay_n4_d2_l2_c1
+* written by netlist/write_primitives.tcl from magic/primitives.tcl
+
+.subckt lv_delay_n4_d2_l2_c1 IN OUT VDD VSS
+XN1 n1 IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XP1 n1 IN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 m=1
+XC1 VDD n1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
+XN2 n2 n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XP2 n2 n1 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 m=1
+XC2 VDD n2 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
+XN3 n3 n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XP3 n3 n2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
+XN4 OUT n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XP4 OUT n3 VDD VDD sg13_lv_pmos w=0.9u l=0.2u ng=1 m=1
+.ends"
+}
+V {}
+S {}
+E {}
+L 4 -60 -30 60 -30 {}
+L 4 -60 30 60 30 {}
+L 4 -60 -30 -60 30 {}
+L 4 60 -30 60 30 {}
+L 4 -80 -10 -60 -10 {}
+L 4 -80 10 -60 10 {}
+L 4 80 -10 60 -10 {}
+L 4 80 10 60 10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=IN dir=inout}
+B 5 -82.5 7.5 -77.5 12.5 {name=OUT dir=inout}
+B 5 77.5 -12.5 82.5 -7.5 {name=VDD dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=VSS dir=inout}
+T {IN} -55 -16 0 0 0.2 0.2 {}
+T {OUT} -55 4 0 0 0.2 0.2 {}
+T {VDD} 55 -16 0 1 0.2 0.2 {}
+T {VSS} 55 4 0 1 0.2 0.2 {}
+T {@symname} 0 35 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -47 0 0 0.2 0.2 {hcenter=true}

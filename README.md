@@ -34,7 +34,7 @@ stops with a message when a tool of the machine image is absent.
 | netgen | LVS, run by signoff |
 | ngspice | benches and the own tests |
 | KLayout | the kit's DRC deck, run by signoff |
-| xschem | stage and pump schematics (not drawn yet) |
+| xschem | symbols of the primitives, stage and pump schematics and their netlists (`xschem/`) |
 | OpenVAF | Verilog-A model of the pump (not written yet) |
 | tclsh with tcllib | own checks, tests and netlist generation |
 | signoff | the project's sign-off command (`signoff help`) |
@@ -50,6 +50,8 @@ Two commands set up and check everything on a fresh machine.
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
 | `make check` | builds the layouts and runs the project's own tests (`tests/run_tests.tcl`) |
+| `make netlist` | writes the netlists of the primitives and, through xschem, of every top schematic into `build/netlist/` |
+| `make schematics` | writes the symbols of the primitives, then each top schematic and symbol from its description (`xschem/CELL.tcl`) and its committed netlist |
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
 | `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
 
@@ -62,6 +64,12 @@ pumpcells::use_kit ihp-sg13g2
 pumpcells::hv_pmos_welltied {w 30.0 l 0.5 nf 3} build/mag
 ```
 
+The stage and pump schematics are written from descriptions, not drawn by hand. Each top cell is
+described in `xschem/CELL.tcl` as a list of instances of the primitives' symbols (the format is
+given in `xschem/write_schematic.tcl`), and `make schematics` writes its schematic, its symbol and
+its committed netlist. `make check` fails when a committed symbol, schematic or netlist differs
+from a fresh one.
+
 ## 4. Repository
 
 The folders are listed below.
@@ -70,7 +78,8 @@ The folders are listed below.
 |---|---|
 | `magic/` | the `pumpcells` package (`pumpcells.tcl` shared, one file for each primitive family), the sizes under test and the script that draws them |
 | `layout/` | committed Magic views of the primitives, equal to a fresh build |
-| `netlist/` | SPICE schematics of the primitives and their generator, `wells/` the well-junction includes |
+| `netlist/` | SPICE schematics of the primitives and their generator, netlists that xschem writes of the top schematics, `wells/` the well-junction includes |
+| `xschem/` | `xschemrc` on the kit's own, the schematic writer and netlister, descriptions and schematics of the top cells, `symbols/` of the primitives |
 | `checks/` | own checks (`well_junctions.tcl`) |
 | `analysis/` | hand analysis of the pump (`pump_budget.tcl`) |
 | `benches/` | ngspice decks and the kit's `.spiceinit` |
