@@ -16,7 +16,7 @@ CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps layout netlist check signoff budget clean
 
-all: layout netlist
+all: layout netlist schematic-wells
 
 deps:
 	@tools/deps.sh
@@ -35,7 +35,7 @@ WELL_MAG   = $(BUILD)/mag
 WELL_DIR   = $(BUILD)/wells
 WELL_CELLS = $(shell tclsh magic/cell_names.tcl)
 
-.PHONY: wells
+.PHONY: wells schematic-wells
 wells: layout
 	mkdir -p $(WELL_DIR) $(BUILD)/wells
 	@for cell in $(WELL_CELLS); do \
@@ -45,11 +45,26 @@ wells: layout
 	    [ $$status -eq 0 ] || exit 1; \
 	done
 
+# well junctions of the pump schematic for its testbenches, until the layout exists
+PUMP_NETLIST = netlist/pulse_pump.spice
+PUMP_TOP     = pulse_pump
+PUMP_DUT     = xdut EN VOUT VDD VSS pulse_pump
+PUMP_WELLS   = $(BUILD)/wells/pulse_pump_schematic.spice
+
+schematic-wells: $(if $(wildcard $(PUMP_NETLIST)),$(PUMP_WELLS))
+	@$(if $(wildcard $(PUMP_NETLIST)),true,echo "schematic-wells: no $(PUMP_NETLIST) yet, $(PUMP_WELLS) not written")
+
+$(PUMP_WELLS): $(PUMP_NETLIST) checks/schematic_wells.tcl $(wildcard netlist/wells/*.spice)
+	mkdir -p $(@D)
+	tclsh checks/schematic_wells.tcl -ground VSS -instance "$(PUMP_DUT)" $< $(PUMP_TOP) netlist/wells $@
+
 check: layout
 	tclsh tests/run_tests.tcl
 
+# A broken schematic include fails the run, and every configuration still runs.
 signoff: layout netlist
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; $(MAKE) --no-print-directory schematic-wells || status=1; \
+	    for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # hand analysis of the pump, on the last signoff run of the primitives
 budget:

@@ -51,6 +51,7 @@ Two commands set up and check everything on a fresh machine.
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
 | `make check` | builds the layouts and runs the project's own tests (`tests/run_tests.tcl`) |
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
+| `make schematic-wells` | writes the well-junction include of the pump schematic into `build/wells/pulse_pump_schematic.spice`, once `netlist/pulse_pump.spice` exists |
 | `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
@@ -71,7 +72,7 @@ The folders are listed below.
 | `magic/` | the `pumpcells` package (`pumpcells.tcl` shared, one file for each primitive family), the sizes under test and the script that draws them |
 | `layout/` | committed Magic views of the primitives, equal to a fresh build |
 | `netlist/` | SPICE schematics of the primitives and their generator, `wells/` the well-junction includes |
-| `checks/` | own checks (`well_junctions.tcl`) |
+| `checks/` | own checks (`well_junctions.tcl`, `schematic_wells.tcl` for the schematic's wells) |
 | `analysis/` | hand analysis of the pump (`pump_budget.tcl`) |
 | `benches/` | ngspice decks and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
