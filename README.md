@@ -53,6 +53,7 @@ Two commands set up and check everything on a fresh machine.
 | `make netlist` | writes the netlists of the primitives and, through xschem, of every top schematic into `build/netlist/` |
 | `make schematics` | writes the symbols of the primitives, then each top schematic and symbol from its description (`xschem/CELL.tcl`) and its committed netlist |
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
+| `make schematic-wells` | writes the well-junction include of the pump schematic into `build/wells/pulse_pump_schematic.spice`, once `netlist/pulse_pump.spice` exists |
 | `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
@@ -80,7 +81,7 @@ The folders are listed below.
 | `layout/` | committed Magic views of the primitives, equal to a fresh build |
 | `netlist/` | SPICE schematics of the primitives and their generator, netlists that xschem writes of the top schematics, `wells/` the well-junction includes |
 | `xschem/` | `xschemrc` on the kit's own, the schematic writer and netlister, descriptions and schematics of the top cells, `symbols/` of the primitives |
-| `checks/` | own checks (`well_junctions.tcl`) |
+| `checks/` | own checks (`well_junctions.tcl`, `schematic_wells.tcl` for the schematic's wells) |
 | `analysis/` | hand analysis of the pump (`pump_budget.tcl`) |
 | `benches/` | ngspice decks and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
