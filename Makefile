@@ -47,6 +47,8 @@ schematics: deps
 	    tclsh xschem/write_schematic.tcl xschem/$$cell.tcl xschem/$$cell.sch xschem/$$cell.sym || exit 1; \
 	    tclsh xschem/netlist.tcl xschem/$$cell.sch netlist || exit 1; \
 	done
+	tclsh checks/schematic_wells.tcl -ground VSS -instance "$(PUMP_DUT)" \
+	    $(PUMP_NETLIST) $(PUMP_TOP) netlist/wells netlist/pulse_pump_wells.spice
 
 # well-junction includes of every primitive cell
 WELL_MAG   = $(BUILD)/mag
@@ -66,7 +68,7 @@ wells: layout
 # well junctions of the pump schematic for its testbenches, until the layout exists
 PUMP_NETLIST = netlist/pulse_pump.spice
 PUMP_TOP     = pulse_pump
-PUMP_DUT     = xdut EN VOUT VDD VSS pulse_pump
+PUMP_DUT     = xdut en vout vdd 0 pulse_pump
 PUMP_WELLS   = $(BUILD)/wells/pulse_pump_schematic.spice
 
 schematic-wells: $(if $(wildcard $(PUMP_NETLIST)),$(PUMP_WELLS))

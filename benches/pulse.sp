@@ -1,0 +1,69 @@
+* pulse: peak, rise and stage steps of the pulse pump into 100 fF
+* -----------------------------------------------------------------------------
+* pulse.sp   one Enable pulse of 2 us, output into 100 fF
+* -----------------------------------------------------------------------------
+
+* The pump has no DC operating point that ngspice finds from the default
+* start, so the run starts from zero with the supply ramped (uic). At ss_cold
+* the S_GND stacks take about 1 us to pull the outputs back to VSS after that
+* start, so Enable rises at 2 us. ngspice puts gmin across every junction of
+* the kit's well diodes, and the default 1 pS would tie the isolation wells to
+* their neighbours far harder than their leakage, so gmin is 1e-18.
+.option gmin=1e-18
+.include netlist/pulse_pump_wells.spice
+
+.param t_en=2u t_pulse=2u
+
+vdd   vdd 0 pwl(0 0 10n {vdd})
+ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
+xdut  en vout vdd 0 pulse_pump
+cload vout 0 100f
+
+.control
+set num_threads=1
+tran 0.1n 4.2u 0 1n uic
+
+* peak and rise
+let supply = v(vdd)[length(v(vdd)) - 1]
+let half = 0.5 * supply
+meas tran peak_v max v(vout) from=2u to=4u
+let peak_ratio = peak_v / supply
+let rise_level = 0.9 * peak_v
+meas tran rise_s trig v(en) val=$&half td=1.9u rise=1 targ v(vout) val=$&rise_level td=2u rise=1
+print peak_ratio
+let rise_ns = rise_s * 1e9
+print rise_ns
+
+* Each stage's step starts when MP2's gate falls through VDD/2 and ends when
+* the next stage's starts (stage 1: 500 ns later). tau_k_ns is the time to 63%
+* of the step at VOUT.
+meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=2u
+meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=2u
+meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=2u
+meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=2u
+meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=2u
+let end1 = start1 + 500e-9
+meas tran out5 find v(vout) at=$&start5
+meas tran out4 find v(vout) at=$&start4
+meas tran out3 find v(vout) at=$&start3
+meas tran out2 find v(vout) at=$&start2
+meas tran out1 find v(vout) at=$&start1
+meas tran out0 find v(vout) at=$&end1
+let level5 = out5 + 0.63 * (out4 - out5)
+let level4 = out4 + 0.63 * (out3 - out4)
+let level3 = out3 + 0.63 * (out2 - out3)
+let level2 = out2 + 0.63 * (out1 - out2)
+let level1 = out1 + 0.63 * (out0 - out1)
+meas tran cross5 when v(vout)=$&level5 rise=1 td=$&start5
+meas tran cross4 when v(vout)=$&level4 rise=1 td=$&start4
+meas tran cross3 when v(vout)=$&level3 rise=1 td=$&start3
+meas tran cross2 when v(vout)=$&level2 rise=1 td=$&start2
+meas tran cross1 when v(vout)=$&level1 rise=1 td=$&start1
+let tau_5_ns = (cross5 - start5) * 1e9
+let tau_4_ns = (cross4 - start4) * 1e9
+let tau_3_ns = (cross3 - start3) * 1e9
+let tau_2_ns = (cross2 - start2) * 1e9
+let tau_1_ns = (cross1 - start1) * 1e9
+print tau_5_ns tau_4_ns tau_3_ns tau_2_ns tau_1_ns
+.endc
+.end

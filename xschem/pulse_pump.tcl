@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# pulse_pump.tcl   five stages, delay chains and the Enable latch
+# ------------------------------------------------------------------------------
+
+cell  pulse_pump
+ports {EN in VOUT out VDD inout VSS inout}
+
+proc inverter {name in out} {
+    instance $name lv_nor2_d1 [list A $in B VSS Y $out VDD VDD VSS VSS]
+}
+proc nor {name a b out} {
+    instance $name lv_nor2_d1 [list A $a B $b Y $out VDD VDD VSS VSS]
+}
+proc delay {name size in out} {
+    instance $name lv_delay_$size [list IN $in OUT $out VDD VDD VSS VSS]
+}
+proc output {k} {
+    if {$k <= 0} {
+        return VSS
+    }
+    if {$k == 5} {
+        return VOUT
+    }
+    return O$k
+}
+
+# settling delay of each stage after S_CPL closes, sized at ss_cold; stage 1
+# has no hand-off and keeps S_VDD closed through its whole step
+set settle {
+    5 {n4_d1_l0p5_c0 n4_d1_l0p5_c0}
+    4 {n4_d1_l0p5_c0 n4_d1_l0p5_c0 n4_d1_l0p5_c0 n4_d1_l0p5_c0}
+    3 {n4_d2_l2_c1}
+    2 {n4_d2_l2_c1}
+    1 {n6_d4_l2_c1p5}
+}
+
+# ==============================================================================
+# Enable latch
+# ==============================================================================
+
+# A rise is taken once stage 5 has released and its precharge has settled,
+# a fall once stage 1 has opened S_VDD.
+inverter XIEN  EN nen
+delay    XRDY  n4_d2_l2_c1 cgnd5 ready
+inverter XIRDY ready nready
+nor      XSET  nen nready set_req
+nor      XRST  EN cvdd1 reset_req
+nor      XLQ   reset_req enlb enl
+nor      XLQB  set_req enl enlb
+
+# ==============================================================================
+# Stages and their timing
+# ==============================================================================
+
+# r_k is high while stage k is active: it rises after stage k+1 has opened
+# S_VDD and falls after stage k-1 has closed S_GND (f_k low).
+for {set k 5} {$k >= 1} {incr k -1} {
+    set tap [expr {$k <= 2 ? "VDD" : "A[expr {$k - 2}]"}]
+    instance XS$k pump_stage [list A A$k O [output $k] OPREV [output [expr {$k - 1}]] \
+        LO [output [expr {$k - 2}]] MID MID$k TAP $tap PRE VDD \
+        CGND cgnd$k CCPL ccpl$k CVDD cvdd$k VSS VSS]
+
+    if {$k == 1} {
+        inverter XNF$k enl nf$k
+    } else {
+        nor XNF$k enl b[expr {$k - 1}] nf$k
+    }
+    if {$k == 5} {
+        nor XR$k enlb nf$k r$k
+    } else {
+        nor XR$k nh[expr {$k + 1}] nf$k r$k
+    }
+
+    # S_GND opens with r_k and closes a non-overlap after it falls
+    instance XDN$k lv_delay_nor_n4_d1_l0p5_c0 [list IN r$k B r$k OUT b$k Y cgnd$k VDD VDD VSS VSS]
+
+    # S_CPL closes a non-overlap after S_GND opens, opens before it closes
+    inverter XNR$k r$k nr$k
+    inverter XNB$k b$k nb$k
+    nor      XCPL$k nr$k nb$k ccpl$k
+
+    # S_VDD opens a settling delay after S_CPL closes, closes first
+    set from b$k
+    set cells [dict get $settle $k]
+    for {set i 1} {$i <= [llength $cells]} {incr i} {
+        set to [expr {$i == [llength $cells] ? "e$k" : "s${k}_$i"}]
+        delay XSD${k}_$i [lindex $cells [expr {$i - 1}]] $from $to
+        set from $to
+    }
+    inverter XNE$k e$k ne$k
+    nor      XSVO$k nr$k ne$k svo$k
+    inverter XCVD$k svo$k cvdd$k
+
+    # hand-off to the next stage
+    if {$k > 1} {
+        delay    XHO$k n4_d1_l0p5_c0 svo$k h$k
+        inverter XNH$k h$k nh$k
+    }
+}

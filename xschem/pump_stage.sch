@@ -1,0 +1,75 @@
+v {xschem version=3.4.7 file_version=1.2
+* pump_stage.sch
+* written by xschem/write_schematic.tcl from xschem/pump_stage.tcl
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {cmim_array_w9p2_l9p2_r4_c5.sym} 180 0 0 0 {name=XC}
+C {devices/lab_pin.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=OPREV}
+C {hv_pmos_welltied_w60_l0p5_f6.sym} 540 0 0 0 {name=XMP1}
+C {devices/lab_pin.sym} 460 -10 0 0 {name=l3 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 460 10 0 0 {name=l4 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=l5 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 620 10 0 1 {name=l6 sig_type=std_logic lab=A}
+C {hv_pmos_welltied_w100_l0p5_f10.sym} 900 0 0 0 {name=XMP2}
+C {devices/lab_pin.sym} 820 -10 0 0 {name=l7 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 820 10 0 0 {name=l8 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 980 -10 0 1 {name=l9 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 980 10 0 1 {name=l10 sig_type=std_logic lab=A}
+C {hv_switch_pair_w5_l0p6_f1.sym} 180 160 0 0 {name=XMN}
+C {devices/lab_pin.sym} 100 130 0 0 {name=l11 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 100 150 0 0 {name=l12 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 100 170 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 190 0 0 {name=l14 sig_type=std_logic lab=CGND}
+C {devices/lab_pin.sym} 260 140 0 1 {name=l15 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 260 160 0 1 {name=l16 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 260 180 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {hv_switch_pair_w5_l0p6_f1.sym} 540 160 0 0 {name=XPD1}
+C {devices/lab_pin.sym} 460 130 0 0 {name=l18 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 460 150 0 0 {name=l19 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 460 170 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 190 0 0 {name=l21 sig_type=std_logic lab=CVDD}
+C {devices/lab_pin.sym} 620 140 0 1 {name=l22 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 620 160 0 1 {name=l23 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {hv_pmos_welltied_w4_l0p5_f1.sym} 900 160 0 0 {name=XPU1}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l25 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l26 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 980 150 0 1 {name=l27 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 980 170 0 1 {name=l28 sig_type=std_logic lab=A}
+C {hv_switch_pair_w20_l0p6_f4.sym} 180 320 0 0 {name=XPD2}
+C {devices/lab_pin.sym} 100 290 0 0 {name=l29 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 100 310 0 0 {name=l30 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 100 330 0 0 {name=l31 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l32 sig_type=std_logic lab=CCPL}
+C {devices/lab_pin.sym} 260 300 0 1 {name=l33 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 260 320 0 1 {name=l34 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 260 340 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {hv_switch_pair_w2_l0p6_f1.sym} 540 320 0 0 {name=XHLD2}
+C {devices/lab_pin.sym} 460 290 0 0 {name=l36 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 460 310 0 0 {name=l37 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 460 330 0 0 {name=l38 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 460 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l40 sig_type=std_logic lab=OPREV}
+C {devices/lab_pin.sym} 620 320 0 1 {name=l41 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 620 340 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {hv_pmos_welltied_w1_l2_f1.sym} 900 320 0 0 {name=XPU2}
+C {devices/lab_pin.sym} 820 310 0 0 {name=l43 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l44 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 980 310 0 1 {name=l45 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 980 330 0 1 {name=l46 sig_type=std_logic lab=A}
+C {devices/iopin.sym} -160 0 0 0 {name=p1 lab=A}
+C {devices/iopin.sym} -160 40 0 0 {name=p2 lab=O}
+C {devices/iopin.sym} -160 80 0 0 {name=p3 lab=OPREV}
+C {devices/iopin.sym} -160 120 0 0 {name=p4 lab=LO}
+C {devices/iopin.sym} -160 160 0 0 {name=p5 lab=MID}
+C {devices/ipin.sym} -160 200 0 0 {name=p6 lab=TAP}
+C {devices/ipin.sym} -160 240 0 0 {name=p7 lab=PRE}
+C {devices/ipin.sym} -160 280 0 0 {name=p8 lab=CGND}
+C {devices/ipin.sym} -160 320 0 0 {name=p9 lab=CCPL}
+C {devices/ipin.sym} -160 360 0 0 {name=p10 lab=CVDD}
+C {devices/iopin.sym} -160 400 0 0 {name=p11 lab=VSS}
