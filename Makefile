@@ -14,7 +14,7 @@ MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD     = build
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps layout netlist schematics check signoff budget clean
+.PHONY: all deps layout netlist schematics check signoff budget mc clean
 
 all: layout netlist schematic-wells
 
@@ -92,6 +92,11 @@ budget:
 	@tclsh analysis/pump_budget.tcl >$(BUILD)/budget.txt || { rm -f $(BUILD)/budget.txt; exit 1; }
 	@sed -n '/^summary/,$$p' $(BUILD)/budget.txt
 	@echo "written $(BUILD)/budget.txt"
+
+# the pulse bench on the schematic over more mismatch samples than the rows
+MC_SAMPLES = 300
+mc:
+	signoff sim signoff/pulse_pump.toml pulse --schematic --corner tt --samples $(MC_SAMPLES)
 
 clean:
 	rm -rf $(BUILD)

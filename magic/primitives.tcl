@@ -27,6 +27,6 @@ set primitive_sizes {
     lv_delay_nor     {stages 6 drive 4 lp 2.0 load 1.5}
     hv_switch_pair   {w 20.0  l 0.6 nf 4}
     hv_pmos_welltied {w 60.0  l 0.5 nf 6}
-    hv_pmos_welltied {w 1.0   l 2.0 nf 1}
+    hv_pmos_welltied {w 1.1   l 2.0 nf 1}
     cmim_array       {w 9.2   l 9.2 rows 4 cols 5}
 }

@@ -52,9 +52,9 @@ refused pair_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
 refused pair_tie_reach_20 "*farthest n+ diffusion lies 20.700 um from its tie*" \
     {pumpcells::check_switch hv_switch_pair {w 40.0 l 0.6 nf 20}}
 accepted pair_tie_reach_19 {pumpcells::check_switch hv_switch_pair {w 38.0 l 0.6 nf 19}}
-refused pair_finger_narrow "*finger width w/nf = 0.995 um is below 1.0 um*" \
-    {pumpcells::hv_switch_pair {w 1.99 l 0.6 nf 2} $outdir}
-drawn pair_finger_1um hv_switch_pair {w 2.0 l 0.6 nf 2}
+refused pair_finger_narrow "*finger width w/nf = 1.035 um is below 1.040 um*" \
+    {pumpcells::hv_switch_pair {w 2.07 l 0.6 nf 2} $outdir}
+drawn pair_finger_least hv_switch_pair {w 2.08 l 0.6 nf 2}
 refused pair_finger_off_grid "*finger width w/nf = 5.0025 um is off the 0.005 um grid*" \
     {pumpcells::hv_switch_pair {w 10.005 l 0.6 nf 2} $outdir}
 
@@ -83,8 +83,9 @@ refused pmos_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
 refused pmos_tie_reach_22 "*farthest p+ diffusion lies 20.460 um from its tie*" \
     {pumpcells::check_switch hv_pmos_welltied {w 44.0 l 0.5 nf 22}}
 accepted pmos_tie_reach_21 {pumpcells::check_switch hv_pmos_welltied {w 42.0 l 0.5 nf 21}}
-refused pmos_finger_narrow "*finger width w/nf = 0.995 um is below 1.0 um*" \
-    {pumpcells::check_switch hv_pmos_welltied {w 3.98 l 0.5 nf 4}}
+refused pmos_finger_narrow "*finger width w/nf = 1.035 um is below 1.040 um*" \
+    {pumpcells::check_switch hv_pmos_welltied {w 4.14 l 0.5 nf 4}}
+accepted pmos_finger_least {pumpcells::check_switch hv_pmos_welltied {w 4.16 l 0.5 nf 4}}
 refused pmos_nf_41 "*'nf' = 41 is above its greatest value 40*" \
     {pumpcells::check_switch hv_pmos_welltied {w 100.0 l 0.5 nf 41}}
 

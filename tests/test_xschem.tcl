@@ -366,3 +366,17 @@ foreach cell $schematic_cells {
         result xschem:netlist:$cell [expr {$difference eq ""}] $difference
     }
 }
+
+# ==============================================================================
+# Committed well-junction include of the pump schematic
+# ==============================================================================
+
+# make schematics writes it beside the netlist; the benches include it
+set pump_wells [file join $xschem_work pulse_pump_wells.spice]
+if {[catch {exec tclsh checks/schematic_wells.tcl -ground VSS -instance "xdut en vout vdd 0 pulse_pump" \
+        netlist/pulse_pump.spice pulse_pump netlist/wells $pump_wells 2>@1} output]} {
+    result xschem:pump_wells 0 $output
+} else {
+    set difference [schematics::compare_files $pump_wells netlist/pulse_pump_wells.spice]
+    result xschem:pump_wells [expr {$difference eq ""}] $difference
+}

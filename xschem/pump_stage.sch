@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 460 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l40 sig_type=std_logic lab=OPREV}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l41 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 620 340 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {hv_pmos_welltied_w1_l2_f1.sym} 900 320 0 0 {name=XPU2}
+C {hv_pmos_welltied_w1p1_l2_f1.sym} 900 320 0 0 {name=XPU2}
 C {devices/lab_pin.sym} 820 310 0 0 {name=l43 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l44 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 980 310 0 1 {name=l45 sig_type=std_logic lab=A}

@@ -24,4 +24,4 @@ instance XPU1  hv_pmos_welltied_w4_l0p5_f1    {D G1 G G2 S A W A}
 # because the set path must overcome it with one VDD of drive at ss_cold.
 instance XPD2  hv_switch_pair_w20_l0p6_f4     {TOP G2 MID M2 BOT LO G2 CCPL G3 A ISO M2 VSS VSS}
 instance XHLD2 hv_switch_pair_w2_l0p6_f1      {TOP G2 MID LO BOT LO G2 VSS G3 OPREV ISO LO VSS VSS}
-instance XPU2  hv_pmos_welltied_w1_l2_f1      {D G2 G G1 S A W A}
+instance XPU2  hv_pmos_welltied_w1p1_l2_f1      {D G2 G G1 S A W A}

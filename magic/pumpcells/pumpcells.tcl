@@ -30,6 +30,7 @@ namespace eval pumpcells {
         cont_activ    0.07
         m1_endcap     0.05
         via1          0.20
+        via_margin    0.05
         sd_metal_half 0.15
         sd_diff_half  0.15
         gate_to_cont  0.19
@@ -132,13 +133,22 @@ proc pumpcells::check_length {primitive device key length} {
     }
 }
 
+# Each half of a finger carries one Metal2 bus with a Via1 in it (see
+# route_fingers). Below this width the via is narrower than Via1 and Magic
+# writes no cut, so the source or drain is left open.
+proc pumpcells::least_finger {} {
+    variable rule
+    return [expr {2 * ($rule(cont_activ) + $rule(bus_gap) / 2.0 + 2 * $rule(via_margin) + $rule(via1))}]
+}
+
 proc pumpcells::finger_width {primitive w nf} {
     set finger [expr {$w / double($nf)}]
     if {![on_grid $finger]} {
         error "$primitive: finger width w/nf = [format %.4f $finger] um is off the 0.005 um grid"
     }
-    if {$finger < 1.0 - 1e-9} {
-        error "$primitive: finger width w/nf = [fmt $finger] um is below 1.0 um"
+    set least [least_finger]
+    if {$finger < $least - 1e-9} {
+        error "$primitive: finger width w/nf = [fmt $finger] um is below [fmt $least] um, the least that holds a Via1 on each bus"
     }
     return $finger
 }
@@ -275,13 +285,14 @@ proc pumpcells::route_fingers {gates x0 l nf upper_role} {
 
     # vias: drains are the even strips
     set vh [expr {$rule(via1) / 2.0}]
+    set margin $rule(via_margin)
     for {set i 0} {$i <= $nf} {incr i} {
         set x [lindex $strips $i]
         set role [expr {$i % 2 == 0 ? "drain" : "source"}]
         if {$role eq $upper_role} {
-            paint_box via1 [expr {$x - $vh}] [expr {$ymid + $gap + 0.05}] [expr {$x + $vh}] [expr {$top - 0.05}]
+            paint_box via1 [expr {$x - $vh}] [expr {$ymid + $gap + $margin}] [expr {$x + $vh}] [expr {$top - $margin}]
         } else {
-            paint_box via1 [expr {$x - $vh}] [expr {$bot + 0.05}] [expr {$x + $vh}] [expr {$ymid - $gap - 0.05}]
+            paint_box via1 [expr {$x - $vh}] [expr {$bot + $margin}] [expr {$x + $vh}] [expr {$ymid - $gap - $margin}]
         }
     }
     return [dict create strips $strips xleft $xleft xright $xright \

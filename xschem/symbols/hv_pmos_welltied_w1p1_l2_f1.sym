@@ -1,16 +1,16 @@
 v {xschem version=3.4.7 file_version=1.2
-* hv_pmos_welltied_w1_l2_f1.sym
-* written by xschem/write_symbols.tcl from netlist/hv_pmos_welltied_w1_l2_f1.spice
+* hv_pmos_welltied_w1p1_l2_f1.sym
+* written by xschem/write_symbols.tcl from netlist/hv_pmos_welltied_w1p1_l2_f1.spice
 }
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=X1"
-spice_sym_def="* hv_pmos_welltied_w1_l2_f1
+spice_sym_def="* hv_pmos_welltied_w1p1_l2_f1
 * written by netlist/write_primitives.tcl from magic/primitives.tcl
 
-.subckt hv_pmos_welltied_w1_l2_f1 D G S W
-XMP D G S W sg13_hv_pmos w=1u l=2u ng=1 m=1
+.subckt hv_pmos_welltied_w1p1_l2_f1 D G S W
+XMP D G S W sg13_hv_pmos w=1.1u l=2u ng=1 m=1
 .ends"
 }
 V {}
