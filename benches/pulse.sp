@@ -8,7 +8,9 @@
 * the S_GND stacks take about 1 us to pull the outputs back to VSS after that
 * start, so Enable rises at 2 us. ngspice puts gmin across every junction of
 * the kit's well diodes, and the default 1 pS would tie the isolation wells to
-* their neighbours far harder than their leakage, so gmin is 1e-18.
+* their neighbours far harder than their leakage, so gmin is 1e-18. The run
+* stops 1 us into the pulse, well after the peak. The fall of Enable is left
+* to the timing and repeat benches.
 .option gmin=1e-18
 .include netlist/pulse_pump_wells.spice
 
@@ -21,18 +23,37 @@ cload vout 0 100f
 
 .control
 set num_threads=1
-tran 0.1n 4.2u 0 1n uic
+tran 0.1n 3u 0 1n uic
 
 * peak and rise
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * supply
-meas tran peak_v max v(vout) from=2u to=4u
+meas tran peak_v max v(vout) from=2u to=3u
 let peak_ratio = peak_v / supply
 let rise_level = 0.9 * peak_v
 meas tran rise_s trig v(en) val=$&half td=1.9u rise=1 targ v(vout) val=$&rise_level td=2u rise=1
 print peak_ratio
 let rise_ns = rise_s * 1e9
 print rise_ns
+
+* A stage that never steps (under a fault) leaves its measures undefined,
+* so each starts at zero and its tau_k_ns comes out zero or negative.
+let start5 = 0
+let start4 = 0
+let start3 = 0
+let start2 = 0
+let start1 = 0
+let cross5 = 0
+let cross4 = 0
+let cross3 = 0
+let cross2 = 0
+let cross1 = 0
+let out5 = 0
+let out4 = 0
+let out3 = 0
+let out2 = 0
+let out1 = 0
+let out0 = 0
 
 * Each stage's step starts when MP2's gate falls through VDD/2 and ends when
 * the next stage's starts (stage 1: 500 ns later). tau_k_ns is the time to 63%

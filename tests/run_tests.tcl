@@ -158,6 +158,16 @@ if {[catch {exec tclsh netlist/write_primitives.tcl $net_out 2>@1} output]} {
 }
 
 # ==============================================================================
+# Fault patches apply to the tree as it is
+# ==============================================================================
+
+foreach patch [lsort [glob tests/faults/*.patch]] {
+    set name [file rootname [file tail $patch]]
+    set code [catch {exec patch -p1 --dry-run --force --silent < $patch 2>@1} output]
+    result fault:$name [expr {$code == 0}] "does not apply: $output"
+}
+
+# ==============================================================================
 # Figures from signoff sim and ngspice
 # ==============================================================================
 
