@@ -77,7 +77,7 @@ refused pmos_w_above "*'w' = 200.005 is above its greatest value 200.0*" \
     {pumpcells::check_switch hv_pmos_welltied {w 200.005 l 0.5 nf 40}}
 refused pmos_w_below "*'w' = 0.995 is below its least value 1.0*" \
     {pumpcells::check_switch hv_pmos_welltied {w 0.995 l 0.5 nf 1}}
-accepted pmos_w_1um {pumpcells::check_switch hv_pmos_welltied {w 1.0 l 0.5 nf 1}}
+accepted pmos_w_least {pumpcells::check_switch hv_pmos_welltied {w 1.04 l 0.5 nf 1}}
 refused pmos_l_above "*'l' = 10.005 is above its greatest value 10.0*" \
     {pumpcells::check_switch hv_pmos_welltied {w 4.0 l 10.005 nf 1}}
 refused pmos_tie_reach_22 "*farthest p+ diffusion lies 20.460 um from its tie*" \

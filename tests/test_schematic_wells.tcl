@@ -261,7 +261,7 @@ proc swells_refusal {name pattern args} {
 }
 
 set refusals [file join $swells_cases schematic_wells_refusals.spice]
-foreach {name top pattern} {
+foreach {name top_cell pattern} {
     unknown_cell      top_unknown      "*line 45: unknown subcircuit toy_switch (instance xdut.x2 in top_unknown)*"
     kit_device        top_kit_device   "*line 50: unknown subcircuit sg13_hv_pmos (instance xdut.xm1 in top_kit_device)*"
     bare_device       top_bare_device  "*line 55: device m1 in top_bare_device lies outside every primitive*"
@@ -275,7 +275,7 @@ foreach {name top pattern} {
     no_primitive      top_empty        "*no primitive instance below top_empty*"
     no_top            top_absent       "*no .subckt top_absent in *schematic_wells_refusals.spice*"
 } {
-    swells_refusal $name $pattern -instance "xdut A VSS $top" $refusals $top netlist/wells
+    swells_refusal $name $pattern -instance "xdut A VSS $top_cell" $refusals $top_cell netlist/wells
 }
 
 foreach {name pattern} {

@@ -41,10 +41,19 @@ if {[info exists env(XSCHEM_USER_LIBRARY_PATH)] && $env(XSCHEM_USER_LIBRARY_PATH
 set env(XSCHEM_USER_LIBRARY_PATH) $library
 set env(PDK) ihp-sg13g2
 
+# xschem keeps a recent_files list under HOME, which two runs at once (the
+# faults of signoff build in parallel) corrupt, so each run has a HOME of
+# its own.
+set home [file join [file normalize $outdir] .xschem_home_[pid]]
+file mkdir $home
+set saved_home [expr {[info exists env(HOME)] ? $env(HOME) : ""}]
+set env(HOME) $home
 set code [catch {
     exec timeout 300 xschem -r -n -s -q -x --rcfile [file join $here xschemrc] -o $outdir $schematic \
         </dev/null 2>@1
 } output]
+set env(HOME) $saved_home
+file delete -force $home
 
 # xschem can exit 0 with a symbol missing and its instance left out, so every
 # line that it prints beyond the usual ones fails the run.
