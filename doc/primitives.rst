@@ -6,7 +6,10 @@ The pumpcells package draws the layout primitives of the pulse pump around the k
 device generators: the hv switches of every stage, the pump capacitor, the guard ring, and the lv
 delay cell and NOR of the sequencer. A script of its own sizes the well junctions that extraction
 does not see. Every cell passes the kit's DRC deck and LVS against its own schematic in
-``signoff run signoff/primitives.toml``, with the exception given in section 3.4.
+``signoff run signoff/primitives.toml``, with the exception given in section 3.4. Besides the
+sizes under test, the library holds the four sizes that the pump stage adds
+(hv_switch_pair_w20_l0p6_f4, hv_pmos_welltied_w60_l0p5_f6, hv_pmos_welltied_w1p1_l2_f1 and
+cmim_array_w9p2_l9p2_r4_c5), which pass the same checks in the same run.
 
 1. hv switches
 ==============

@@ -1,0 +1,186 @@
+=======================================
+pulse_pump
+=======================================
+
+pulse_pump is a five-stage, single-pulse charge pump after "A Compact Pulse-Based Charge Pump in
+0.13 μm CMOS" (Holleman, Otis and Diorio). Each stage holds a 2.6 pF MIM capacitor, which is
+charged to VDD while EN is low. While EN is high the stages are switched into series one by one,
+from stage 5 down to stage 1, so that one EN pulse gives one output pulse of about 3.5 times VDD
+into a capacitive load. No oscillator runs. The pump is built only from the pumpcells primitives
+and exists so far as a schematic (``xschem/pump_stage.sch``, ``xschem/pulse_pump.sch``). Its
+layout is not drawn.
+
+1. Ports
+========
+
+The ports of pulse_pump are listed below.
+
+====== ========= ========= ==================================================================
+Port   Direction Domain    Function
+====== ========= ========= ==================================================================
+EN     input     VDD       Enable. One pulse of any width gives one ordered output pulse.
+VOUT   output    pumped    output, held at VSS by S_GND of stage 5 while EN is low
+VDD    supply    0.8 V     supply of the stages and of the lv timing (rated 0.8 V to 1.2 V)
+VSS    ground    0 V       ground and substrate
+====== ========= ========= ==================================================================
+
+The nets that the testbenches probe carry fixed names in the schematic: A1 to A5, O1 to O4
+(O5 is VOUT), MID1 to MID5 (the S_GND mid nodes), the MN3 taps (VDD for stages 1 and 2, A1 to A3
+for stages 3 to 5), and the gates G1 (MP1), G2 (MP2) inside each stage instance XS1 to XS5 and
+cgnd1 to cgnd5 (MN2).
+
+2. Stage
+========
+
+2.1 Switches
+------------
+
+Stage k holds its pump capacitor C_k between O_(k-1) and A_k and three switches, which are
+listed below. Every switch pair's isolation well is tied to the pair's own mid node, never to a
+chain node (design review finding 16), and every PMOS of the stage has its n-well on A_k.
+
+======== =============================== ============================================================
+Instance Cell                            Function
+======== =============================== ============================================================
+XC       cmim_array_w9p2_l9p2_r4_c5      C_k, 20 units of 9.2 um, 2.6 pF at tt
+XMP1     hv_pmos_welltied_w60_l0p5_f6    S_VDD, VDD to A_k, closed while EN is low
+XMP2     hv_pmos_welltied_w100_l0p5_f10  S_CPL, A_k to O_k, closed while EN is high
+XMN      hv_switch_pair_w5_l0p6_f1       S_GND, O_k to VSS, MN2 on the lv command, MN3 on the tap
+======== =============================== ============================================================
+
+MN3's gate sits on a tap, VDD for stages 1 and 2 and A_(k-2) for stages 3 to 5, so that the
+stack divides the voltage it blocks and conducts in precharge, when every A node is at VDD.
+S_VDD of every stage takes its precharge from VDD. At VDD 1.2 V the draft schematic reached
+4.29 V at tt, so S_VDD of stage 5 blocks about 3.1 V, under the 3.3 V rating. The stress bench
+will hold that figure at every corner, and a precharge ladder for stage 5 is not needed as long
+as it holds.
+
+2.2 Drivers
+-----------
+
+MP2's gate G2 swings between A_k and the driver's low rail LO = O_(k-2), which is VSS for
+stages 1 and 2 (architecture, section 4.2). MP1's gate G1 swings between VSS and A_k. The drivers
+are listed below.
+
+======== =============================== ============================================================
+Instance Cell                            Function
+======== =============================== ============================================================
+XPD1     hv_switch_pair_w5_l0p6_f1       pulls G1 to VSS while the lv command CVDD is high (S_VDD closed)
+XPU1     hv_pmos_welltied_w4_l0p5_f1     pulls G1 to A_k once G2 is low, which opens S_VDD
+XPD2     hv_switch_pair_w20_l0p6_f4      pulls G2 to LO while the lv command CCPL is high (S_CPL closed)
+XHLD2    hv_switch_pair_w2_l0p6_f1       holds G2 at LO once O_(k-1) has risen (MN3 only, MN2 shorted)
+XPU2     hv_pmos_welltied_w1p1_l2_f1     pulls G2 to A_k while G1 is low, which opens S_CPL on the fall
+======== =============================== ============================================================
+
+XPU1 and XPU2 form a cross-coupled pair, so that G1 and G2 follow A_k as it is pumped and no
+gate floats. The set path of G2 ends on LO, not on VSS, so it turns itself off once LO rises
+above VDD less a threshold, and XHLD2 has taken over by then because stage k-1 switches before
+stage k-2. XPU2 is long and narrow because XPD2 must pull G2 under it with one VDD of drive at
+ss_cold. The voltages across every terminal pair are left to the stress bench, which is not
+built yet.
+
+3. Timing
+=========
+
+The lv timing is built from lv_nor2_d1, lv_delay_nor_n4_d1_l0p5_c0 and lv_delay cells. The
+signal r_k is high while stage k is active. It rises a hand-off delay after stage k+1 has opened
+S_VDD and falls after stage k-1 has closed S_GND on the fall of EN, so the rising sequence runs
+5 to 1 and the falling sequence 1 to 5. From r_k and its delayed copy b_k (one
+lv_delay_n4_d1_l0p5_c0, the non-overlap) each stage forms its three commands as listed below.
+
+========= ======================== ============================= ===============================
+Command   Logic                    Rising EN                     Falling EN
+========= ======================== ============================= ===============================
+cgnd_k    NOR(r_k, b_k)            S_GND opens first             S_GND closes last, after b_k
+ccpl_k    NOR(not r_k, not b_k)    S_CPL closes after b_k        S_CPL opens one gate after r_k
+cvdd_k    not AND(r_k, e_k)        S_VDD opens after e_k         S_VDD closes first
+========= ======================== ============================= ===============================
+
+e_k is b_k delayed by the settling delay of the stage, listed below with the delays of the
+lv_delay cells in the run of ``signoff/primitives.toml`` (primitives datasheet, section 4.5).
+
+======= ================================== ================ ================
+Stage   Settling cells                     tt (ns)          ss_cold (ns)
+======= ================================== ================ ================
+5       2 x lv_delay_n4_d1_l0p5_c0         2.6              3.7
+4       4 x lv_delay_n4_d1_l0p5_c0         5.1              7.4
+3       1 x lv_delay_n4_d2_l2_c1           10.3 to 12.7     12.3 to 14.9
+2       1 x lv_delay_n4_d2_l2_c1           10.3 to 12.7     12.3 to 14.9
+1       1 x lv_delay_n6_d4_l2_c1p5         40.2 to 43.3     46.2 to 49.3
+======= ================================== ================ ================
+
+Stage 1 hands off to no stage, so S_VDD of stage 1 stays closed through its whole step. EN is
+latched by a NOR latch. A rise is taken only once cgnd_5 has been high for an
+lv_delay_n4_d2_l2_c1 (stage 5 released and recharged), and a fall only once stage 1 has opened
+S_VDD (cvdd_1 low).
+
+4. Schematic figures
+====================
+
+The testbench ``benches/pulse.sp`` drives EN with one pulse of 2 us and 1 ns edges and loads
+VOUT with 100 fF. It includes ``netlist/pulse_pump_wells.spice``, the kit diodes of the wells of
+every primitive instance on the nets that its pins are tied to (primitives datasheet, section
+5.1). The run starts from zero with the supply ramped, because ngspice finds no operating point
+of the pump, and EN rises at 2 us, once the S_GND stacks have pulled the outputs back to VSS at
+ss_cold. The run stops 1 us into the pulse, well after the peak. The bench prints the figures
+below.
+
+============ =====================================================================================
+Figure       Meaning
+============ =====================================================================================
+peak_ratio   largest VOUT in the first 1 us of the pulse over VDD
+rise_ns      EN at VDD/2 rising to VOUT at 90% of that peak
+tau_k_ns     time from G2 of stage k falling through VDD/2 to 63% of the stage's step at VOUT, the
+             step ending where the next stage's starts (stage 1: 500 ns later)
+============ =====================================================================================
+
+Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+on the schematic netlist ``netlist/pulse_pump.spice``. The figures at each corner are given
+below.
+
+======== =========== ========= ======= ======= ======= ======= =======
+Corner   peak_ratio  rise_ns   tau_5   tau_4   tau_3   tau_2   tau_1
+                               (ns)    (ns)    (ns)    (ns)    (ns)
+======== =========== ========= ======= ======= ======= ======= =======
+tt       3.503       46.3      3.68    1.28    4.72    6.19    7.56
+ss_cold  3.500       94.4      7.74    6.62    3.20    8.86    22.27
+ff_hot   3.354       29.5      2.12    3.16    3.70    3.47    3.61
+sf       3.481       46.0      3.64    1.47    5.19    5.87    6.53
+fs       3.488       47.6      3.58    1.40    5.00    6.19    9.41
+======== =========== ========= ======= ======= ======= ======= =======
+
+Over the 40 fixed-seed mismatch samples at tt the peak ratio lies between 3.470 and 3.517 (mean
+3.501, sigma 0.010), and the rise between 43.7 ns and 47.7 ns. The rows that the schematic
+meets are listed below. The same rows on the layout stay open until the layout is drawn.
+
+====================== ============== ================================ ==================
+Row                    Limit          Worst on the schematic           Where
+====================== ============== ================================ ==================
+peak_ratio             at least 3.0   3.354                            ff_hot
+rise_ns                at most 100 ns 94.4 ns                          ss_cold
+peak_ratio_mc          at least 3.0   3.470                            tt, sample 6
+====================== ============== ================================ ==================
+
+The stage steps at ss_cold overlap, because each settling delay ends before the previous step is
+complete, so tau_k there is a measure of the step's shape rather than a time constant. ``make
+mc`` runs the bench over 300 samples at tt through ``signoff sim``.
+
+5. Faults on the schematic
+==========================
+
+Each fault is a patch of the schematic descriptions in ``tests/faults/``, applied by signoff to a
+copy of the project, whose netlist is written again by ``make schematics``. The faults and their
+figures in the run named in section 4 are listed below.
+
+===================== ================================================ ============================ ==========
+Fault                 Patch                                            Figure                       Caught
+===================== ================================================ ============================ ==========
+mp2_narrow            MP2 of every stage 100 um to 12.5 um              rise_ns 349.8 ns at ss_cold  yes
+stack_midnode_ground  mid node of the stage 5 S_GND stack on VSS        peak_ratio 2.19 at ff_hot    yes
+mp2_driver_one_vdd    MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ratio 2.79 at ss_cold   yes
+iso_on_top            every pair's isolation well on A_k                peak_ratio 3.235 at ff_hot   no
+===================== ================================================ ============================ ==========
+
+iso_on_top lowers the peak by about 0.12 of VDD at every corner and lifts rise_ns to 104.5 ns at
+ss_cold, but its row is the peak, which stays above 3.0, so the fault stands in
+``signoff/pending``.

@@ -18,8 +18,10 @@ every cell but the guard rings passes LVS. signoff's LVS refuses a schematic wit
 `signoff/pending`, and the primitives end `SIGNOFF OPEN`. `checks/well_junctions.tcl` writes the
 kit diodes of every cell's wells, which extraction does not see, into `netlist/wells/`. The hand
 analysis (`analysis/pump_budget.tcl`, `doc/budget.rst`) estimates the stage time constants, the
-settling delays, the peak and the rise of the pump from the primitives' figures. The pump itself
-is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
+settling delays, the peak and the rise of the pump from the primitives' figures. The pump exists as
+an xschem schematic (`xschem/pump_stage.sch`, `xschem/pulse_pump.sch`, datasheet `doc/pulse_pump.rst`),
+which meets peak_ratio, rise_ns and peak_ratio_mc at every corner of the specification. Its
+layout and its stress, hold, standby and timing benches are not built yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
