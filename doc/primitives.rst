@@ -942,7 +942,7 @@ Checks
 
 ``make check`` runs the script on a two-stage toy pump made of hv_switch_pair_w5_l0p6_f1,
 hv_pmos_welltied_w4_l0p5_f1 and lv_delay_nor_n4_d1_l0p5_c0 (``tests/cases/schematic_wells_toy.spice``)
-and compares the include, instance by instance, with the nets expected by hand. One switch pair
+and compares the include, instance by instance, with the nets that the test lists for each pin. One switch pair
 of each stage has its isolation well on its own mid node, the other on a stage port that the two
 stage instances tie to a supply and to an inner net of the pump. A copy with one isolation well
 moved from the mid node to another net must move exactly the two diodes of that pair. The same
