@@ -76,8 +76,9 @@ and its parts are listed in ``signoff/pending``.
        of the pump is not built.
      - lv cells closed at 27 C, crossing open
    * - 11. CI time
-     - A whole ``.ci/run`` on a clean clone took 18 s on 8 cores on 2026-12-23 (tests and both
-       configurations). The pump benches are not timed yet.
+     - A whole ``.ci/run`` on a clean clone took 222 s on 8 cores on 2026-12-24, with the pulse
+       bench on the schematic at five corners, 40 samples and four faults. The pump's extraction
+       and its other benches are not timed yet.
      - open until the first extraction of the pump
    * - 12. Gate drive of MP2 across one VDD
      - MP2's gate is set to the driver's low rail O_(k-2) and held there once O_(k-1) has risen
