@@ -165,7 +165,40 @@ The stage steps at ss_cold overlap, because each settling delay ends before the 
 complete, so tau_k there is a measure of the step's shape rather than a time constant. ``make
 mc`` runs the bench over 300 samples at tt through ``signoff sim``.
 
-5. Faults on the schematic
+5. Hold and standby
+===================
+
+The testbench ``benches/hold.sp`` holds EN high for 1 ms into 100 fF and prints hold_ratio, the
+least output after the first microsecond over the peak. ``benches/standby.sp`` keeps EN low and
+prints power_nw, VDD times the supply current averaged over 10 us after 30 us of settling. Both
+give the largest time step (100 ns) and run with gear integration and reltol 1e-4, because with
+steps that long the well diodes of the A nodes do not converge during the supply ramp at every
+corner otherwise. The supply ramps over 10 us and EN rises at 15 us for the same reason.
+
+Every figure of this section comes from ``signoff sim signoff/pulse_pump.toml hold --schematic
+--samples 0`` and ``... standby ...`` of 2026-12-24. The figures at 27 C are given below.
+
+======== ============ ============ =============
+Corner   hold_ratio   droop (mV)   power_nw
+======== ============ ============ =============
+tt       0.988        33.6         1.16
+ss_cold  0.992        23.6         0.36
+ff_hot   0.980        54.9         6.36
+sf       0.988        32.3         1.59
+fs       0.988        34.8         1.56
+======== ============ ============ =============
+
+The rows hold_ratio (at least 0.9) and standby_power_nw (at most 50 nW) are met on the schematic
+at every process corner. At 85 C, the condition of the stretch row hold_hot_ratio, the hold ratio
+is 0.863 at tt, 0.934 at ss_cold, 0.622 at ff_hot, 0.794 at sf and 0.900 at fs, so the stretch row
+is not met. An estimate from the off currents at the output alone (S_GND of stage 5, the pull-down
+of MP1's gate, S_VDD of stage 5 and the n-wells on A_5, 2.39 pA at tt from an ngspice operating
+point run outside the repository) gives about 4 mV in 1 ms on the 0.6 pF that the output sees
+(load and series chain), an eighth of the droop at tt. The rest comes from the lower nodes of the
+chain, which a hand estimate must count through the series capacitors. That comparison is not
+built yet.
+
+6. Faults on the schematic
 ==========================
 
 Each fault is a patch of the schematic descriptions in ``tests/faults/``, applied by signoff to a
