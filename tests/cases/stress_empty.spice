@@ -1,0 +1,3 @@
+* -----------------------------------------------------------------------------
+* stress_empty.spice   comments alone, no netlist
+* -----------------------------------------------------------------------------

@@ -1,0 +1,12 @@
+* -----------------------------------------------------------------------------
+* stress_pair_moved.spice   the same stack, MN3 bulk moved to VSS
+* -----------------------------------------------------------------------------
+
+.subckt stack TOP G2 G3 VSS
+XPAIR TOP MID VSS G2 G3 MID VSS pair
+.ends
+
+.subckt pair TOP MID BOT G2 G3 ISO VSS
+XMN2 MID G2 BOT VSS sg13_hv_nmos w=5u l=0.6u ng=1 m=1
+XMN3 TOP G3 MID VSS sg13_hv_nmos w=5u l=0.6u ng=1 m=1
+.ends
