@@ -623,7 +623,18 @@ proc stress::main {argv} {
     set code [catch {exec sh -c "cd '$dir' && ngspice -b stress.sp >stress.log 2>&1"} message]
     set log [read_text [file join $dir stress.log]]
     if {$code || [regexp -line {^\s*Error} $log] || [regexp {simulation\(s\) aborted|doAnalyses: } $log]} {
-        fail "ngspice failed on $deck, see [file join $dir stress.log]"
+        set reason ""
+        regexp {doAnalyses: ([^\n]*)} $log -> reason
+
+        # What was saved before an abort helps to find its cause, so it goes
+        # to stderr as text, never as figures.
+        if {![catch {evaluate $env(SIGNOFF_NETLIST) pulse_pump $instance $wells \
+                [file join $dir stress.raw] $vdd} partial]} {
+            dict with partial {}
+            puts stderr "stress: up to the abort, worst device $device pair $pair\
+                [format %.3f $volts] V, worst junction $junction [format %.3f $well_forward_v] V"
+        }
+        fail "ngspice failed on $deck ($reason), see [file join $dir stress.log]"
     }
 
     set result [evaluate $env(SIGNOFF_NETLIST) pulse_pump $instance $wells \
