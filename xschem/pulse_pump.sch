@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 3660 20 0 0 {name=l48 sig_type=std_logic lab=nf5}
 C {devices/lab_pin.sym} 3820 -10 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3820 10 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lv_nor2_d1.sym} 220 200 0 0 {name=XR5}
-C {devices/lab_pin.sym} 140 180 0 0 {name=l51 sig_type=std_logic lab=enlb}
-C {devices/lab_pin.sym} 140 200 0 0 {name=l52 sig_type=std_logic lab=nf5}
+C {devices/lab_pin.sym} 140 180 0 0 {name=l51 sig_type=std_logic lab=nf5}
+C {devices/lab_pin.sym} 140 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 220 0 0 {name=l53 sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 300 190 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 210 0 1 {name=l55 sig_type=std_logic lab=VSS}

@@ -53,7 +53,8 @@ nor      XLQB  set_req enl enlb
 # ==============================================================================
 
 # r_k is high while stage k is active: it rises after stage k+1 has opened
-# S_VDD and falls after stage k-1 has closed S_GND (f_k low).
+# S_VDD and falls after stage k-1 has closed S_GND (f_k low). Stage 5 follows
+# f_5 alone, which rises with the latched Enable.
 for {set k 5} {$k >= 1} {incr k -1} {
     set tap [expr {$k <= 2 ? "VDD" : "A[expr {$k - 2}]"}]
     instance XS$k pump_stage [list A A$k O [output $k] OPREV [output [expr {$k - 1}]] \
@@ -66,7 +67,7 @@ for {set k 5} {$k >= 1} {incr k -1} {
         nor XNF$k enl b[expr {$k - 1}] nf$k
     }
     if {$k == 5} {
-        nor XR$k enlb nf$k r$k
+        inverter XR$k nf$k r$k
     } else {
         nor XR$k nh[expr {$k + 1}] nf$k r$k
     }
