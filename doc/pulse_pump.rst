@@ -51,9 +51,8 @@ XMN      hv_switch_pair_w5_l0p6_f1       S_GND, O_k to VSS, MN2 on the lv comman
 MN3's gate sits on a tap, VDD for stages 1 and 2 and A_(k-2) for stages 3 to 5, so that the
 stack divides the voltage it blocks and conducts in precharge, when every A node is at VDD.
 S_VDD of every stage takes its precharge from VDD. At VDD 1.2 V the draft schematic reached
-4.29 V at tt, so S_VDD of stage 5 blocks about 3.1 V, under the 3.3 V rating. The stress bench
-will hold that figure at every corner, and a precharge ladder for stage 5 is not needed as long
-as it holds.
+4.29 V at tt, so S_VDD of stage 5 blocks about 3.1 V, under the 3.3 V rating. The stress bench is
+to hold that figure at every corner (section 6), and a precharge ladder for stage 5 is not drawn.
 
 2.2 Drivers
 -----------
@@ -85,7 +84,8 @@ built yet.
 The lv timing is built from lv_nor2_d1, lv_delay_nor_n4_d1_l0p5_c0 and lv_delay cells. The
 signal r_k is high while stage k is active. It rises a hand-off delay after stage k+1 has opened
 S_VDD and falls after stage k-1 has closed S_GND on the fall of EN, so the rising sequence runs
-5 to 1 and the falling sequence 1 to 5. From r_k and its delayed copy b_k (one
+5 to 1 and the falling sequence 1 to 5. Stage 5 has no stage above it, so r_5 follows f_5 alone,
+the latched Enable or b_4. From r_k and its delayed copy b_k (one
 lv_delay_n4_d1_l0p5_c0, the non-overlap) each stage forms its three commands as listed below.
 
 ========= ======================== ============================= ===============================
@@ -198,7 +198,64 @@ point run outside the repository) gives about 4 mV in 1 ms on the 0.6 pF that th
 chain, which a hand estimate must count through the series capacitors. That comparison is not
 built yet.
 
-6. Faults on the schematic
+6. Device stress
+================
+
+The stress bench (``benches/stress.tcl``, a command bench of ``signoff/pulse_pump.toml``) reads
+every kit device and its terminal nets from the netlist that signoff simulates, by flattening the
+hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` with the node names that
+ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 2 us and
+falling 500 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18
+as in the pulse bench. The run ends at 3.5 us and saves every device net from 1.5 us on, because
+the supply ramp of the start from zero is no operating condition of the pump. A device's nets are
+taken from the netlist itself, so a bulk moved in the layout shows as a new d-b pair.
+
+For each MOS the largest magnitude of every terminal pair (g-s, g-d, g-b, d-s, d-b, s-b) over
+time is held against the device's rating, and for each MIM capacitor the voltage across its
+plates. The ratings are listed below (SG13G2 Process Specification, sections 2.1 to 2.6 and
+2.12).
+
+============================= ========== ==============================================
+Device                        Rating     Condition
+============================= ========== ==============================================
+sg13_hv_nmos                  3.3 V      drawn length at least 0.6 um
+sg13_hv_pmos                  3.3 V      drawn length at least 0.5 um
+sg13_lv_nmos, sg13_lv_pmos    1.65 V     any length
+cap_cmim                      15 V       BVMIM
+============================= ========== ==============================================
+
+A thick-oxide device drawn shorter than its rated length has no rating. Its ratio is set to 100
+and the bench names it, so the row fails. The bench prints the figures below and names the
+device, pair and junction that set them on lines that signoff does not judge. The table of every
+device is written to ``stress_devices.txt`` in the run folder.
+
+============== ==========================================================================
+Figure         Meaning
+============== ==========================================================================
+stress_ratio   largest terminal-pair voltage over its rating, over every device and time
+peak_ratio     largest VOUT over VDD while EN is above VDD/2
+well_forward_v largest V(p) - V(n) over every junction of the well diodes, where a
+               ddnwpsub is the substrate over its n-well and an isolbox is both its
+               p-well and the substrate over its n-well
+============== ==========================================================================
+
+A failed ngspice run, a netlist line that cannot be read or a missing vector ends the bench
+with an error and no figure. The computation is tested by ``make check`` on small netlists and
+waveforms, among them one NMOS at a bias worked by hand (ratio 3.0 V / 3.3 V = 0.909).
+
+The bench gives no figure yet. A first run with ``signoff sim signoff/pulse_pump.toml stress
+--schematic --at vdd=1.2 --samples 0`` of 2026-12-24 showed every stage releasing within about
+1 ns of EN's fall, because stage 5 took the latched Enable directly. With stage 5 following f_5
+alone (section 3) the stages release in order, but the same command, run again the same day,
+stops at every corner near 2.505 us (time step too small), on the fall of EN. A run of the
+schematic at tt and VDD 0.8 V with ngspice outside signoff shows why. S_VDD of stage 1 closes
+and S_CPL's set command is released, but MP2's gate rises only through its 1.1 um by 2 um
+pull-up, which takes far longer than the non-overlap. S_GND of stage 1 then closes while S_CPL
+is still closed, so VDD drives O_1 through S_VDD and S_CPL against S_GND, and O_1 and VOUT stay
+near 0.77 V. The falling sequence needs a driven reset of MP2's gate, which is not drawn, and the
+rows stress_ratio, well_forward_v and peak_ratio_1v2 stand in ``signoff/pending`` until then.
+
+7. Faults on the schematic
 ==========================
 
 Each fault is a patch of the schematic descriptions in ``tests/faults/``, applied by signoff to a
