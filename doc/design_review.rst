@@ -26,9 +26,13 @@ and its parts are listed in ``signoff/pending``.
      - None yet. rise_chain_short is applied in the schematic study before its entry is written.
      - open, timing bench not built
    * - 3. Probes and device voltages under layout faults
-     - Partly: mn3_bulk_ground is caught by LVS in ``signoff run signoff/primitives.toml``.
-       Its stress half needs the stress command bench.
-     - lvs half closed, stress half open
+     - Partly: mn3_bulk_ground is caught by LVS in ``signoff run signoff/primitives.toml``. The
+       stress command bench (``benches/stress.tcl``) reads every device and its nets from the
+       netlist that signoff simulates, so a moved bulk shows as a new d-b pair, which ``make
+       check`` tests on small netlists. On the pump it gives no figure yet, because the fall of
+       Enable does not simulate (pump datasheet, section 6), so the stress half of the fault has a
+       patch and no entry.
+     - lvs half closed, stress bench built, stress half open
    * - 4. Shorted stack mid node against the stress row
      - Partly: stack_midnode_ground (mid node of the stage 5 stack on VSS) is caught on the
        schematic by peak_ratio/schematic in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. stack_midnode_short needs the stress bench.
@@ -260,3 +264,12 @@ so the stretch row area_um2 (at most 10000 um2) will not be met by the layout.
 S_VDD of every stage takes its precharge from VDD. A precharge ladder for stage 5 was not drawn,
 because at VDD 1.2 V the draft reached 4.29 V at tt, so S_VDD of stage 5 blocks about 3.1 V, under
 its 3.3 V rating. The stress bench will hold that at every corner.
+
+The fall of Enable was first simulated with the stress bench. Stage 5 then took the latched
+Enable directly and released with stage 1, which was corrected so that r_5 follows f_5 alone.
+With the order right, MP2's gate is reset only through its 1.1 um by 2 um pull-up, which was
+sized for the set at ss_cold and is far too slow for the reset. S_GND of stage 1 closes while
+S_CPL is still closed, so the pump does not return to rest, and the stress bench stops on the
+fall at every corner. A driven reset of MP2's gate, which must not oppose the set at ss_cold, is
+the next change of the stage, and it belongs with the timing bench that measures
+release_order_ns.
