@@ -49,14 +49,14 @@ and its parts are listed in ``signoff/pending``.
      - Rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5% at
        ss_cold. The hand analysis estimated a rise of 101.0 ns at ss_cold with 60 um switches and
        2 pF (hand analysis datasheet). On the schematic, with MP1 at 60 um, MP2 at 100 um, C_k at
-       2.6 pF and the wells of every instance, rise_ns/schematic is 94.4 ns at ss_cold and the peak
+       2.6 pF and the wells of every instance, rise_ns/schematic is 94.3 ns at ss_cold and the peak
        3.500 in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24, which meets both rows. The design target of 85 ns at ss_cold is not reached
        (section 4).
      - rows met on the schematic, target of 85 ns missed
    * - 7. Narrow MP2 against the rise row
      - mp2_narrow (MP2 of every stage 100 um to 12.5 um) is caught on the schematic by
-       rise_ns/schematic, 349.8 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. At the other corners the rise stays under
-       100 ns (98.8 ns at fs).
+       rise_ns/schematic, 349.7 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. At the other corners the rise stays under
+       100 ns (98.6 ns at fs).
      - caught on the schematic
    * - 8. Elmore comparison
      - The hand analysis prints model (1) and a second figure with S_VDD_k, and ``make check``
@@ -92,8 +92,8 @@ and its parts are listed in ``signoff/pending``.
    * - 16. Isolation wells on the chain nodes
      - Every switch pair of the stage ties ISO to its own MID. The hold device of MP2's gate has
        its MID on the low rail O_(k-2), so its isolation box (w = 2 um) lies on O_1 to O_3. The
-       fault iso_on_top, which ties every pair's ISO to A_k, lowers the peak to 3.235 at ff_hot and
-       lifts the rise to 104.5 ns at ss_cold in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24, but its row is peak_ratio/schematic, which it
+       fault iso_on_top, which ties every pair's ISO to A_k, lowers the peak to 3.244 at ff_hot and
+       lifts the rise to 104.4 ns at ss_cold in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24, but its row is peak_ratio/schematic, which it
        does not fail. It stands in ``signoff/pending``.
      - design follows the finding, fault not caught
    * - 17. Commands from the lv domain at ss_cold
@@ -157,7 +157,7 @@ yet is held in ``signoff/pending`` under ``unbuilt:fault:``.
        the gap between the two Metal2 buses of the switches from 0.30 um to 0.20 um.
      - caught in every run
    * - mp2_narrow
-     - rise_ns/schematic, 349.8 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+     - rise_ns/schematic, 349.7 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
      - caught on the schematic
    * - stack_midnode_ground
      - peak_ratio/schematic, 2.19 at ff_hot, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
@@ -166,7 +166,7 @@ yet is held in ``signoff/pending`` under ``unbuilt:fault:``.
      - peak_ratio/schematic, 2.79 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
      - caught on the schematic
    * - iso_on_top
-     - None. The peak falls to 3.235 at ff_hot, above 3.0. The rise reaches 104.5 ns at ss_cold,
+     - None. The peak falls to 3.244 at ff_hot, above 3.0. The rise reaches 104.4 ns at ss_cold,
        which is not its row.
      - not caught, in ``signoff/pending``
    * - rise_chain_short, stack_midnode_short
@@ -185,7 +185,7 @@ EN rising 1 us into the run (2 us for the last three rows), and the lv timing of
 datasheet, section 3. Each attempt and its figures are listed below, at ss_cold unless the row
 says otherwise. The row "MP2 100 um, C_k 2.6 pF" is the design that was drawn, with its MP2
 pull-up widened from 1.0 um to 1.1 um, the least finger of the primitive. Its figures in the
-signoff run are in the pump datasheet, section 4 (3.500 and 94.4 ns at ss_cold).
+signoff run are in the pump datasheet, section 4 (3.500 and 94.3 ns at ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ signoff run are in the pump datasheet, section 4 (3.500 and 94.4 ns at ss_cold).
      - no
 
 The design target on the schematic was a peak of at least 3.3 and a rise of at most 85 ns at
-ss_cold. The peak target is met (3.500). The rise target is not (94.4 ns). At ss_cold MP2 of the
+ss_cold. The peak target is met (3.500). The rise target is not (94.3 ns). At ss_cold MP2 of the
 switching stage has at most one VDD of drive during its own step, the step of stage 1 alone takes
 about 40 ns to 90% of the peak, and the gate of MP2 takes about 13 ns to turn on (finding 17).
 The 2.6 pF capacitors cost area. The capacitors alone take about 9900 um2 of MIM for five stages,

@@ -135,30 +135,32 @@ tau_k_ns     time from G2 of stage k falling through VDD/2 to 63% of the stage's
 ============ =====================================================================================
 
 Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
-on the schematic netlist ``netlist/pulse_pump.spice``. The figures at each corner are given
+in ``.ci/run`` on a clean clone, on the schematic netlist ``netlist/pulse_pump.spice``. The figures at each corner are given
 below.
 
 ======== =========== ========= ======= ======= ======= ======= =======
 Corner   peak_ratio  rise_ns   tau_5   tau_4   tau_3   tau_2   tau_1
                                (ns)    (ns)    (ns)    (ns)    (ns)
 ======== =========== ========= ======= ======= ======= ======= =======
-tt       3.503       46.3      3.68    1.28    4.72    6.19    7.56
-ss_cold  3.500       94.4      7.74    6.62    3.20    8.86    22.27
-ff_hot   3.354       29.5      2.12    3.16    3.70    3.47    3.61
-sf       3.481       46.0      3.64    1.47    5.19    5.87    6.53
-fs       3.488       47.6      3.58    1.40    5.00    6.19    9.41
+tt       3.494       45.2      3.69    1.25    4.55    5.99    7.58
+ss_cold  3.500       94.3      7.75    6.61    3.21    8.86    22.27
+ff_hot   3.349       29.7      2.18    2.83    3.39    3.52    3.56
+sf       3.472       45.3      3.91    1.17    4.95    5.78    6.51
+fs       3.483       47.1      3.23    1.65    5.09    5.85    9.37
 ======== =========== ========= ======= ======= ======= ======= =======
 
-Over the 40 fixed-seed mismatch samples at tt the peak ratio lies between 3.470 and 3.517 (mean
-3.501, sigma 0.010), and the rise between 43.7 ns and 47.7 ns. The rows that the schematic
+Over the 40 fixed-seed mismatch samples at tt the peak ratio lies between 3.463 and 3.515 (mean
+3.496, sigma 0.010), and the rise between 43.2 ns and 47.5 ns. The rows that the schematic
 meets are listed below. The same rows on the layout stay open until the layout is drawn.
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
 ====================== ============== ================================ ==================
-peak_ratio             at least 3.0   3.354                            ff_hot
-rise_ns                at most 100 ns 94.4 ns                          ss_cold
-peak_ratio_mc          at least 3.0   3.470                            tt, sample 6
+peak_ratio             at least 3.0   3.349                            ff_hot
+rise_ns                at most 100 ns 94.3 ns                          ss_cold
+peak_ratio_mc          at least 3.0   3.463                            tt, sample 16
+hold_ratio             at least 0.9   0.980                            ff_hot, 27 C
+standby_power_nw       at most 50 nW  6.39 nW                          ff_hot, 27 C
 ====================== ============== ================================ ==================
 
 The stage steps at ss_cold overlap, because each settling delay ends before the previous step is
@@ -175,16 +177,16 @@ give the largest time step (100 ns) and run with gear integration and reltol 1e-
 steps that long the well diodes of the A nodes do not converge during the supply ramp at every
 corner otherwise. The supply ramps over 10 us and EN rises at 15 us for the same reason.
 
-Every figure of this section comes from ``signoff sim signoff/pulse_pump.toml hold --schematic
---samples 0`` and ``... standby ...`` of 2026-12-24. The figures at 27 C are given below.
+Every figure of this section comes from the run named in section 4. The figures at 27 C are
+given below.
 
 ======== ============ ============ =============
 Corner   hold_ratio   droop (mV)   power_nw
 ======== ============ ============ =============
-tt       0.988        33.6         1.16
-ss_cold  0.992        23.6         0.36
-ff_hot   0.980        54.9         6.36
-sf       0.988        32.3         1.59
+tt       0.988        33.6         1.17
+ss_cold  0.992        23.5         0.36
+ff_hot   0.980        54.9         6.39
+sf       0.988        32.4         1.60
 fs       0.988        34.8         1.56
 ======== ============ ============ =============
 
@@ -265,12 +267,11 @@ figures in the run named in section 4 are listed below.
 ===================== ================================================ ============================ ==========
 Fault                 Patch                                            Figure                       Caught
 ===================== ================================================ ============================ ==========
-mp2_narrow            MP2 of every stage 100 um to 12.5 um              rise_ns 349.8 ns at ss_cold  yes
+mp2_narrow            MP2 of every stage 100 um to 12.5 um              rise_ns 349.7 ns at ss_cold  yes
 stack_midnode_ground  mid node of the stage 5 S_GND stack on VSS        peak_ratio 2.19 at ff_hot    yes
 mp2_driver_one_vdd    MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ratio 2.79 at ss_cold   yes
-iso_on_top            every pair's isolation well on A_k                peak_ratio 3.235 at ff_hot   no
+iso_on_top            every pair's isolation well on A_k                peak_ratio 3.244 at ff_hot   no
 ===================== ================================================ ============================ ==========
 
-iso_on_top lowers the peak by about 0.12 of VDD at every corner and lifts rise_ns to 104.5 ns at
-ss_cold, but its row is the peak, which stays above 3.0, so the fault stands in
+iso_on_top lowers the peak by 0.10 to 0.23 of VDD and lifts rise_ns to 104.4 ns at ss_cold, but its row is the peak, which stays above 3.0, so the fault stands in
 ``signoff/pending``.
