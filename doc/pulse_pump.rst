@@ -243,7 +243,7 @@ well_forward_v largest V(p) - V(n) over every junction of the well diodes, where
 
 A failed ngspice run, a netlist line that cannot be read or a missing vector ends the bench
 with an error and no figure. The computation is tested by ``make check`` on small netlists and
-waveforms, among them one NMOS at a bias worked by hand (ratio 3.0 V / 3.3 V = 0.909).
+waveforms, among them one NMOS at a known bias against a hand calculation (3.0 V / 3.3 V = 0.909).
 
 The bench gives no figure yet. A first run with ``signoff sim signoff/pulse_pump.toml stress
 --schematic --at vdd=1.2 --samples 0`` of 2026-12-24 showed every stage releasing within about
