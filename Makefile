@@ -16,7 +16,7 @@ CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps layout netlist schematics check signoff budget mc clean
 
-all: layout netlist schematic-wells
+all: layout netlist
 
 deps:
 	@tools/deps.sh
@@ -48,14 +48,14 @@ schematics: deps
 	    tclsh xschem/netlist.tcl xschem/$$cell.sch netlist || exit 1; \
 	done
 	tclsh checks/schematic_wells.tcl -ground VSS -instance "$(PUMP_DUT)" \
-	    $(PUMP_NETLIST) $(PUMP_TOP) netlist/wells netlist/pulse_pump_wells.spice
+	    $(PUMP_NETLIST) $(PUMP_TOP) netlist/wells $(PUMP_WELLS)
 
 # well-junction includes of every primitive cell
 WELL_MAG   = $(BUILD)/mag
 WELL_DIR   = $(BUILD)/wells
 WELL_CELLS = $(shell tclsh magic/cell_names.tcl)
 
-.PHONY: wells schematic-wells
+.PHONY: wells
 wells: layout
 	mkdir -p $(WELL_DIR) $(BUILD)/wells
 	@for cell in $(WELL_CELLS); do \
@@ -65,26 +65,18 @@ wells: layout
 	    [ $$status -eq 0 ] || exit 1; \
 	done
 
-# well junctions of the pump schematic for its testbenches, until the layout exists
+# well junctions of the pump schematic for its testbenches, written with the
+# pump's netlist by make schematics, until the layout exists
 PUMP_NETLIST = netlist/pulse_pump.spice
 PUMP_TOP     = pulse_pump
 PUMP_DUT     = xdut en vout vdd 0 pulse_pump
-PUMP_WELLS   = $(BUILD)/wells/pulse_pump_schematic.spice
-
-schematic-wells: $(if $(wildcard $(PUMP_NETLIST)),$(PUMP_WELLS))
-	@$(if $(wildcard $(PUMP_NETLIST)),true,echo "schematic-wells: no $(PUMP_NETLIST) yet, $(PUMP_WELLS) not written")
-
-$(PUMP_WELLS): $(PUMP_NETLIST) checks/schematic_wells.tcl $(wildcard netlist/wells/*.spice)
-	mkdir -p $(@D)
-	tclsh checks/schematic_wells.tcl -ground VSS -instance "$(PUMP_DUT)" $< $(PUMP_TOP) netlist/wells $@
+PUMP_WELLS   = netlist/pulse_pump_wells.spice
 
 check: layout
 	tclsh tests/run_tests.tcl
 
-# A broken schematic include fails the run, and every configuration still runs.
 signoff: layout netlist
-	@status=0; $(MAKE) --no-print-directory schematic-wells || status=1; \
-	    for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # hand analysis of the pump, on the last signoff run of the primitives
 budget:

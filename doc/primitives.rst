@@ -874,8 +874,7 @@ pump and the diode models (``.lib cornerDIO.lib dio_tt`` or its corner).
 
 ``make schematics`` writes the committed include ``netlist/pulse_pump_wells.spice`` of the pump
 with the pump's netlist, for the testbench instance ``xdut en vout vdd 0 pulse_pump``, and
-``make check`` compares it with a fresh one. ``make schematic-wells`` writes the same into
-``build/wells/pulse_pump_schematic.spice``. The command line is given below.
+``make check`` compares it with a fresh one. The command line is given below.
 
 .. code-block:: text
 

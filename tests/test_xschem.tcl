@@ -342,7 +342,7 @@ foreach cell $schematic_cells {
         if {$present ne ""} {
             result xschem:committed:$cell 0 "$present committed without a description $description"
         } else {
-            puts "skip    xschem:committed:$cell: no description $description yet, nothing committed"
+            result xschem:committed:$cell 0 "the Makefile lists $cell, which has no description $description"
         }
         continue
     }

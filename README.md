@@ -55,7 +55,6 @@ Two commands set up and check everything on a fresh machine.
 | `make netlist` | writes the netlists of the primitives and, through xschem, of every top schematic into `build/netlist/` |
 | `make schematics` | writes the symbols of the primitives, then each top schematic and symbol from its description (`xschem/CELL.tcl`) and its committed netlist |
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
-| `make schematic-wells` | writes the well-junction include of the pump schematic into `build/wells/pulse_pump_schematic.spice`, once `netlist/pulse_pump.spice` exists |
 | `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
