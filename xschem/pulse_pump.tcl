@@ -38,13 +38,16 @@ set settle {
 # Enable latch
 # ==============================================================================
 
-# A rise is taken once stage 5 has released and its precharge has settled,
-# a fall once stage 1 has opened S_VDD.
+# A rise is taken once stage 5 has released, its precharge has settled and
+# its reset has ended (nq_5 high). A fall is taken once q_1 has risen, which
+# follows the opening of S_VDD_1 and the rise of every p_k and q_k: a fall
+# taken earlier would find a stage whose release delays have not yet risen,
+# and that stage would release at once, out of order.
 inverter XIEN  EN nen
-delay    XRDY  n4_d2_l2_c1 cgnd5 ready
+delay    XRDY  n6_d4_l2_c1p5 nq5 ready
 inverter XIRDY ready nready
 nor      XSET  nen nready set_req
-nor      XRST  EN cvdd1 reset_req
+nor      XRST  EN nq1 reset_req
 nor      XLQ   reset_req enlb enl
 nor      XLQB  set_req enl enlb
 
@@ -53,18 +56,27 @@ nor      XLQB  set_req enl enlb
 # ==============================================================================
 
 # r_k is high while stage k is active: it rises after stage k+1 has opened
-# S_VDD and falls after stage k-1 has closed S_GND (f_k low). Stage 5 follows
-# f_5 alone, which rises with the latched Enable.
+# S_VDD and falls once stage k-1 has released (p_(k-1) low). Stage 5
+# follows nf_5 alone, which falls with the latched Enable.
+#
+# On Enable's fall stage k releases in the order S_VDD, S_CPL, S_GND:
+#   r_k falls       S_VDD closes and returns A_k to VDD, S_CPL's set ends
+#                   and RST_k starts MP2's reset
+#   d_k falls       S_GND closes, a release delay later
+#   p_k falls       O_k has settled near VSS, and stage k+1 starts
+#   q_k falls       RST_k ends
+# MP2's reset needs A_k at VDD: with only the charge of C_k left on it, A_k
+# sits below VDD and a PMOS pulled up from it has no drive at ss_cold.
 for {set k 5} {$k >= 1} {incr k -1} {
     set tap [expr {$k <= 2 ? "VDD" : "A[expr {$k - 2}]"}]
     instance XS$k pump_stage [list A A$k O [output $k] OPREV [output [expr {$k - 1}]] \
         LO [output [expr {$k - 2}]] MID MID$k TAP $tap PRE VDD \
-        CGND cgnd$k CCPL ccpl$k CVDD cvdd$k VSS VSS]
+        CGND cgnd$k CCPL ccpl$k CVDD cvdd$k RST rst$k VSS VSS]
 
     if {$k == 1} {
         inverter XNF$k enl nf$k
     } else {
-        nor XNF$k enl b[expr {$k - 1}] nf$k
+        nor XNF$k enl p[expr {$k - 1}] nf$k
     }
     if {$k == 5} {
         inverter XR$k nf$k r$k
@@ -72,8 +84,17 @@ for {set k 5} {$k >= 1} {incr k -1} {
         nor XR$k nh[expr {$k + 1}] nf$k r$k
     }
 
-    # S_GND opens with r_k and closes a non-overlap after it falls
-    instance XDN$k lv_delay_nor_n4_d1_l0p5_c0 [list IN r$k B r$k OUT b$k Y cgnd$k VDD VDD VSS VSS]
+    # S_GND opens with r_k and closes a release delay after it falls
+    delay    XDB$k n4_d1_l0p5_c0 r$k b$k
+    instance XDN$k lv_delay_nor_n6_d4_l2_c1p5 [list IN r$k B r$k OUT d$k Y cgnd$k VDD VDD VSS VSS]
+
+    # RST_k is high from the fall of r_k to the fall of q_k, never on the rise
+    delay    XDP${k}_1 n6_d4_l2_c1p5 d$k p${k}_1
+    delay    XDP${k}_2 n6_d4_l2_c1p5 p${k}_1 p${k}_2
+    delay    XDP${k}_3 n6_d4_l2_c1p5 p${k}_2 p$k
+    delay    XDQ$k n4_d2_l2_c1 p$k q$k
+    inverter XNQ$k q$k nq$k
+    nor      XRC$k r$k nq$k rst$k
 
     # S_CPL closes a non-overlap after S_GND opens, opens before it closes
     inverter XNR$k r$k nr$k
