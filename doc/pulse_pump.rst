@@ -45,14 +45,15 @@ Instance Cell                            Function
 XC       cmim_array_w9p2_l9p2_r4_c5      C_k, 20 units of 9.2 um, 2.6 pF at tt
 XMP1     hv_pmos_welltied_w60_l0p5_f6    S_VDD, VDD to A_k, closed while EN is low
 XMP2     hv_pmos_welltied_w100_l0p5_f10  S_CPL, A_k to O_k, closed while EN is high
-XMN      hv_switch_pair_w5_l0p6_f1       S_GND, O_k to VSS, MN2 on the lv command, MN3 on the tap
+XMN      hv_switch_pair_w10_l0p6_f2      S_GND, O_k to VSS, MN2 on the lv command, MN3 on the tap
 ======== =============================== ============================================================
 
 MN3's gate sits on a tap, VDD for stages 1 and 2 and A_(k-2) for stages 3 to 5, so that the
 stack divides the voltage it blocks and conducts in precharge, when every A node is at VDD.
-S_VDD of every stage takes its precharge from VDD. At VDD 1.2 V the draft schematic reached
-4.29 V at tt, so S_VDD of stage 5 blocks about 3.1 V, under the 3.3 V rating. The stress bench is
-to hold that figure at every corner (section 6), and a precharge ladder for stage 5 is not drawn.
+S_GND is 10 um wide because on the fall of EN it must pull O_k, and with it every node of the
+stack above, back to VSS before the next stage releases (section 3). S_VDD of every stage takes
+its precharge from VDD, so S_VDD of stage 5 blocks A_5 less VDD, the largest voltage of the pump
+at VDD 1.2 V (section 6). A precharge ladder for stage 5 is not drawn.
 
 2.2 Drivers
 -----------
@@ -68,36 +69,72 @@ XPD1     hv_switch_pair_w5_l0p6_f1       pulls G1 to VSS while the lv command CV
 XPU1     hv_pmos_welltied_w4_l0p5_f1     pulls G1 to A_k once G2 is low, which opens S_VDD
 XPD2     hv_switch_pair_w20_l0p6_f4      pulls G2 to LO while the lv command CCPL is high (S_CPL closed)
 XHLD2    hv_switch_pair_w2_l0p6_f1       holds G2 at LO once O_(k-1) has risen (MN3 only, MN2 shorted)
-XPU2     hv_pmos_welltied_w1p1_l2_f1     pulls G2 to A_k while G1 is low, which opens S_CPL on the fall
+XPU2     hv_pmos_welltied_w1p1_l2_f1     holds G2 at A_k while G1 is low (EN low)
+XNX      hv_switch_pair_w5_l0p6_f1       pulls X to VSS while the lv command RST is high (fall of EN)
+XRS      hv_pmos_welltied_w30_l0p5_f3    pulls G2 to A_k while X is low, which opens S_CPL on the fall
+XPX      hv_pmos_welltied_w1p1_l2_f1     holds X at A_k, its gate on LO
 ======== =============================== ============================================================
 
 XPU1 and XPU2 form a cross-coupled pair, so that G1 and G2 follow A_k as it is pumped and no
 gate floats. The set path of G2 ends on LO, not on VSS, so it turns itself off once LO rises
 above VDD less a threshold, and XHLD2 has taken over by then because stage k-1 switches before
 stage k-2. XPU2 is long and narrow because XPD2 must pull G2 under it with one VDD of drive at
-ss_cold. The voltages across every terminal pair are left to the stress bench, which is not
-built yet.
+ss_cold.
+
+XPU2 alone cannot open S_CPL on the fall of EN. XPD1 pulls G1 down against XPU1, whose gate is
+still at LO, and the two are of similar strength (30.8 kOhm against 55 kOhm at ss_cold, from the
+on-resistances of the primitives datasheet, section 2), so G1 does not reach VSS and XPU2 hardly
+conducts. The reset
+path XNX, XRS and XPX therefore opens S_CPL. XNX is stacked like S_GND and pulls X to VSS, and
+the 30 um XRS then pulls G2 up to A_k with the full VDD across its gate, which turns XPU1 off and
+lets XPD1 close S_VDD. XRS needs A_k at VDD to have that drive, because the charge left on C_k
+after the pulse holds A_k well below VDD, where an hv PMOS does not conduct. C_3 held 0.45 V at
+ss_cold and VDD 0.8 V just before the fall, in a ``signoff sim --schematic`` run of 2026-12-24 of
+a scratch copy of the pulse testbench with EN falling at 2.5 us, which is not kept. S_VDD therefore closes first and returns A_k to VDD while XRS pulls. XPX keeps
+X at A_k at rest and while the stage pumps, when LO is two steps below A_k, so XRS is off during
+the set and never fights it.
 
 3. Timing
 =========
 
-The lv timing is built from lv_nor2_d1, lv_delay_nor_n4_d1_l0p5_c0 and lv_delay cells. The
-signal r_k is high while stage k is active. It rises a hand-off delay after stage k+1 has opened
-S_VDD and falls after stage k-1 has closed S_GND on the fall of EN, so the rising sequence runs
-5 to 1 and the falling sequence 1 to 5. Stage 5 has no stage above it, so r_5 follows f_5 alone,
-the latched Enable or b_4. From r_k and its delayed copy b_k (one
-lv_delay_n4_d1_l0p5_c0, the non-overlap) each stage forms its three commands as listed below.
+The lv timing is built from lv_nor2_d1, lv_delay_nor and lv_delay cells. The signal r_k is high
+while stage k is active. It rises a hand-off delay after stage k+1 has opened S_VDD, so the
+rising sequence runs 5 to 1. On the fall of EN it falls once stage k-1 has released and its
+output has settled (p_(k-1) low), so the falling sequence runs 1 to 5. Stage 5 has no stage
+above it and follows the latched Enable alone. From r_k each stage forms four delayed copies and
+four commands. The delayed copies are listed below.
+
+======== ======================================= ===============================================
+Signal   Cells from r_k                          Use
+======== ======================================= ===============================================
+b_k      lv_delay_n4_d1_l0p5_c0                  non-overlap of S_GND and S_CPL on the rise
+d_k      lv_delay_nor_n6_d4_l2_c1p5 (OUT)        release delay on the fall, S_CPL open to S_GND
+p_k      d_k and 3 x lv_delay_n6_d4_l2_c1p5      settling of O_k on the fall, start of stage k+1
+q_k      p_k and lv_delay_n4_d2_l2_c1            end of MP2's reset
+e_k      b_k and the settling cells below        settling of the step on the rise
+======== ======================================= ===============================================
+
+The commands are listed below.
 
 ========= ======================== ============================= ===============================
 Command   Logic                    Rising EN                     Falling EN
 ========= ======================== ============================= ===============================
-cgnd_k    NOR(r_k, b_k)            S_GND opens first             S_GND closes last, after b_k
-ccpl_k    NOR(not r_k, not b_k)    S_CPL closes after b_k        S_CPL opens one gate after r_k
+cgnd_k    NOR(r_k, d_k)            S_GND opens first             S_GND closes after d_k
+ccpl_k    NOR(not r_k, not b_k)    S_CPL closes after b_k        set released one gate after r_k
 cvdd_k    not AND(r_k, e_k)        S_VDD opens after e_k         S_VDD closes first
+rst_k     NOR(r_k, not q_k)        stays low                     high from r_k until q_k falls
 ========= ======================== ============================= ===============================
 
-e_k is b_k delayed by the settling delay of the stage, listed below with the delays of the
-lv_delay cells in the run of ``signoff/primitives.toml`` (primitives datasheet, section 4.5).
+On the fall, stage k therefore closes S_VDD, releases the set of G2 and starts the reset of G2
+at once. S_CPL opens as XRS pulls G2 up, S_GND closes a release delay later, and stage k+1 starts
+when p_k falls. The release delay of one lv_delay_n6_d4_l2_c1p5 leaves XRS time to turn MP2 off
+at ss_cold. The three cells of p_k leave S_GND time to pull O_k near VSS, because S_VDD of stage
+k+1 closes when it starts, and with O_k still high A_(k+1) would sit above VDD and C_(k+1) would
+be dumped into the supply. rst_k rises only on the fall, because r_k is high through the rise.
+The whole fall takes about 1 us at ss_cold.
+
+The settling delays of the rise are listed below with the delays of the lv_delay cells in the run
+of ``signoff/primitives.toml`` (primitives datasheet, section 4.5).
 
 ======= ================================== ================ ================
 Stage   Settling cells                     tt (ns)          ss_cold (ns)
@@ -110,9 +147,11 @@ Stage   Settling cells                     tt (ns)          ss_cold (ns)
 ======= ================================== ================ ================
 
 Stage 1 hands off to no stage, so S_VDD of stage 1 stays closed through its whole step. EN is
-latched by a NOR latch. A rise is taken only once cgnd_5 has been high for an
-lv_delay_n4_d2_l2_c1 (stage 5 released and recharged), and a fall only once stage 1 has opened
-S_VDD (cvdd_1 low).
+latched by a NOR latch. A rise is taken only once q_5 has been low for an
+lv_delay_n6_d4_l2_c1p5 (stage 5 released, recharged and its reset ended). A fall is taken only
+once q_1 has risen, which comes after S_VDD of stage 1 has opened and after every p_k and q_k
+has risen. Taken earlier, a fall would find a stage whose p_k had not yet risen, and the stage
+above it would release at once, out of order.
 
 4. Schematic figures
 ====================
