@@ -10,8 +10,10 @@
 * ramps over 10 us and Enable rises at 15 us.
 * Steps of this length fail to converge on the well diodes of the A nodes
 * during the supply ramp at some corners, unless the integration is gear and
-* reltol is 1e-4.
-.option gmin=1e-18 method=gear reltol=1e-4
+* reltol is 1e-4. With the reset path of MP2 the ramp still stopped at sf
+* (time step too small at 4 us), so every node also gets 1e15 ohm to ground
+* (rshunt), which draws 4 fA at 4 V against the pA that the hold loses.
+.option gmin=1e-18 method=gear reltol=1e-4 rshunt=1e15
 .include netlist/pulse_pump_wells.spice
 
 .param t_en=15u t_pulse=1m

@@ -265,11 +265,69 @@ S_VDD of every stage takes its precharge from VDD. A precharge ladder for stage 
 because at VDD 1.2 V the draft reached 4.29 V at tt, so S_VDD of stage 5 blocks about 3.1 V, under
 its 3.3 V rating. The stress bench will hold that at every corner.
 
+5. Schematic study of the fall
+==============================
+
 The fall of Enable was first simulated with the stress bench. Stage 5 then took the latched
 Enable directly and released with stage 1, which was corrected so that r_5 follows f_5 alone.
-With the order right, MP2's gate is reset only through its 1.1 um by 2 um pull-up, which was
-sized for the set at ss_cold and is far too slow for the reset. S_GND of stage 1 closes while
-S_CPL is still closed, so the pump does not return to rest, and the stress bench stops on the
-fall at every corner. A driven reset of MP2's gate, which must not oppose the set at ss_cold, is
-the next change of the stage, and it belongs with the timing bench that measures
-release_order_ns.
+With the order right, MP2's gate was reset only through its 1.1 um by 2 um pull-up, which was
+sized for the set at ss_cold and is far too slow for the reset. S_GND of stage 1 closed while
+S_CPL was still closed, so the pump did not return to rest, and the stress bench stopped on the
+fall at every corner.
+
+The reset path and the falling sequence of the pump datasheet, sections 2.2 and 3, were found
+with ``signoff sim --schematic`` runs on 2026-12-24 of a scratch copy of the pulse testbench, EN
+falling 500 ns after its rise and the run ending 1.5 us later, at tt, ss_cold and ff_hot and at
+VDD 0.8 V and 1.2 V. The scratch deck is not kept. The attempts are listed below in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 40 12
+
+   * - Attempt
+     - Result
+     - Kept
+   * - reset PMOS of 4 um from A_k to G2, its gate X pulled to LO by a 5 um pair while S_CPL is
+       open and S_GND not yet closed, S_GND closing 13 ns after S_CPL opens
+     - G2 rose 0.07 V in the 10 ns before S_GND closed (tt, 0.8 V), because the pair's mid node
+       and its isolation well load G2. S_GND closed with S_CPL still closed.
+     - no
+   * - reset PMOS of 30 um, S_GND closing one lv_delay_n6_d4_l2_c1p5 after S_CPL opens
+     - ss_cold at 0.8 V: stages 3 to 5 did not release (O_3 at 0.72 V and VOUT at 1.1 V at the
+       end). A_3 sat below VDD once the stage below had released, and the reset PMOS had no
+       drive.
+     - no
+   * - S_VDD closed last, after S_GND, the next stage starting 12 ns later
+     - ff_hot at 0.8 V: stage 4 started with O_3 still at 0.37 V and its G2 was pulled 0.18 V
+       below VSS, where ngspice stopped
+     - no
+   * - the same with the next stage starting two lv_delay_n6_d4_l2_c1p5 later
+     - tt and ff_hot released at both supplies. ss_cold stopped: A_3 fell to 0.48 V with only the
+       charge of C_3 on it, and G2 followed it 0.34 V below VSS.
+     - no
+   * - S_VDD closed first, the pull-down of MP1's gate widened from 5 um to 20 um
+     - peak at ss_cold and 0.8 V fell from 2.61 V to 2.12 V, because the wider pair loads G1
+       on the rise
+     - no
+   * - S_VDD closed first, pull-down of MP1's gate at 5 um, reset pair from X to LO
+     - ss_cold at 0.8 V: O_3 stayed at 0.79 V. The reset pair ended on LO (O_1, still at
+       0.15 V), where its lv gate had no drive, so X stayed at A_3.
+     - no
+   * - reset pair stacked like S_GND, from X to VSS with MN3 on the tap
+     - five of six released. ss_cold at 0.8 V stopped when stage 5 started with O_4 still at
+       0.33 V, because the 5 um S_GND settles the stack above it with a time constant of about
+       77 ns.
+     - yes
+   * - S_GND widened to 10 um and the next stage starting three lv_delay_n6_d4_l2_c1p5 after
+       S_GND closes
+     - all six released to rest, the peak at VDD 0.8 V 2.67 V at ss_cold, 2.72 V at tt and 2.63 V
+       at ff_hot. ff_hot at 1.2 V stopped in the 10 ns supply ramp, and ran through with the 1 us
+       ramp that the stress bench uses.
+     - yes
+
+ngspice's default trapezoidal integration stopped on the floating mid nodes of the switch pairs
+during the fall in most of these runs (time step too small). Gear integration with reltol 1e-4
+ran through every case, so the stress bench uses it. The enable latch was then changed to take a
+fall only once q_1 has risen (pump datasheet, section 3), because the release delays of a stage
+rise about 180 ns after the stage switches, and a fall taken earlier would release the stage
+above it at once. The burst bench that will test this is not built.
