@@ -85,6 +85,18 @@ budget:
 	@sed -n '/^summary/,$$p' $(BUILD)/budget.txt
 	@echo "written $(BUILD)/budget.txt"
 
+# hold droop from the leakage of the chain against the hold bench at tt, on
+# the committed bias table; fails when the two differ by more than 1.5
+.PHONY: hold-estimate hold-bias
+hold-estimate:
+	@mkdir -p $(BUILD)
+	tclsh analysis/hold_estimate.tcl
+
+# the bias table from a fresh run of the hold bench at tt
+hold-bias:
+	signoff sim signoff/pulse_pump.toml hold --schematic --corner tt --samples 0 --out $(BUILD)/sim_hold_tt
+	tclsh analysis/hold_bias.tcl -run $(BUILD)/sim_hold_tt/spec/hold/tt_temp_27
+
 # the pulse bench on the schematic over more mismatch samples than the rows
 MC_SAMPLES = 300
 mc:

@@ -200,6 +200,78 @@ point run outside the repository) gives about 4 mV in 1 ms on the 0.6 pF that th
 chain, which a hand estimate must count through the series capacitors. That comparison is not
 built yet.
 
+5.1 Hold droop estimate
+-----------------------
+
+While EN is high every S_CPL is closed, so A_k and O_k form one node k, and the chain from VSS
+through C_1 to C_5 to VOUT is five pump capacitors in series with the 100 fF load. Each C_k holds
+20 units of 9.2 um, 2568.6 fF at tt by the kit's area and perimeter coefficients. A current out of
+node k is shared by the stack below the node and the stack above it. Without parasitics it moves
+VOUT at k I_k / (C + 5 C_L), so one picoampere from VOUT droops it by 1.6 mV in 1 ms and one from
+node 1 by 0.33 mV.
+
+``analysis/hold_estimate.tcl`` reads the stages from the pump and stage netlists and writes an
+ngspice deck of every stage part but C_k, each with its well junctions. Every pin on a chain node
+reaches its node through an ammeter of its own, and the chain nodes, VDD and the lv commands sit
+on sources at the bench's voltages. The first run solves the stage's own nets (G1, G2, X and the
+stack mid nodes MID, M1, M2, MX) to their steady state and reads the parasitic capacitance
+matrix of the chain nodes at 1 kHz. In the bench the mid nodes of the NMOS stacks are still
+charging from the chain through MN3 at the middle of the hold, 0.10 V to 0.16 V under their steady
+state. A second run holds every stage net that lies more than 10 mV from its steady state at the
+bench's voltage, so that the current which charges it is counted with the leakage. The node
+currents are taken at the middle of the hold and held over the window from the peak to the end
+of the bench (998.6 us). The capacitance matrix of the ladder, with the measured parasitics, then
+gives the droop rate of VOUT for each node.
+
+The currents out of each node at tt, 27 C are given below in pA, grouped by the path they take.
+S_VDD is MP1 to VDD, which feeds node 1 because A_1 sits under VDD. The G1 and X paths are the
+on pull-ups XPU1 and XPX feeding the off stacks XPD1 and XNX. The G2 path is the off XRS into G2,
+which returns the current to node k-2 through XPD2 and XHLD2. "Settled" is the same sum with
+every stage net at its steady state, and "C seen" is the capacitance through which a current
+out of the node moves VOUT.
+
+==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
+Node V       S_VDD   S_GND   G1      X       G2      Total   Settled  C seen     Droop
+     (V)                                                                (fF)       (mV)
+==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
+1    0.758   -7.48   2.68    2.16    2.14    0.00    -0.50   -7.34    6262       -0.08
+2    1.250   1.94    2.70    2.17    2.13    0.06    9.01    2.14     3217       2.80
+3    1.712   2.03    2.57    2.05    1.92    0.03    8.61    2.20     2078       4.14
+4    2.147   2.12    2.31    1.80    1.80    1.03    9.06    3.30     1494       6.06
+5    2.679   2.25    2.14    1.65    1.65    1.03    8.72    3.46     1076       8.09
+==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
+
+The parasitics of the chain nodes are large against the load (424 fF on VOUT and 836 fF on
+node 1), so VOUT sees 1076 fF rather than the 614 fF of the bare ladder. The G2 path cancels on
+nodes 1 to 3, which take back the current of stages 3 to 5. The estimate is compared with the
+bench below.
+
+==================== ============ ============ =======
+Figure               Estimate     Bench        Ratio
+==================== ============ ============ =======
+droop (mV)           21.00        43.97        0.478
+hold_ratio           0.9923       0.9838
+droop, settled (mV)  5.97         43.97        0.136
+==================== ============ ============ =======
+
+The check fails when the estimated droop lies outside 1/1.5 to 1.5 of the bench's, and the
+estimate lies outside. It accounts for about half of the droop, and the miss stands as a listed
+miss of ``make check``. The droop of the bench is not linear. A copy of the bench with VOUT and
+the mid nodes measured at ten times, run outside the repository on 2026-12-24, shows VOUT falling
+22 mV from 16 us to 100 us, while MID of stage 5 rises from 1.40 V to 1.50 V, and 10 mV from
+300 us to 800 us. That late rate, 19.6 mV/ms, agrees with the 21.0 mV/ms of the estimate, so the
+miss lies in the charging of the mid nodes early in the hold, which a count at the middle of the
+hold does not see. The steady-state leakage alone gives little more than an eighth of the droop.
+A count that follows the charging of the mid nodes over the whole window is not built.
+
+The bench figures come from ``signoff sim signoff/pulse_pump.toml hold --schematic --corner tt
+--samples 0 --out build/sim_hold_tt`` of 2026-12-24 (peak_v 2.7157 V at 15.92 us, least_v
+2.6718 V at the end, hold_ratio 0.98381). The node voltages come from ``tclsh
+analysis/hold_bias.tcl`` of 2026-12-24 on that run folder, which repeats the bench's deck with
+one measure per net at 514.8 us and writes ``analysis/hold_bias.csv`` (``make hold-bias`` does
+both). The estimate comes from ``make hold-estimate`` of 2026-12-24. The bench's droop of 43.97 mV
+differs from the 33.6 mV of the table above, which comes from the run named in section 4.
+
 6. Device stress
 ================
 

@@ -56,6 +56,7 @@ Two commands set up and check everything on a fresh machine.
 | `make schematics` | writes the symbols of the primitives, then each top schematic and symbol from its description (`xschem/CELL.tcl`) and its committed netlist |
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
 | `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
+| `make hold-estimate` | estimates the droop of the hold bench from the leakage of the capacitor chain and compares it with the bench at tt (pump datasheet, section 5.1) |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
 
@@ -83,7 +84,7 @@ The folders are listed below.
 | `netlist/` | SPICE schematics of the primitives and their generator, netlists that xschem writes of the top schematics, `wells/` the well-junction includes |
 | `xschem/` | `xschemrc` on the kit's own, the schematic writer and netlister, descriptions and schematics of the top cells, `symbols/` of the primitives |
 | `checks/` | own checks (`well_junctions.tcl`, `schematic_wells.tcl` for the schematic's wells) |
-| `analysis/` | hand analysis of the pump (`pump_budget.tcl`) |
+| `analysis/` | hand analysis of the pump (`pump_budget.tcl`), the hold droop estimate (`hold_estimate.tcl`) and its bias table (`hold_bias.tcl`, `hold_bias.csv`) |
 | `benches/` | ngspice decks and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
