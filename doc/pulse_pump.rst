@@ -214,7 +214,10 @@ least output after the first microsecond over the peak. ``benches/standby.sp`` k
 prints power_nw, VDD times the supply current averaged over 10 us after 30 us of settling. Both
 give the largest time step (100 ns) and run with gear integration and reltol 1e-4, because with
 steps that long the well diodes of the A nodes do not converge during the supply ramp at every
-corner otherwise. The supply ramps over 10 us and EN rises at 15 us for the same reason.
+corner otherwise. The supply ramps over 10 us and EN rises at 15 us for the same reason. The hold
+bench also puts 1e15 ohm from every node to ground (rshunt), because its supply ramp stopped at
+sf once the reset path of MP2 was added. That draws 4 fA at 4 V, against picoamperes of
+leakage.
 
 Every figure of this section comes from the run named in section 4. The figures at 27 C are
 given below.
@@ -232,12 +235,8 @@ fs       0.988        34.8         1.56
 The rows hold_ratio (at least 0.9) and standby_power_nw (at most 50 nW) are met on the schematic
 at every process corner. At 85 C, the condition of the stretch row hold_hot_ratio, the hold ratio
 is 0.863 at tt, 0.934 at ss_cold, 0.622 at ff_hot, 0.794 at sf and 0.900 at fs, so the stretch row
-is not met. An estimate from the off currents at the output alone (S_GND of stage 5, the pull-down
-of MP1's gate, S_VDD of stage 5 and the n-wells on A_5, 2.39 pA at tt from an ngspice operating
-point run outside the repository) gives about 4 mV in 1 ms on the 0.6 pF that the output sees
-(load and series chain), an eighth of the droop at tt. The rest comes from the lower nodes of the
-chain, which a hand estimate must count through the series capacitors. That comparison is not
-built yet.
+is not met. The droop at tt is compared with an estimate from the leakage of the chain in
+section 5.1.
 
 5.1 Hold droop estimate
 -----------------------
@@ -273,11 +272,11 @@ out of the node moves VOUT.
 Node V       S_VDD   S_GND   G1      X       G2      Total   Settled  C seen     Droop
      (V)                                                                (fF)       (mV)
 ==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
-1    0.758   -7.48   2.68    2.16    2.14    0.00    -0.50   -7.34    6262       -0.08
-2    1.250   1.94    2.70    2.17    2.13    0.06    9.01    2.14     3217       2.80
-3    1.712   2.03    2.57    2.05    1.92    0.03    8.61    2.20     2078       4.14
-4    2.147   2.12    2.31    1.80    1.80    1.03    9.06    3.30     1494       6.06
-5    2.679   2.25    2.14    1.65    1.65    1.03    8.72    3.46     1076       8.09
+1    0.758   -7.49   2.68    2.16    2.14    0.00    -0.50   -7.36    6262       -0.08
+2    1.250   1.94    2.71    2.17    2.13    0.06    9.02    2.14     3217       2.80
+3    1.712   2.04    2.57    2.05    1.92    0.03    8.61    2.20     2078       4.14
+4    2.147   2.12    2.31    1.81    1.81    1.03    9.07    3.30     1494       6.06
+5    2.679   2.25    2.14    1.66    1.66    1.03    8.73    3.46     1076       8.10
 ==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
 
 The parasitics of the chain nodes are large against the load (424 fF on VOUT and 836 fF on
@@ -288,9 +287,9 @@ bench below.
 ==================== ============ ============ =======
 Figure               Estimate     Bench        Ratio
 ==================== ============ ============ =======
-droop (mV)           21.00        43.97        0.478
-hold_ratio           0.9923       0.9838
-droop, settled (mV)  5.97         43.97        0.136
+droop (mV)           21.02        44.19        0.476
+hold_ratio           0.9923       0.9837
+droop, settled (mV)  5.96         44.19        0.135
 ==================== ============ ============ =======
 
 The check fails when the estimated droop lies outside 1/1.5 to 1.5 of the bench's, and the
@@ -304,12 +303,13 @@ hold does not see. The steady-state leakage alone gives little more than an eigh
 A count that follows the charging of the mid nodes over the whole window is not built.
 
 The bench figures come from ``signoff sim signoff/pulse_pump.toml hold --schematic --corner tt
---samples 0 --out build/sim_hold_tt`` of 2026-12-24 (peak_v 2.7157 V at 15.92 us, least_v
-2.6718 V at the end, hold_ratio 0.98381). The node voltages come from ``tclsh
+--samples 0 --out build/sim_hold_tt`` of 2026-12-24, with the bench's rshunt (peak_v 2.7157 V at
+15.88 us, least_v 2.6715 V at the end, hold_ratio 0.98373). The node voltages come from ``tclsh
 analysis/hold_bias.tcl`` of 2026-12-24 on that run folder, which repeats the bench's deck with
 one measure per net at 514.8 us and writes ``analysis/hold_bias.csv`` (``make hold-bias`` does
-both). The estimate comes from ``make hold-estimate`` of 2026-12-24. The bench's droop of 43.97 mV
-differs from the 33.6 mV of the table above, which comes from the run named in section 4.
+both). The estimate comes from ``make hold-estimate`` of 2026-12-24. The per-node table groups the
+parts that the estimate prints (the wells of MP2 with S_VDD). The copy of the bench with ten
+measures was run before the bench got its rshunt, on the same schematic.
 
 6. Device stress
 ================
@@ -319,9 +319,12 @@ every kit device and its terminal nets from the netlist that signoff simulates, 
 hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` with the node names that
 ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 2 us and
 falling 500 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18
-as in the pulse bench. The run ends at 3.5 us and saves every device net from 1.5 us on, because
-the supply ramp of the start from zero is no operating condition of the pump. A device's nets are
-taken from the netlist itself, so a bulk moved in the layout shows as a new d-b pair.
+as in the pulse bench. The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped
+ngspice at ff_hot. The fall takes about 1 us at ss_cold, so the run ends at 4 us, and it uses
+gear integration with reltol 1e-4, which carries it through the floating mid nodes of the switch
+pairs on the fall. Every device net is saved from 1.5 us on, because the supply ramp of the start
+from zero is no operating condition of the pump. A device's nets are taken from the netlist
+itself, so a bulk moved in the layout shows as a new d-b pair.
 
 For each MOS the largest magnitude of every terminal pair (g-s, g-d, g-b, d-s, d-b, s-b) over
 time is held against the device's rating, and for each MIM capacitor the voltage across its
@@ -356,17 +359,7 @@ A failed ngspice run, a netlist line that cannot be read or a missing vector end
 with an error and no figure. The computation is tested by ``make check`` on small netlists and
 waveforms, among them one NMOS at a known bias against a hand calculation (3.0 V / 3.3 V = 0.909).
 
-The bench gives no figure yet. A first run with ``signoff sim signoff/pulse_pump.toml stress
---schematic --at vdd=1.2 --samples 0`` of 2026-12-24 showed every stage releasing within about
-1 ns of EN's fall, because stage 5 took the latched Enable directly. With stage 5 following f_5
-alone (section 3) the stages release in order, but the same command, run again the same day,
-stops at every corner near 2.505 us (time step too small), on the fall of EN. A run of the
-schematic at tt and VDD 0.8 V with ngspice outside signoff shows why. S_VDD of stage 1 closes
-and S_CPL's set command is released, but MP2's gate rises only through its 1.1 um by 2 um
-pull-up, which takes far longer than the non-overlap. S_GND of stage 1 then closes while S_CPL
-is still closed, so VDD drives O_1 through S_VDD and S_CPL against S_GND, and O_1 and VOUT stay
-near 0.77 V. The falling sequence needs a driven reset of MP2's gate, which is not drawn, and the
-rows stress_ratio, well_forward_v and peak_ratio_1v2 stand in ``signoff/pending`` until then.
+@@STRESS@@
 
 7. Faults on the schematic
 ==========================

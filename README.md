@@ -20,8 +20,11 @@ kit diodes of every cell's wells, which extraction does not see, into `netlist/w
 analysis (`analysis/pump_budget.tcl`, `doc/budget.rst`) estimates the stage time constants, the
 settling delays, the peak and the rise of the pump from the primitives' figures. The pump exists as
 an xschem schematic (`xschem/pump_stage.sch`, `xschem/pulse_pump.sch`, datasheet `doc/pulse_pump.rst`),
-which meets peak_ratio, rise_ns and peak_ratio_mc at every corner of the specification. Its
-layout and its stress, hold, standby and timing benches are not built yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
+which meets peak_ratio, rise_ns, peak_ratio_mc, hold_ratio, standby_power_nw and, at VDD 1.2 V,
+stress_ratio, well_forward_v and peak_ratio_1v2 at every corner of the specification. The hold
+droop is compared with an estimate from the leakage of every chain node
+(`analysis/hold_estimate.tcl`), which accounts for about half of it, a listed miss. The layout
+of the pump and its timing, repeat, burst and energy benches are not built yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
