@@ -4,34 +4,36 @@
 * -----------------------------------------------------------------------------
 
 * The pump has no DC operating point that ngspice finds from the default
-* start, so the run starts from zero with the supply ramped (uic). At ss_cold
-* the S_GND stacks take about 1 us to pull the outputs back to VSS after that
-* start, so Enable rises at 2 us. ngspice puts gmin across every junction of
-* the kit's well diodes, and the default 1 pS would tie the isolation wells to
-* their neighbours far harder than their leakage, so gmin is 1e-18. The run
-* stops 1 us into the pulse, well after the peak. The fall of Enable is left
-* to the timing and repeat benches.
+* start, so the run starts from zero with the supply ramped over 1 us (uic).
+* A 10 ns ramp stopped ngspice at 8.7 ns in 5 of the 40 mismatch samples once
+* the reset path of MP2 was added. The sequencer wakes in an arbitrary state
+* and at ss_cold takes until about 2.3 us to release every stage, so Enable
+* rises at 4 us. ngspice puts gmin across every junction of the kit's well
+* diodes, and the default 1 pS would tie the isolation wells to their
+* neighbours far harder than their leakage, so gmin is 1e-18. The run stops
+* 1 us into the pulse, well after the peak. The fall of Enable is left to the
+* stress, timing and repeat benches.
 .option gmin=1e-18
 .include netlist/pulse_pump_wells.spice
 
-.param t_en=2u t_pulse=2u
+.param t_en=4u t_pulse=2u
 
-vdd   vdd 0 pwl(0 0 10n {vdd})
+vdd   vdd 0 pwl(0 0 1u {vdd})
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
 
 .control
 set num_threads=1
-tran 0.1n 3u 0 1n uic
+tran 0.1n 5u 0 1n uic
 
 * peak and rise
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * supply
-meas tran peak_v max v(vout) from=2u to=3u
+meas tran peak_v max v(vout) from=4u to=5u
 let peak_ratio = peak_v / supply
 let rise_level = 0.9 * peak_v
-meas tran rise_s trig v(en) val=$&half td=1.9u rise=1 targ v(vout) val=$&rise_level td=2u rise=1
+meas tran rise_s trig v(en) val=$&half td=3.9u rise=1 targ v(vout) val=$&rise_level td=4u rise=1
 print peak_ratio
 let rise_ns = rise_s * 1e9
 print rise_ns
@@ -58,11 +60,11 @@ let out0 = 0
 * Each stage's step starts when MP2's gate falls through VDD/2 and ends when
 * the next stage's starts (stage 1: 500 ns later). tau_k_ns is the time to 63%
 * of the step at VOUT.
-meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=2u
-meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=2u
-meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=2u
-meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=2u
-meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=2u
+meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=4u
+meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=4u
+meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=4u
+meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=4u
+meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=4u
 let end1 = start1 + 500e-9
 meas tran out5 find v(vout) at=$&start5
 meas tran out4 find v(vout) at=$&start4

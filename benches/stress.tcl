@@ -557,19 +557,20 @@ proc stress::nets_of {devices junctions} {
 }
 
 # The run starts from zero with the supply ramped over 1 us (uic), as the
-# pump has no operating point that ngspice finds. Enable rises at 2 us and
-# falls at 2.5 us; the release of the five stages takes up to about 1 us at
-# ss_cold, so the run ends at 4 us. Gear integration with reltol 1e-4 carries
-# ngspice through the floating mid nodes of the switch pairs on the fall,
-# where the default trapezoidal steps shrink to nothing. Figures are taken
-# from 1.5 us on, after the supply has settled.
+# pump has no operating point that ngspice finds. The sequencer wakes in an
+# arbitrary state and takes until about 2.3 us at ss_cold to release every
+# stage, so Enable rises at 4 us and falls at 4.5 us. The release of the five
+# stages takes up to about 1 us at ss_cold, so the run ends at 6 us. Gear
+# integration with reltol 1e-4 carries ngspice through the floating mid
+# nodes of the switch pairs on the fall, where the default trapezoidal steps
+# shrink to nothing. Figures are taken from 3.5 us on, at rest.
 proc stress::deck_text {header netlist wells nets} {
     set rule "* [string repeat - 78]"
     lappend lines "* stress: terminal-pair voltages of the pulse pump over one Enable pulse"
     lappend lines $rule "* stress.sp   written by benches/stress.tcl" $rule ""
     lappend lines ".include $header" ".include $netlist" ".include $wells" ""
     lappend lines ".option gmin=1e-18 method=gear reltol=1e-4"
-    lappend lines ".param t_en=2u t_pulse=500n"
+    lappend lines ".param t_en=4u t_pulse=500n"
     lappend lines "vdd   vdd 0 pwl(0 0 1u {vdd})"
     lappend lines "ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)"
     lappend lines "xdut  en vout vdd 0 pulse_pump"
@@ -578,7 +579,7 @@ proc stress::deck_text {header netlist wells nets} {
         lappend lines ".save [join [lmap net [lrange $nets $index [expr {$index + 7}]] {string cat v( $net )}] { }]"
     }
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines "tran 0.1n 4u 1.5u 1n uic"
+    lappend lines "tran 0.1n 6u 3.5u 1n uic"
     lappend lines "write stress.raw" ".endc" ".end"
     return [join $lines \n]\n
 }

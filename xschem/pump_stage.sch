@@ -67,19 +67,24 @@ C {devices/lab_pin.sym} 460 310 0 0 {name=l47 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 460 330 0 0 {name=l48 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l49 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l50 sig_type=std_logic lab=A}
-C {hv_pmos_welltied_w1p1_l2_f1.sym} 900 320 0 0 {name=XPX}
+C {hv_pmos_welltied_w4_l0p5_f1.sym} 900 320 0 0 {name=XPXO}
 C {devices/lab_pin.sym} 820 310 0 0 {name=l51 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l52 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l52 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} 980 310 0 1 {name=l53 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 980 330 0 1 {name=l54 sig_type=std_logic lab=A}
-C {hv_switch_pair_w5_l0p6_f1.sym} 1260 320 0 0 {name=XNX}
-C {devices/lab_pin.sym} 1180 290 0 0 {name=l55 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1180 310 0 0 {name=l56 sig_type=std_logic lab=MX}
-C {devices/lab_pin.sym} 1180 330 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 350 0 0 {name=l58 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1340 300 0 1 {name=l59 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 1340 320 0 1 {name=l60 sig_type=std_logic lab=MX}
-C {devices/lab_pin.sym} 1340 340 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {hv_pmos_welltied_w1p1_l2_f1.sym} 1260 320 0 0 {name=XPX}
+C {devices/lab_pin.sym} 1180 310 0 0 {name=l55 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1180 330 0 0 {name=l56 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 1340 310 0 1 {name=l57 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1340 330 0 1 {name=l58 sig_type=std_logic lab=A}
+C {hv_switch_pair_w5_l0p6_f1.sym} 180 480 0 0 {name=XNX}
+C {devices/lab_pin.sym} 100 450 0 0 {name=l59 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 100 470 0 0 {name=l60 sig_type=std_logic lab=MX}
+C {devices/lab_pin.sym} 100 490 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 510 0 0 {name=l62 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 260 460 0 1 {name=l63 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 260 480 0 1 {name=l64 sig_type=std_logic lab=MX}
+C {devices/lab_pin.sym} 260 500 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -160 0 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -160 40 0 0 {name=p2 lab=O}
 C {devices/iopin.sym} -160 80 0 0 {name=p3 lab=OPREV}

@@ -30,8 +30,11 @@ instance XPU2  hv_pmos_welltied_w1p1_l2_f1    {D G2 G G1 S A W A}
 
 # MP2 reset on Enable's fall: the lv command RST pulls X to VSS through a
 # pair stacked like S_GND, and XRS then pulls G2 to A, which S_VDD has
-# returned to VDD. The weak XPX keeps X at A at rest and while the stage
-# pumps (its gate on LO, two steps below A), so XRS never fights the set.
+# returned to VDD. XPXO returns X to A once S_GND has pulled O low, and is
+# off through the reset while O still sits at A. The weak XPX keeps X at A
+# while the stage pumps (its gate on LO, two steps below A), so XRS never
+# fights the set.
 instance XRS   hv_pmos_welltied_w30_l0p5_f3   {D G2 G X S A W A}
+instance XPXO  hv_pmos_welltied_w4_l0p5_f1    {D X G O S A W A}
 instance XPX   hv_pmos_welltied_w1p1_l2_f1    {D X G LO S A W A}
 instance XNX   hv_switch_pair_w5_l0p6_f1      {TOP X MID MX BOT VSS G2 RST G3 TAP ISO MX VSS VSS}
