@@ -3,7 +3,7 @@
 * hold.sp   output held over a 1 ms Enable pulse into 100 fF
 * -----------------------------------------------------------------------------
 
-* The gmin and the well include are those of the pulse bench. The largest
+* The well include is that of the pulse bench. The largest
 * time step is given as 100 ns, because ngspice would otherwise take the print
 * step as its largest step and run for most of an hour. With steps that
 * long a fast supply ramp does not converge at every corner, so the supply
@@ -11,9 +11,9 @@
 * Steps of this length fail to converge on the well diodes of the A nodes
 * during the supply ramp at some corners, unless the integration is gear and
 * reltol is 1e-4. With the reset path of MP2 the ramp still stopped at sf
-* (time step too small at 4 us), so every node also gets 1e15 ohm to ground
-* (rshunt), which draws 4 fA at 4 V against the pA that the hold loses.
-.option gmin=1e-18 method=gear reltol=1e-4 rshunt=1e15
+* (time step too small at 4.2 us) with gmin at 1e-18 or 1e-15, so gmin is
+* 1e-14, 10 fS across each junction against the pA that the hold loses.
+.option gmin=1e-14 method=gear reltol=1e-4
 .include netlist/pulse_pump_wells.spice
 
 .param t_en=15u t_pulse=1m

@@ -10,10 +10,12 @@
 * and at ss_cold takes until about 2.3 us to release every stage, so Enable
 * rises at 4 us. ngspice puts gmin across every junction of the kit's well
 * diodes, and the default 1 pS would tie the isolation wells to their
-* neighbours far harder than their leakage, so gmin is 1e-18. The run stops
-* 1 us into the pulse, well after the peak. The fall of Enable is left to the
-* stress, timing and repeat benches.
-.option gmin=1e-18
+* neighbours far harder than their leakage. At 1e-18 ngspice stopped in the
+* wake of the sequencer in 1 of the 40 mismatch samples, so gmin is 1e-15,
+* a thousandth of the default. The run stops 1 us into the pulse, well after
+* the peak. The fall of Enable is left to the stress, timing and repeat
+* benches.
+.option gmin=1e-15
 .include netlist/pulse_pump_wells.spice
 
 .param t_en=4u t_pulse=2u

@@ -153,16 +153,23 @@ once q_1 has risen, which comes after S_VDD of stage 1 has opened and after ever
 has risen. Taken earlier, a fall would find a stage whose p_k had not yet risen, and the stage
 above it would release at once, out of order.
 
+No power-on reset is drawn. After a supply ramp of 1 us the lv cells wake in an arbitrary state,
+some stages switch and then release in turn, and at ss_cold and VDD 0.8 V the pump is at rest only
+about 2.3 us after the ramp started. EN must stay low until then. In a ``signoff sim
+--schematic`` run of 2026-12-24 of a scratch copy of the pulse testbench at ss_cold, a rise of EN
+at 2 us was taken while stages 3 and 4 were still releasing, and the output reached 0.80 V
+instead of 2.64 V.
+
 4. Schematic figures
 ====================
 
 The testbench ``benches/pulse.sp`` drives EN with one pulse of 2 us and 1 ns edges and loads
 VOUT with 100 fF. It includes ``netlist/pulse_pump_wells.spice``, the kit diodes of the wells of
 every primitive instance on the nets that its pins are tied to (primitives datasheet, section
-5.1). The run starts from zero with the supply ramped, because ngspice finds no operating point
-of the pump, and EN rises at 2 us, once the S_GND stacks have pulled the outputs back to VSS at
-ss_cold. The run stops 1 us into the pulse, well after the peak. The bench prints the figures
-below.
+5.1). The run starts from zero with the supply ramped over 1 us, because ngspice finds no
+operating point of the pump, and EN rises at 4 us, once the sequencer has woken and released
+every stage (section 3). The run stops 1 us into the pulse, well after the peak. The bench prints
+the figures below.
 
 ============ =====================================================================================
 Figure       Meaning
@@ -258,7 +265,7 @@ charging from the chain through MN3 at the middle of the hold, 0.10 V to 0.16 V 
 state. A second run holds every stage net that lies more than 10 mV from its steady state at the
 bench's voltage, so that the current which charges it is counted with the leakage. The node
 currents are taken at the middle of the hold and held over the window from the peak to the end
-of the bench (998.6 us). The capacitance matrix of the ladder, with the measured parasitics, then
+of the bench (998.5 us). The capacitance matrix of the ladder, with the measured parasitics, then
 gives the droop rate of VOUT for each node.
 
 The currents out of each node at tt, 27 C are given below in pA, grouped by the path they take.
@@ -272,24 +279,24 @@ out of the node moves VOUT.
 Node V       S_VDD   S_GND   G1      X       G2      Total   Settled  C seen     Droop
      (V)                                                                (fF)       (mV)
 ==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
-1    0.758   -7.49   2.68    2.16    2.14    0.00    -0.50   -7.36    6262       -0.08
-2    1.250   1.94    2.71    2.17    2.13    0.06    9.02    2.14     3217       2.80
-3    1.712   2.04    2.57    2.05    1.92    0.03    8.61    2.20     2078       4.14
-4    2.147   2.12    2.31    1.81    1.81    1.03    9.07    3.30     1494       6.06
-5    2.679   2.25    2.14    1.66    1.66    1.03    8.73    3.46     1076       8.10
+1    0.758   -7.50   2.68    2.16    2.14    0.00    -0.51   -7.36    6446       -0.08
+2    1.245   1.94    2.71    2.17    2.13    0.06    9.02    2.14     3305       2.72
+3    1.700   2.03    2.58    2.05    1.92    0.03    8.62    2.19     2129       4.04
+4    2.130   2.12    2.31    1.81    1.81    1.02    9.08    3.30     1526       5.94
+5    2.658   2.24    2.15    1.66    1.66    1.03    8.74    3.45     1094       7.98
 ==== ======= ======= ======= ======= ======= ======= ======= ======== ========== ==========
 
-The parasitics of the chain nodes are large against the load (424 fF on VOUT and 836 fF on
-node 1), so VOUT sees 1076 fF rather than the 614 fF of the bare ladder. The G2 path cancels on
+The parasitics of the chain nodes are large against the load (432 fF on VOUT and 847 fF on
+node 1), so VOUT sees 1094 fF rather than the 614 fF of the bare ladder. The G2 path cancels on
 nodes 1 to 3, which take back the current of stages 3 to 5. The estimate is compared with the
 bench below.
 
 ==================== ============ ============ =======
 Figure               Estimate     Bench        Ratio
 ==================== ============ ============ =======
-droop (mV)           21.02        44.19        0.476
-hold_ratio           0.9923       0.9837
-droop, settled (mV)  5.96         44.19        0.135
+droop (mV)           20.60        42.34        0.487
+hold_ratio           0.9924       0.9843
+droop, settled (mV)  5.84         42.34        0.138
 ==================== ============ ============ =======
 
 The check fails when the estimated droop lies outside 1/1.5 to 1.5 of the bench's, and the
@@ -297,19 +304,19 @@ estimate lies outside. It accounts for about half of the droop, and the miss sta
 miss of ``make check``. The droop of the bench is not linear. A copy of the bench with VOUT and
 the mid nodes measured at ten times, run outside the repository on 2026-12-24, shows VOUT falling
 22 mV from 16 us to 100 us, while MID of stage 5 rises from 1.40 V to 1.50 V, and 10 mV from
-300 us to 800 us. That late rate, 19.6 mV/ms, agrees with the 21.0 mV/ms of the estimate, so the
+300 us to 800 us. That late rate, 19.6 mV/ms, agrees with the 20.6 mV/ms of the estimate, so the
 miss lies in the charging of the mid nodes early in the hold, which a count at the middle of the
 hold does not see. The steady-state leakage alone gives little more than an eighth of the droop.
 A count that follows the charging of the mid nodes over the whole window is not built.
 
 The bench figures come from ``signoff sim signoff/pulse_pump.toml hold --schematic --corner tt
---samples 0 --out build/sim_hold_tt`` of 2026-12-24, with the bench's rshunt (peak_v 2.7157 V at
-15.88 us, least_v 2.6715 V at the end, hold_ratio 0.98373). The node voltages come from ``tclsh
+--samples 0 --out build/sim_hold_tt`` of 2026-12-24, with the bench's rshunt (peak_v 2.6931 V at
+15.98 us, least_v 2.6508 V at the end, hold_ratio 0.98428). The node voltages come from ``tclsh
 analysis/hold_bias.tcl`` of 2026-12-24 on that run folder, which repeats the bench's deck with
 one measure per net at 514.8 us and writes ``analysis/hold_bias.csv`` (``make hold-bias`` does
 both). The estimate comes from ``make hold-estimate`` of 2026-12-24. The per-node table groups the
 parts that the estimate prints (the wells of MP2 with S_VDD). The copy of the bench with ten
-measures was run before the bench got its rshunt, on the same schematic.
+measures was run before the bench got its rshunt and before XPXO was added to the stage.
 
 6. Device stress
 ================
