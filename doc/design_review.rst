@@ -26,25 +26,28 @@ and its parts are listed in ``signoff/pending``.
      - None yet. rise_chain_short is applied in the schematic study before its entry is written.
      - open, timing bench not built
    * - 3. Probes and device voltages under layout faults
-     - Partly: mn3_bulk_ground is caught by LVS in ``signoff run signoff/primitives.toml``. The
-       stress command bench (``benches/stress.tcl``) reads every device and its nets from the
-       netlist that signoff simulates, so a moved bulk shows as a new d-b pair, which ``make
-       check`` tests on small netlists. On the pump it gives no figure yet, because the fall of
-       Enable does not simulate (pump datasheet, section 6), so the stress half of the fault has a
-       patch and no entry.
-     - lvs half closed, stress bench built, stress half open
+     - mn3_bulk_ground is caught by LVS in ``signoff run signoff/primitives.toml``. The stress
+       command bench (``benches/stress.tcl``) reads every device and its nets from the netlist
+       that signoff simulates, so a moved bulk shows as a new d-b pair, which ``make check`` tests
+       on small netlists. Its stress half, mn3_bulk_ground_stress, is caught on the schematic by
+       stress_ratio/schematic (1.272 at ss_cold, MN3 of stage 5 S_GND, d-b 4.20 V) in ``signoff
+       run signoff/pulse_pump.toml`` of 2026-12-24. Probes of the layout are not built.
+     - both halves caught on the schematic, layout probes open
    * - 4. Shorted stack mid node against the stress row
-     - Partly: stack_midnode_ground (mid node of the stage 5 stack on VSS) is caught on the
-       schematic by peak_ratio/schematic in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. stack_midnode_short needs the stress bench.
-     - ground half caught, short half open
+     - stack_midnode_ground (mid node of the stage 5 stack on VSS) is caught on the schematic by
+       peak_ratio/schematic, and stack_midnode_short (mid node on VOUT) by stress_ratio/schematic,
+       1.301 at ss_cold with MN2 of stage 5 blocking 4.29 V, in ``signoff run
+       signoff/pulse_pump.toml`` of 2026-12-24.
+     - both halves caught on the schematic
    * - 5. Wells absent from every simulation
      - ``checks/well_junctions.tcl`` writes the kit diodes of each cell's wells, and the
        primitives' bench carries them (primitives datasheet, sections 1.4 and 5). The pulse bench of
        the pump includes ``netlist/pulse_pump_wells.spice``, written by
        ``checks/schematic_wells.tcl`` with one set of diodes for each primitive instance on the nets
-       its pins are tied to (primitives datasheet, section 5.1), in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. well_forward_v needs the
-       stress bench.
-     - wells in the pulse bench, well_forward_v open
+       its pins are tied to (primitives datasheet, section 5.1), in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. The
+       hold, standby and stress benches include the same diodes, and well_forward_v is at most
+       0.141 V (fs, VDD 1.2 V) on the schematic, against its row of 0.3 V.
+     - wells in every pump bench, well_forward_v met on the schematic
    * - 6. Rise time at ss_cold and the parasitic budget
      - Rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5% at
        ss_cold. The hand analysis estimated a rise of 101.0 ns at ss_cold with 60 um switches and
@@ -55,8 +58,9 @@ and its parts are listed in ``signoff/pending``.
      - rows met on the schematic, target of 85 ns missed
    * - 7. Narrow MP2 against the rise row
      - mp2_narrow (MP2 of every stage 100 um to 12.5 um) is caught on the schematic by
-       rise_ns/schematic, 349.7 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24. At the other corners the rise stays under
-       100 ns (98.6 ns at fs).
+       rise_ns/schematic, 342.4 ns at ss_cold and 112.5 ns at fs, in ``signoff run
+       signoff/pulse_pump.toml`` of 2026-12-24. At the other corners the rise stays under 100 ns
+       (87.2 ns at tt).
      - caught on the schematic
    * - 8. Elmore comparison
      - The hand analysis prints model (1) and a second figure with S_VDD_k, and ``make check``
@@ -87,14 +91,15 @@ and its parts are listed in ``signoff/pending``.
    * - 12. Gate drive of MP2 across one VDD
      - MP2's gate is set to the driver's low rail O_(k-2) and held there once O_(k-1) has risen
        (pump datasheet, section 2.2). mp2_driver_one_vdd, which moves the low rail to O_(k-1), is
-       caught by peak_ratio/schematic, 2.79 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24.
+       caught by peak_ratio/schematic, 2.62 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24.
      - caught on the schematic
    * - 16. Isolation wells on the chain nodes
      - Every switch pair of the stage ties ISO to its own MID. The hold device of MP2's gate has
        its MID on the low rail O_(k-2), so its isolation box (w = 2 um) lies on O_1 to O_3. The
-       fault iso_on_top, which ties every pair's ISO to A_k, lowers the peak to 3.244 at ff_hot and
-       lifts the rise to 104.4 ns at ss_cold in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24, but its row is peak_ratio/schematic, which it
-       does not fail. It stands in ``signoff/pending``.
+       fault iso_on_top, which ties every pair's ISO to A_k, lowers the peak to 3.112 at ss_cold and
+       lifts the rise to 106.0 ns at ss_cold in ``signoff run signoff/pulse_pump.toml`` of
+       2026-12-24, but its row is peak_ratio/schematic, which it does not fail. It stands in
+       ``signoff/pending``.
      - design follows the finding, fault not caught
    * - 17. Commands from the lv domain at ss_cold
      - Not met. The set path of MP2's gate is a switch pair whose lower device takes the lv
@@ -132,8 +137,10 @@ pending until their benches exist.
      - not built yet, rows pending
    * - 3. A pump that fails to pump at VDD 1.2 V passes every row
      - Rows peak_ratio_1v2 (from the stress run) and the four timing orders at VDD 1.2 V, at
-       every corner.
-     - not built yet, rows pending
+       every corner. peak_ratio_1v2 is at least 3.337 (ff_hot) on the schematic in ``signoff run
+       signoff/pulse_pump.toml`` of 2026-12-24, in the same runs that give stress_ratio. The
+       timing bench is not built.
+     - peak_ratio_1v2 met on the schematic, timing rows pending
 
 3. Faults
 =========
@@ -150,27 +157,31 @@ yet is held in ``signoff/pending`` under ``unbuilt:fault:``.
      - Status
    * - mn3_bulk_ground
      - LVS of hv_switch_pair in ``signoff run signoff/primitives.toml`` (run of 2026-12-23). The
-       stress half needs the stress command bench of the pump.
-     - lvs half caught, stress half not built
+       stress half, mn3_bulk_ground_stress, by stress_ratio/schematic, 1.272 at ss_cold, in
+       ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+     - both halves caught
    * - metal_spacing
      - DRC (M2.b) in ``signoff run signoff/primitives.toml`` (run of 2026-12-23). The patch cuts
        the gap between the two Metal2 buses of the switches from 0.30 um to 0.20 um.
      - caught in every run
    * - mp2_narrow
-     - rise_ns/schematic, 349.7 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+     - rise_ns/schematic, 342.4 ns at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
      - caught on the schematic
    * - stack_midnode_ground
-     - peak_ratio/schematic, 2.19 at ff_hot, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+     - peak_ratio/schematic, 1.92 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
      - caught on the schematic
    * - mp2_driver_one_vdd
-     - peak_ratio/schematic, 2.79 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+     - peak_ratio/schematic, 2.62 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
      - caught on the schematic
    * - iso_on_top
-     - None. The peak falls to 3.244 at ff_hot, above 3.0. The rise reaches 104.4 ns at ss_cold,
-       which is not its row.
+     - None. The peak falls to 3.112 at ss_cold, above 3.0.
      - not caught, in ``signoff/pending``
-   * - rise_chain_short, stack_midnode_short
-     - None yet. They need the timing and stress benches.
+   * - stack_midnode_short
+     - stress_ratio/schematic, 1.301 at ss_cold, in ``signoff run signoff/pulse_pump.toml`` of
+       2026-12-24
+     - caught on the schematic
+   * - rise_chain_short
+     - None yet. It needs the timing bench.
      - not built
    * - guard_ring_removed
      - None yet. It needs the guard-ring check of the pump layout.

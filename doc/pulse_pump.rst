@@ -366,23 +366,48 @@ A failed ngspice run, a netlist line that cannot be read or a missing vector end
 with an error and no figure. The computation is tested by ``make check`` on small netlists and
 waveforms, among them one NMOS at a known bias against a hand calculation (3.0 V / 3.3 V = 0.909).
 
-@@STRESS@@
+Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
+on the schematic, at VDD 1.2 V. The worst device, pair and junction at each corner are given
+below.
+
+======== ============ ================ ====== ========= ============= ================ ==========
+Corner   stress_ratio Device           Pair   Volts (V) At (ns)       Junction         Forward (V)
+======== ============ ================ ====== ========= ============= ================ ==========
+tt       0.901        XMP1 of stage 5  d-s    2.974     4033.0        XPD2 of stage 5  0.138
+ss_cold  0.943        XMP1 of stage 5  d-s    3.112     4033.7        XPD2 of stage 5  0.134
+ff_hot   0.850        XMP1 of stage 5  d-s    2.804     4030.5        XPD2 of stage 5  0.136
+sf       0.899        XMP1 of stage 5  d-s    2.968     4033.0        XPD2 of stage 5  0.135
+fs       0.902        XMP1 of stage 5  d-s    2.976     4032.9        XPD2 of stage 5  0.141
+======== ============ ================ ====== ========= ============= ================ ==========
+
+The worst pair at every corner is S_VDD of stage 5 across its channel, from A_5 at the peak to
+the precharge source VDD, just after the last stage has switched. The most forward-biased
+junction is the substrate over the isolation n-well of the set pair of stage 5, whose mid node
+is pulled a little below VSS on the fall. peak_ratio of the same runs lies between 3.337
+(ff_hot) and 3.594 (ss_cold). The rows stress_ratio (at most 1.0), well_forward_v (at most 0.3 V)
+and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every corner.
 
 7. Faults on the schematic
 ==========================
 
-Each fault is a patch of the schematic descriptions in ``tests/faults/``, applied by signoff to a
-copy of the project, whose netlist is written again by ``make schematics``. The faults and their
-figures in the run named in section 4 are listed below.
+Each fault is a patch of the schematic descriptions or of the primitives' netlists in
+``tests/faults/``, applied by signoff to a copy of the project, whose netlists are written again.
+The faults and their figures are listed below. The figures of the pulse bench come from
+``signoff run signoff/pulse_pump.toml`` of 2026-12-24 with that bench at gmin 1e-18, before it
+was raised to 1e-15 (section 4), and the stress figures from the same run.
 
-===================== ================================================ ============================ ==========
-Fault                 Patch                                            Figure                       Caught
-===================== ================================================ ============================ ==========
-mp2_narrow            MP2 of every stage 100 um to 12.5 um              rise_ns 349.7 ns at ss_cold  yes
-stack_midnode_ground  mid node of the stage 5 S_GND stack on VSS        peak_ratio 2.19 at ff_hot    yes
-mp2_driver_one_vdd    MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ratio 2.79 at ss_cold   yes
-iso_on_top            every pair's isolation well on A_k                peak_ratio 3.244 at ff_hot   no
-===================== ================================================ ============================ ==========
+====================== ================================================ ============================== ==========
+Fault                  Patch                                            Figure                         Caught
+====================== ================================================ ============================== ==========
+mp2_narrow             MP2 of every stage 100 um to 12.5 um              rise_ns 342.4 ns at ss_cold    yes
+stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS        peak_ratio 1.92 at ss_cold     yes
+mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ratio 2.62 at ss_cold     yes
+iso_on_top             every pair's isolation well on A_k                peak_ratio 3.112 at ss_cold    no
+stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT       stress_ratio 1.301 at ss_cold  yes
+mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair             stress_ratio 1.272 at ss_cold  yes
+====================== ================================================ ============================== ==========
 
-iso_on_top lowers the peak by 0.10 to 0.23 of VDD and lifts rise_ns to 104.4 ns at ss_cold, but its row is the peak, which stays above 3.0, so the fault stands in
-``signoff/pending``.
+iso_on_top lowers the peak by 0.11 to 0.22 of VDD and lifts rise_ns to 106.0 ns at ss_cold, but
+its row is the peak, which stays above 3.0, so the fault stands in ``signoff/pending``. Under
+stack_midnode_short MN2 of stage 5 blocks 4.29 V alone, and under mn3_bulk_ground_stress MN3 of
+the stage 5 S_GND takes 4.20 V from drain to bulk, both at ss_cold.
