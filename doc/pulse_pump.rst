@@ -324,13 +324,14 @@ measures was run before the bench got its rshunt and before XPXO was added to th
 The stress bench (``benches/stress.tcl``, a command bench of ``signoff/pulse_pump.toml``) reads
 every kit device and its terminal nets from the netlist that signoff simulates, by flattening the
 hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` with the node names that
-ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 2 us and
-falling 500 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18
-as in the pulse bench. The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped
-ngspice at ff_hot. The fall takes about 1 us at ss_cold, so the run ends at 4 us, and it uses
-gear integration with reltol 1e-4, which carries it through the floating mid nodes of the switch
-pairs on the fall. Every device net is saved from 1.5 us on, because the supply ramp of the start
-from zero is no operating condition of the pump. A device's nets are taken from the netlist
+ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 4 us and
+falling 500 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18.
+The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped ngspice at ff_hot, and EN
+rises once the sequencer has woken and released (section 3). The fall takes about 1 us at
+ss_cold, so the run ends at 6 us, and it uses gear integration with reltol 1e-4, which carries it
+through the floating mid nodes of the switch pairs on the fall. Every device net is saved from
+3.5 us on, because the wake of the sequencer after a start from zero is no operating condition
+of the pump. A device's nets are taken from the netlist
 itself, so a bulk moved in the layout shows as a new d-b pair.
 
 For each MOS the largest magnitude of every terminal pair (g-s, g-d, g-b, d-s, d-b, s-b) over
