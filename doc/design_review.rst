@@ -52,8 +52,9 @@ and its parts are listed in ``signoff/pending``.
      - Rows mp_ron_w4, mp_ron_w30 and mp_ron_w100 hold the hv PMOS to 222 kOhm·um plus 5% at
        ss_cold. The hand analysis estimated a rise of 101.0 ns at ss_cold with 60 um switches and
        2 pF (hand analysis datasheet). On the schematic, with MP1 at 60 um, MP2 at 100 um, C_k at
-       2.6 pF and the wells of every instance, rise_ns/schematic is 94.3 ns at ss_cold and the peak
-       3.500 in ``signoff run signoff/pulse_pump.toml`` of 2026-12-24, which meets both rows. The design target of 85 ns at ss_cold is not reached
+       2.6 pF and the wells of every instance, rise_ns/schematic is 97.8 ns at ss_cold and the peak
+       3.337 in ``signoff run signoff/pulse_pump.toml --only spec`` of 2026-12-24, which meets both
+       rows. The design target of 85 ns at ss_cold is not reached
        (section 4).
      - rows met on the schematic, target of 85 ns missed
    * - 7. Narrow MP2 against the rise row
@@ -196,7 +197,8 @@ EN rising 1 us into the run (2 us for the last three rows), and the lv timing of
 datasheet, section 3. Each attempt and its figures are listed below, at ss_cold unless the row
 says otherwise. The row "MP2 100 um, C_k 2.6 pF" is the design that was drawn, with its MP2
 pull-up widened from 1.0 um to 1.1 um, the least finger of the primitive. Its figures in the
-signoff run are in the pump datasheet, section 4 (3.500 and 94.3 ns at ss_cold).
+signoff run are in the pump datasheet, section 4. The reset path and the wider S_GND added for
+the fall of Enable (section 5) moved them from 3.500 and 94.3 ns to 3.337 and 97.8 ns at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +268,7 @@ signoff run are in the pump datasheet, section 4 (3.500 and 94.3 ns at ss_cold).
      - no
 
 The design target on the schematic was a peak of at least 3.3 and a rise of at most 85 ns at
-ss_cold. The peak target is met (3.500). The rise target is not (94.3 ns). At ss_cold MP2 of the
+ss_cold. The peak target is met (3.337). The rise target is not (97.8 ns). At ss_cold MP2 of the
 switching stage has at most one VDD of drive during its own step, the step of stage 1 alone takes
 about 40 ns to 90% of the peak, and the gate of MP2 takes about 13 ns to turn on (finding 17).
 The 2.6 pF capacitors cost area. The capacitors alone take about 9900 um2 of MIM for five stages,

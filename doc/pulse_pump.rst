@@ -180,33 +180,36 @@ tau_k_ns     time from G2 of stage k falling through VDD/2 to 63% of the stage's
              step ending where the next stage's starts (stage 1: 500 ns later)
 ============ =====================================================================================
 
-Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
-in ``.ci/run`` on a clean clone, on the schematic netlist ``netlist/pulse_pump.spice``. The figures at each corner are given
-below.
+Every figure of this section comes from ``signoff run signoff/pulse_pump.toml --only spec`` of
+2026-12-24 on the schematic netlist ``netlist/pulse_pump.spice``. The figures at each corner are
+given below.
 
 ======== =========== ========= ======= ======= ======= ======= =======
 Corner   peak_ratio  rise_ns   tau_5   tau_4   tau_3   tau_2   tau_1
                                (ns)    (ns)    (ns)    (ns)    (ns)
 ======== =========== ========= ======= ======= ======= ======= =======
-tt       3.494       45.2      3.69    1.25    4.55    5.99    7.58
-ss_cold  3.500       94.3      7.75    6.61    3.21    8.86    22.27
-ff_hot   3.349       29.7      2.18    2.83    3.39    3.52    3.56
-sf       3.472       45.3      3.91    1.17    4.95    5.78    6.51
-fs       3.483       47.1      3.23    1.65    5.09    5.85    9.37
+tt       3.375       48.1      3.91    1.44    5.08    6.36    8.47
+ss_cold  3.337       97.8      8.09    7.25    3.10    8.98    24.77
+ff_hot   3.247       32.1      2.21    3.10    3.81    3.75    3.97
+sf       3.361       48.9      4.05    1.37    5.53    6.37    7.32
+fs       3.357       50.1      3.84    1.42    5.20    5.98    10.41
 ======== =========== ========= ======= ======= ======= ======= =======
 
-Over the 40 fixed-seed mismatch samples at tt the peak ratio lies between 3.463 and 3.515 (mean
-3.496, sigma 0.010), and the rise between 43.2 ns and 47.5 ns. The rows that the schematic
+Over the 40 fixed-seed mismatch samples at tt the peak ratio lies between 3.348 and 3.389 (mean
+3.367, sigma 0.009), and the rise between 45.9 ns and 49.5 ns. The rows that the schematic
 meets are listed below. The same rows on the layout stay open until the layout is drawn.
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
 ====================== ============== ================================ ==================
-peak_ratio             at least 3.0   3.349                            ff_hot
-rise_ns                at most 100 ns 94.3 ns                          ss_cold
-peak_ratio_mc          at least 3.0   3.463                            tt, sample 16
-hold_ratio             at least 0.9   0.980                            ff_hot, 27 C
-standby_power_nw       at most 50 nW  6.39 nW                          ff_hot, 27 C
+peak_ratio             at least 3.0   3.247                            ff_hot
+rise_ns                at most 100 ns 97.8 ns                          ss_cold
+peak_ratio_mc          at least 3.0   3.348                            tt, sample 5
+hold_ratio             at least 0.9   0.974                            ff_hot, 27 C
+standby_power_nw       at most 50 nW  17.3 nW                          ff_hot, 27 C
+stress_ratio           at most 1.0    0.943                            ss_cold, 1.2 V
+well_forward_v         at most 0.3 V  0.141 V                          fs, 1.2 V
+peak_ratio_1v2         at least 3.0   3.337                            ff_hot, 1.2 V
 ====================== ============== ================================ ==================
 
 The stage steps at ss_cold overlap, because each settling delay ends before the previous step is
@@ -232,16 +235,16 @@ given below.
 ======== ============ ============ =============
 Corner   hold_ratio   droop (mV)   power_nw
 ======== ============ ============ =============
-tt       0.988        33.6         1.17
-ss_cold  0.992        23.5         0.36
-ff_hot   0.980        54.9         6.39
-sf       0.988        32.4         1.60
-fs       0.988        34.8         1.56
+tt       0.984        43.8         3.68
+ss_cold  0.989        31.0         1.09
+ff_hot   0.974        68.5         17.30
+sf       0.984        41.9         5.64
+fs       0.983        45.9         3.86
 ======== ============ ============ =============
 
 The rows hold_ratio (at least 0.9) and standby_power_nw (at most 50 nW) are met on the schematic
 at every process corner. At 85 C, the condition of the stretch row hold_hot_ratio, the hold ratio
-is 0.863 at tt, 0.934 at ss_cold, 0.622 at ff_hot, 0.794 at sf and 0.900 at fs, so the stretch row
+is 0.823 at tt, 0.915 at ss_cold, 0.525 at ff_hot, 0.734 at sf and 0.869 at fs, so the stretch row
 is not met. The droop at tt is compared with an estimate from the leakage of the chain in
 section 5.1.
 
@@ -316,7 +319,9 @@ analysis/hold_bias.tcl`` of 2026-12-24 on that run folder, which repeats the ben
 one measure per net at 514.8 us and writes ``analysis/hold_bias.csv`` (``make hold-bias`` does
 both). The estimate comes from ``make hold-estimate`` of 2026-12-24. The per-node table groups the
 parts that the estimate prints (the wells of MP2 with S_VDD). The copy of the bench with ten
-measures was run before the bench got its rshunt and before XPXO was added to the stage.
+measures was run before the bench got its rshunt and before XPXO was added to the stage. The
+hold bench was then moved to gmin 1e-14 and gives 43.8 mV at tt (table above). The estimate was
+not run again against that figure.
 
 6. Device stress
 ================
@@ -367,8 +372,8 @@ A failed ngspice run, a netlist line that cannot be read or a missing vector end
 with an error and no figure. The computation is tested by ``make check`` on small netlists and
 waveforms, among them one NMOS at a known bias against a hand calculation (3.0 V / 3.3 V = 0.909).
 
-Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-24
-on the schematic, at VDD 1.2 V. The worst device, pair and junction at each corner are given
+Every figure of this section comes from the run named in section 4, on the schematic at
+VDD 1.2 V. The worst device, pair and junction at each corner are given
 below.
 
 ======== ============ ================ ====== ========= ============= ================ ==========
