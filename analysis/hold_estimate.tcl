@@ -7,7 +7,10 @@ package require Tcl 8.6
 package require csv
 package require cmdline
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval hold {
+    namespace import ::common::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # conditions of the hold bench at tt
@@ -37,22 +40,6 @@ proc hold::fail {message} {
     error "hold_estimate: $message"
 }
 
-# A plain decimal number; Tcl would also take nan, inf and hex.
-proc hold::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $text]
-}
-
-proc hold::slurp {path what} {
-    if {![file isfile $path]} {
-        fail "cannot read $what $path: no such file"
-    }
-    if {[catch {open $path r} fd]} {
-        fail "cannot read $what $path: $fd"
-    }
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 # SPICE value with an engineering suffix
 proc hold::spice_value {text} {

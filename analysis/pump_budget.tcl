@@ -8,7 +8,10 @@ package require csv
 package require json
 package require cmdline
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval budget {
+    namespace import ::common::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # sizes the figures assume
@@ -39,22 +42,6 @@ proc budget::fail {message} {
     error "pump_budget: $message"
 }
 
-# A plain decimal number; Tcl would also take nan, inf and hex.
-proc budget::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $text]
-}
-
-proc budget::slurp {path what} {
-    if {![file isfile $path]} {
-        fail "cannot read $what $path: no such file"
-    }
-    if {[catch {open $path r} fd]} {
-        fail "cannot read $what $path: $fd"
-    }
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 # ==============================================================================
 # Inputs
