@@ -114,9 +114,8 @@ and its parts are listed in ``signoff/pending``.
 2. Cases of the second review
 =============================
 
-A second reading of the plan and the specification gave the cases below. The pump they concern is
-not built yet, so each is held as project rows in ``signoff/pulse_pump.toml``, written now and
-pending until their benches exist.
+A second reading of the plan and the specification gave the cases below. Each is held as project
+rows in ``signoff/pulse_pump.toml``, pending until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +129,14 @@ pending until their benches exist.
        a 40 ns pulse and 68 ns while stages 4 and 3 are lifted. The sequencer must therefore latch
        Enable, accepting a fall only after stage 1 has switched and a rise only after stage 5 has
        released and recharged. Row burst_order_faults (at most 0) over a bench that sweeps short
-       pulses and gaps from rest.
-     - not built yet, row pending
+       pulses and gaps from rest. The schematic latches Enable and takes a fall only once q_1 has
+       risen (pump datasheet, section 3). The burst bench is not built.
+     - latch drawn, bench not built, row pending
    * - 2. No row checks that the pump returns to rest and can pulse again
      - Rows repeat_rest_mv (output at most 40 mV before the second pulse at 10 kHz) and
-       repeat_peak_ratio (second peak at least 3.0 VDD), at every corner.
+       repeat_peak_ratio (second peak at least 3.0 VDD), at every corner. The stress bench shows
+       the schematic returning to rest after one pulse at every corner at VDD 1.2 V, and the fall
+       study of section 5 at VDD 0.8 V. The repeat bench is not built.
      - not built yet, rows pending
    * - 3. A pump that fails to pump at VDD 1.2 V passes every row
      - Rows peak_ratio_1v2 (from the stress run) and the four timing orders at VDD 1.2 V, at

@@ -179,8 +179,8 @@ of the same size at the same bias (``tests/cases/ron_op.sp``, 18750.7 ohm), and 
 5%.
 
 Not covered yet: the bench is a DC operating point, so the well junctions enter its figures
-through their leakage only. Their capacitance (section 5) loads the pump's nodes in the pulse and
-timing benches, which are not built yet. The bench holds ISO at VDD or at the blocked voltage,
+through their leakage only. Their capacitance (section 5) loads the pump's nodes in the pulse,
+hold, standby and stress benches of the pump, and the timing bench is not built yet. The bench holds ISO at VDD or at the blocked voltage,
 while the pump ties ISO to the pair's own MID node (Pulse Charge Pump on SG13G2: Architecture,
 section 5), so the blocking figures of section 1.4 are not yet those of the pump's connection.
 

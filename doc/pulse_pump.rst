@@ -5,7 +5,7 @@ pulse_pump
 pulse_pump is a five-stage, single-pulse charge pump after "A Compact Pulse-Based Charge Pump in
 0.13 μm CMOS" (Holleman, Otis and Diorio). Each stage holds a 2.6 pF MIM capacitor, which is
 charged to VDD while EN is low. While EN is high the stages are switched into series one by one,
-from stage 5 down to stage 1, so that one EN pulse gives one output pulse of about 3.5 times VDD
+from stage 5 down to stage 1, so that one EN pulse gives one output pulse of about 3.4 times VDD
 into a capacitive load. No oscillator runs. The pump is built only from the pumpcells primitives
 and exists so far as a schematic (``xschem/pump_stage.sch``, ``xschem/pulse_pump.sch``). Its
 layout is not drawn.
