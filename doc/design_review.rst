@@ -134,9 +134,9 @@ rows in ``signoff/pulse_pump.toml``, pending until its bench exists.
      - latch drawn, bench not built, row pending
    * - 2. No row checks that the pump returns to rest and can pulse again
      - Rows repeat_rest_mv (output at most 40 mV before the second pulse at 10 kHz) and
-       repeat_peak_ratio (second peak at least 3.0 VDD), at every corner. The stress bench shows
-       the schematic returning to rest after one pulse at every corner at VDD 1.2 V, and the fall
-       study of section 5 at VDD 0.8 V. The repeat bench is not built.
+       repeat_peak_ratio (second peak at least 3.0 VDD), at every corner. In the scratch runs of
+       the fall study (section 5) the schematic returned to rest after one pulse at tt, ss_cold
+       and ff_hot, at VDD 0.8 V and 1.2 V. The repeat bench is not built.
      - not built yet, rows pending
    * - 3. A pump that fails to pump at VDD 1.2 V passes every row
      - Rows peak_ratio_1v2 (from the stress run) and the four timing orders at VDD 1.2 V, at
