@@ -1,0 +1,59 @@
+* timing: switch events of the pulse pump on Enable's rise and fall
+* -----------------------------------------------------------------------------
+* timing.sp   both switching sequences of the pulse pump
+* -----------------------------------------------------------------------------
+
+* Start as in the stress bench: supply ramped over 1 us from zero (uic) and
+* the sequencer at rest by 4 us. Enable is high for 300 ns, and its fall is
+* taken once q_1 has risen, about 0.25 us into the pulse at ss_cold. The
+* release then takes about 0.75 us, so the run ends at 5.3 us and keeps only
+* the two sequences from 3.9 us on.
+.option gmin=1e-15 method=gear reltol=1e-4
+.include netlist/pulse_pump_wells.spice
+
+.param t_en=4u t_pulse=300n
+
+vdd   vdd 0 pwl(0 0 1u {vdd})
+ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
+xdut  en vout vdd 0 pulse_pump
+cload vout 0 100f
+
+* ------------------------------------------------------------------------------
+* Reference devices
+* ------------------------------------------------------------------------------
+
+* One device of each drawn switch size, with VDD across it and the source on
+* the bulk. The .op runs before the supply ramp, with the pump unpowered.
+vref   ref  0 {vdd}
+vrefg  refg 0 {vdd / 2}
+xrefn  ref  refg 0   0   sg13_hv_nmos w=10u  l=0.6u ng=2
+xrefp1 0    refg ref ref sg13_hv_pmos w=60u  l=0.5u ng=6
+xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
+
+.save v(en) v(vout) v(vdd)
+.save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5)
+.save v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4)
+.save v(xdut.cgnd1) v(xdut.cgnd2) v(xdut.cgnd3) v(xdut.cgnd4) v(xdut.cgnd5)
+.save v(xdut.xs1.g1) v(xdut.xs2.g1) v(xdut.xs3.g1) v(xdut.xs4.g1) v(xdut.xs5.g1)
+.save v(xdut.xs1.g2) v(xdut.xs2.g2) v(xdut.xs3.g2) v(xdut.xs4.g2) v(xdut.xs5.g2)
+
+.control
+set num_threads=1
+set filetype=binary
+
+op
+let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth]
+let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth]
+let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth]
+print vth_sgnd vth_svdd vth_scpl
+
+tran 0.1n 5.3u 3.9u 1n uic
+write timing.raw
+
+* S_CPL_5 closing a second time, by meas on the same waveform
+let source5 = v(xdut.a5)
+let sg5 = source5 - v(xdut.xs5.g2)
+let level = op1.vth_scpl
+meas tran check_scpl5_close_s when sg5=$&level rise=1 td=4u
+.endc
+.end
