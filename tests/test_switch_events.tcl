@@ -359,7 +359,7 @@ events_refused log_missing "no ngspice log" {
 }
 
 events_refused raw_garbled "cannot read the value" {
-    events::main [list burst tests/cases/switch_events_garbled.raw [lindex [events_files garbled_raw $events_waves $events_log] 1]]
+    events::main [list burst tests/cases/switch_events_garbled.waves [lindex [events_files garbled_raw $events_waves $events_log] 1]]
 }
 
 events_refused raw_missing "no waveform file" {
