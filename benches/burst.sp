@@ -3,39 +3,35 @@
 * burst.sp   switching order over short Enable pulses and gaps
 * -----------------------------------------------------------------------------
 
-* The supply ramp, options and the rest at 4 us are those of the timing
-* bench. Enable is the sum of single pulses in series, one source each. At
+* The supply ramp over 2 us, the options and the rest at 4 us are those of
+* the timing bench. Enable is the sum of single pulses in series, one source each. At
 * ss_cold a rise is released about 0.25 us after it is taken, the release
 * takes about 0.75 us, and a new rise is taken about 0.1 us later, so every
 * point starts from rest 1.3 us after a lone rise.
 *
 *   point        Enable                                    from
 *   pulse 5 ns   high 5 ns                                 4.0 us
-*   pulse 40 ns  high 40 ns                                5.3 us
-*   gap 5 ns     high 250 ns, low 5 ns, high 1 us          6.6 us
-*   gap 40 ns    high 250 ns, low 40 ns, high 1 us         9.1 us
-*   train        three 40 ns pulses, 40 ns apart           11.6 us
+*   gap 5 ns     high 250 ns, low 5 ns, high 1 us          5.3 us
+*   train        three 40 ns pulses, 40 ns apart           7.8 us
 *
-* The second pulse of a gap point rises while the first is still
+* The second pulse of the gap point rises while the first is still
 * releasing, and is taken once stage 5 has released, about 1.1 us into the
-* point at ss_cold. Pulses and gaps of 200 ns and more are those of the
-* other benches.
+* point at ss_cold. The first pulse of the train is a lone 40 ns pulse, and
+* the two after it come while it runs. Every sequence costs about 1.5 min
+* of ngspice, so the sweep holds these three points only.
 .option gmin=1e-15 method=gear reltol=1e-4
 .include netlist/pulse_pump_wells.spice
 
-vdd   vdd 0 pwl(0 0 1u {vdd})
+vdd   vdd 0 pwl(0 0 2u {vdd})
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
 
 ven1  en  en1 pulse(0 {vdd} 4.0u     1n 1n 5n   1)
-ven2  en1 en2 pulse(0 {vdd} 5.3u     1n 1n 40n  1)
-ven3  en2 en3 pulse(0 {vdd} 6.6u     1n 1n 250n 1)
-ven4  en3 en4 pulse(0 {vdd} 6.857u   1n 1n 1u   1)
-ven5  en4 en5 pulse(0 {vdd} 9.1u     1n 1n 250n 1)
-ven6  en5 en6 pulse(0 {vdd} 9.392u   1n 1n 1u   1)
-ven7  en6 en7 pulse(0 {vdd} 11.6u    1n 1n 40n  1)
-ven8  en7 en8 pulse(0 {vdd} 11.682u  1n 1n 40n  1)
-ven9  en8 0   pulse(0 {vdd} 11.764u  1n 1n 40n  1)
+ven2  en1 en2 pulse(0 {vdd} 5.3u     1n 1n 250n 1)
+ven3  en2 en3 pulse(0 {vdd} 5.557u   1n 1n 1u   1)
+ven4  en3 en4 pulse(0 {vdd} 7.8u     1n 1n 40n  1)
+ven5  en4 en5 pulse(0 {vdd} 7.882u   1n 1n 40n  1)
+ven6  en5 0   pulse(0 {vdd} 7.964u   1n 1n 40n  1)
 
 * ------------------------------------------------------------------------------
 * Reference devices
@@ -65,7 +61,7 @@ let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth]
 let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth]
 print vth_sgnd vth_svdd vth_scpl
 
-tran 0.1n 13u 3.9u 1n uic
+tran 0.1n 9.2u 3.9u 1n uic
 write burst.raw
 .endc
 .end

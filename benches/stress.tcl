@@ -559,8 +559,9 @@ proc stress::nets_of {devices junctions} {
 # The run starts from zero with the supply ramped over 1 us (uic), as the
 # pump has no operating point that ngspice finds. The sequencer wakes in an
 # arbitrary state and takes until about 2.3 us at ss_cold to release every
-# stage, so Enable rises at 4 us and falls at 4.5 us. The release of the five
-# stages takes up to about 1 us at ss_cold, so the run ends at 6 us. Gear
+# stage, so Enable rises at 4 us and falls at 4.3 us, once q_1 has risen.
+# The release of the five stages takes about 0.75 us at ss_cold and VDD 0.8 V
+# and less at 1.2 V, so the run ends at 5.3 us. Gear
 # integration with reltol 1e-4 carries ngspice through the floating mid
 # nodes of the switch pairs on the fall, where the default trapezoidal steps
 # shrink to nothing. Figures are taken from 3.5 us on, at rest.
@@ -570,7 +571,7 @@ proc stress::deck_text {header netlist wells nets} {
     lappend lines $rule "* stress.sp   written by benches/stress.tcl" $rule ""
     lappend lines ".include $header" ".include $netlist" ".include $wells" ""
     lappend lines ".option gmin=1e-18 method=gear reltol=1e-4"
-    lappend lines ".param t_en=4u t_pulse=500n"
+    lappend lines ".param t_en=4u t_pulse=300n"
     lappend lines "vdd   vdd 0 pwl(0 0 1u {vdd})"
     lappend lines "ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)"
     lappend lines "xdut  en vout vdd 0 pulse_pump"
@@ -578,10 +579,34 @@ proc stress::deck_text {header netlist wells nets} {
     for {set index 0} {$index < [llength $nets]} {incr index 8} {
         lappend lines ".save [join [lmap net [lrange $nets $index [expr {$index + 7}]] {string cat v( $net )}] { }]"
     }
+
+    # reference devices of the timing bench, for its events at this VDD
+    lappend lines "" "vref   ref  0 {vdd}" "vrefg  refg 0 {vdd / 2}"
+    lappend lines "xrefn  ref  refg 0   0   sg13_hv_nmos w=10u  l=0.6u ng=2"
+    lappend lines "xrefp1 0    refg ref ref sg13_hv_pmos w=60u  l=0.5u ng=6"
+    lappend lines "xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10"
+
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines "tran 0.1n 6u 3.5u 1n uic"
-    lappend lines "write stress.raw" ".endc" ".end"
+    lappend lines "op" "let vth_sgnd = @n.xrefn.nsg13_hv_nmos\[vth\]"
+    lappend lines "let vth_svdd = @n.xrefp1.nsg13_hv_pmos\[vth\]"
+    lappend lines "let vth_scpl = @n.xrefp2.nsg13_hv_pmos\[vth\]"
+    lappend lines "print vth_sgnd vth_svdd vth_scpl"
+    lappend lines "tran 0.1n 5.3u 3.5u 1n uic"
+    lappend lines "write stress.raw"
+    lappend lines "let sg5 = v(xdut.a5) - v(xdut.xs5.g2)" "let level = op1.vth_scpl"
+    lappend lines "meas tran check_scpl5_close_s when sg5=\$&level rise=1 td=4u"
+    lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Timing figures of the same run, from switch_events.tcl in a process of
+# its own, less the peak that this bench prints itself.
+proc stress::timing {raw log} {
+    set script [file join [file dirname [file normalize [info script]]] switch_events.tcl]
+    if {[catch {exec tclsh $script timing $raw $log 2>@1} output]} {
+        fail "timing figures of the stress run: $output"
+    }
+    return [join [lsearch -all -inline -not -regexp [split $output \n] {^peak_ratio = }] \n]
 }
 
 proc stress::main {argv} {
@@ -653,6 +678,7 @@ proc stress::main {argv} {
     }
     close $fd
     report $result
+    puts [timing [file join $dir stress.raw] [file join $dir stress.log]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

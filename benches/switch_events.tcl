@@ -280,12 +280,14 @@ proc events::timing {waves thresholds} {
         }
         dict set least $figure $worst
     }
-    return [dict create rise $rise fall $fall events $events spacings $spacings least $least]
+    return [dict create rise $rise fall $fall events $events spacings $spacings least $least \
+        peak_ratio [stress::peak_ratio $waves $vdd]]
 }
 
 proc events::report_timing {result} {
     variable stages
     dict with result {}
+    puts "peak_ratio = [format %.4f $peak_ratio]"
     foreach figure {nonoverlap handoff release_order reclose} {
         lassign [dict get $least $figure] k value
         puts "${figure}_ns = [format %.4f [expr {$value * 1e9}]]"

@@ -3,17 +3,20 @@
 * timing.sp   both switching sequences of the pulse pump
 * -----------------------------------------------------------------------------
 
-* Start as in the stress bench: supply ramped over 1 us from zero (uic) and
-* the sequencer at rest by 4 us. Enable is high for 300 ns, and its fall is
-* taken once q_1 has risen, about 0.25 us into the pulse at ss_cold. The
-* release then takes about 0.75 us, so the run ends at 5.3 us and keeps only
-* the two sequences from 3.9 us on.
+* The supply ramps over 2 us from zero (uic) and the sequencer is at rest by
+* 4 us. With the 1 us ramp of the stress bench ngspice stopped in the wake
+* of the sequencer at 1.3 us in 1 of the 40 mismatch samples (time step too
+* small on A_5), with gmin 1e-14 to 1e-16, reltol 5e-5, trtol 1 or rshunt
+* alike. Enable is high for 300 ns, and its fall is taken once q_1 has
+* risen, about 0.25 us into the pulse at ss_cold. The release then takes
+* about 0.75 us, so the run ends at 5.3 us and keeps only the two sequences
+* from 3.9 us on.
 .option gmin=1e-15 method=gear reltol=1e-4
 .include netlist/pulse_pump_wells.spice
 
 .param t_en=4u t_pulse=300n
 
-vdd   vdd 0 pwl(0 0 1u {vdd})
+vdd   vdd 0 pwl(0 0 2u {vdd})
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f

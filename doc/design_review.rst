@@ -17,14 +17,22 @@ and its parts are listed in ``signoff/pending``.
      - Test or run that covers it
      - Status
    * - 1. Stage wiring
-     - Partly: the stage schematic (``xschem/pump_stage.sch``) holds C_k between O_(k-1) and A_k,
+     - The stage schematic (``xschem/pump_stage.sch``) holds C_k between O_(k-1) and A_k,
        S_VDD from VDD to A_k, S_CPL from A_k to O_k and S_GND from O_k to VSS, and the pump
-       schematic chains five of them. The pulse bench pumps in order at every corner in
-       ``signoff run signoff/pulse_pump.toml`` of 2026-12-24 (pump datasheet, section 4). The timing bench (handoff_ns, reclose_ns) is not built.
-     - schematic drawn, timing bench open
+       schematic chains five of them. The timing bench reads the two pairs that meet on O_k
+       (nonoverlap_ns, release_order_ns) and the two that meet on A_k through C_k (handoff_ns,
+       reclose_ns) at every corner (pump datasheet, section 7). Three pairs hold. The hand-off
+       does not: S_VDD_k opens after S_CPL_(k-1) closes at every corner (section 6).
+     - wiring drawn, hand-off missed on the schematic
    * - 2. Non-overlap fault against threshold skew
-     - None yet. rise_chain_short is applied in the schematic study before its entry is written.
-     - open, timing bench not built
+     - rise_chain_short takes the S_CPL command of every stage from r_k instead of b_k. The
+       least non-overlap falls only from 6.83 ns to 6.35 ns at tt and from 3.98 ns to 3.63 ns at
+       ff_hot (signoff sim runs of 2026-12-24 on a copy of the faulted netlist). S_GND opens
+       within about 0.5 ns of its lv command, while MP2's gate takes several nanoseconds to fall
+       from A_k under A_k less a threshold through the set pair, so the set, not the delay cell,
+       sets the spacing. The fault is an entry of ``signoff/pulse_pump.toml`` against
+       nonoverlap_corners_ns/schematic and stands in ``signoff/pending``.
+     - not caught, in ``signoff/pending``
    * - 3. Probes and device voltages under layout faults
      - mn3_bulk_ground is caught by LVS in ``signoff run signoff/primitives.toml``. The stress
        command bench (``benches/stress.tcl``) reads every device and its nets from the netlist
@@ -73,8 +81,14 @@ and its parts are listed in ``signoff/pending``.
        in ``tests/misses.txt``, with a sixth on a copy of the chain with resistor switches.
      - comparison built, five stage comparisons missed and listed
    * - 9. Thresholds used for the switch events
-     - None yet. The timing bench will read each threshold from a reference device.
-     - open, timing bench not built
+     - The timing and burst benches place one reference device of each switch size (S_GND's
+       10 um NMOS, S_VDD's 60 um and S_CPL's 100 um PMOS) with VDD across it and read its
+       threshold by ``.op`` before the transient of the same run. The thresholds read 0.634 V and
+       0.628 V at tt, 0.717 V and 0.736 V at ss_cold and 0.546 V and 0.519 V at ff_hot for the
+       NMOS and the PMOS, close to the figures of the finding. ``make check`` tests the event
+       code on waveforms written by hand, and every run compares the closing of S_CPL_5 with an
+       ngspice ``meas`` of the same crossing (pump datasheet, section 7.1).
+     - built, in every timing and burst run
    * - 10. Standby at the fast, hot crossing
      - The lv cells keep every NMOS at the least length and size, and set their delay with long,
        narrow PMOS and PMOS gate loads, because the kit's lv NMOS leaks more when drawn longer.
@@ -128,22 +142,23 @@ rows in ``signoff/pulse_pump.toml``, pending until its bench exists.
      - The open-loop command of stage 5, EN OR EN delayed by four slots, drops between the end of
        a 40 ns pulse and 68 ns while stages 4 and 3 are lifted. The sequencer must therefore latch
        Enable, accepting a fall only after stage 1 has switched and a rise only after stage 5 has
-       released and recharged. Row burst_order_faults (at most 0) over a bench that sweeps short
-       pulses and gaps from rest. The schematic latches Enable and takes a fall only once q_1 has
-       risen (pump datasheet, section 3). The burst bench is not built.
-     - latch drawn, bench not built, row pending
+       released and recharged. The schematic latches Enable and takes a fall only once q_1 has
+       risen (pump datasheet, section 3). The burst bench sweeps pulses of 5 ns and 40 ns, gaps of
+       5 ns and 40 ns and a train of three 40 ns pulses from rest into burst_order_faults. Every
+       pulse gives one ordered sequence, and the only faults counted are the four hand-off
+       overlaps of every sequence (section 6), so the row is missed on the schematic.
+     - latch works, row missed through the hand-off
    * - 2. No row checks that the pump returns to rest and can pulse again
-     - Rows repeat_rest_mv (output at most 40 mV before the second pulse at 10 kHz) and
-       repeat_peak_ratio (second peak at least 3.0 VDD), at every corner. In the scratch runs of
-       the fall study (section 5) the schematic returned to rest after one pulse at tt, ss_cold
-       and ff_hot, at VDD 0.8 V and 1.2 V. The repeat bench is not built.
-     - not built yet, rows pending
+     - The repeat bench runs two pulses of 50 us at 10 kHz. The output 1 ns before the second
+       rise and the second peak are held by repeat_rest_mv (at most 40 mV) and repeat_peak_ratio
+       (at least 3.0) at every corner (pump datasheet, section 8).
+     - met on the schematic
    * - 3. A pump that fails to pump at VDD 1.2 V passes every row
      - Rows peak_ratio_1v2 (from the stress run) and the four timing orders at VDD 1.2 V, at
        every corner. peak_ratio_1v2 is at least 3.337 (ff_hot) on the schematic in ``signoff run
-       signoff/pulse_pump.toml`` of 2026-12-24, in the same runs that give stress_ratio. The
-       timing bench is not built.
-     - peak_ratio_1v2 met on the schematic, timing rows pending
+       signoff/pulse_pump.toml`` of 2026-12-24, in the same runs that give stress_ratio. Three of
+       the timing orders hold at 1.2 V, and the hand-off is missed there as at 0.8 V.
+     - peak and three orders met, hand-off missed
 
 3. Faults
 =========
@@ -184,8 +199,9 @@ yet is held in ``signoff/pending`` under ``unbuilt:fault:``.
        2026-12-24
      - caught on the schematic
    * - rise_chain_short
-     - None yet. It needs the timing bench.
-     - not built
+     - None. nonoverlap_corners_ns/schematic stays at 3.63 ns or more (ff_hot) with the delay cell
+       removed, against 3.98 ns with it (finding 2).
+     - not caught, in ``signoff/pending``
    * - guard_ring_removed
      - None yet. It needs the guard-ring check of the pump layout.
      - not built
@@ -346,3 +362,64 @@ ran through every case, so the stress bench uses it. The enable latch was then c
 fall only once q_1 has risen (pump datasheet, section 3), because the release delays of a stage
 rise about 180 ns after the stage switches, and a fall taken earlier would release the stage
 above it at once. The burst bench that will test this is not built.
+
+6. Schematic study of the hand-off
+==================================
+
+The timing bench found that S_VDD_k opens after S_CPL_(k-1) has closed, in stages 2 to 5 at
+every corner and at both supplies (pump datasheet, section 7). At ss_cold and VDD 0.8 V the hv
+PMOS threshold reads 0.736 V. MP1's gate G1 is pulled up by XPU1, whose source is A_k, at VDD
+then, and whose gate is G2, at LO, which is VSS until stage k-2 has stepped. XPU1 therefore has
+64 mV of drive, and G1 stays at VSS until stage k-1 lifts A_k, so S_VDD_k opens only after
+S_CPL_(k-1) has closed, however long the hand-off delay. At tt, ff_hot and VDD 1.2 V XPU1 has the
+drive, and S_VDD_k opens 1.5 ns to 5 ns late, because the lv hand-off runs ahead of the hv
+switches. Stage k-1 then lifts A_k while S_VDD_k is still closed, and part of C_k's charge
+returns to VDD. The peak and rise rows hold with that loss.
+
+A fix needs more than one VDD to pull G1 up at the hand-off, or a kick that fires only once
+S_CPL_k has closed and that does not load G1 as it follows A_k upwards. The attempts below were
+run with ``signoff sim --schematic`` of the timing bench (Enable high for 500 ns) on scratch
+copies of the pump netlist on 2026-12-24, at tt, ss_cold and ff_hot, each at VDD 0.8 V and 1.2 V.
+The capacitors were ideal. None was kept, and the scratch netlists are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 48 12
+
+   * - Attempt
+     - Result
+     - Kept
+   * - the design as drawn
+     - handoff_ns -5.23 ns at tt, -12.71 ns at ss_cold, -3.63 ns at ff_hot, and -1.53 ns to
+       -1.59 ns at VDD 1.2 V
+     - yes
+   * - 400 fF (and 250 fF) from an lv_nor2_d4 inverter of cvdd_k onto G1, a kick as S_VDD's
+       command falls
+     - handoff_ns 7.43 ns to 7.45 ns at tt. At ss_cold G1 lagged A_k as the stage below stepped, S_CPL of
+       stages 2 to 5 opened and closed again during the rise, and S_CPL_1 did not release. At
+       VDD 1.2 V ngspice stopped 4 ns into the rise at every corner, because the kick came
+       before S_CPL_5 had closed and A_5 fell to 0.92 V.
+     - no
+   * - the 250 fF kick, XPU1 four times wider (4 by 4 um) and XPD1 of 20 um
+     - ngspice stopped at tt and ff_hot at both supplies, and S_CPL_1 did not release at
+       ss_cold
+     - no
+   * - XPU1 four times wider and XPD1 of 20 um, no kick
+     - handoff_ns -1.83 ns at tt, -1.26 ns at ff_hot, -0.47 ns to -0.53 ns at VDD 1.2 V. At
+       ss_cold S_CPL_1 did not release, because XPD1 lost to the wider XPU1 on the fall.
+     - no
+   * - 250 fF from O_k onto G1, and cvdd_k taken from r_k, so that the step arriving at O_k
+       opens S_VDD_k
+     - handoff_ns 0.10 ns at ff_hot, -0.06 ns at ss_cold and -0.18 ns at tt at VDD 1.2 V.
+       S_VDD_k now opens as its own step starts, so C_k is not refilled. At tt and 0.8 V the
+       peak fell from 3.37 to 3.16, and A_1 sagged to 0.59 V, under S_CPL_1's threshold, before
+       EN fell, so S_CPL_1 read as open through the fall. ss_cold at 0.8 V did the same, and
+       ff_hot at 1.2 V stopped.
+     - no
+
+The last attempt, a hand-off that waits for the step to reach the stage output, comes closest
+on the hand-off and costs the refill of C_k. A kick that fires at the end of the settling and a
+G1 pull-up from a node two VDD above VSS (A_(k+1) once stage k has stepped, which stage 5 lacks)
+were not tried. handoff_ns and handoff_1v2_ns stand missed in
+``signoff/pending`` with the figures of the design as drawn. The burst bench counts the same
+overlaps, and burst_order_faults stands missed with them.

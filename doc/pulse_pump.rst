@@ -330,10 +330,10 @@ The stress bench (``benches/stress.tcl``, a command bench of ``signoff/pulse_pum
 every kit device and its terminal nets from the netlist that signoff simulates, by flattening the
 hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` with the node names that
 ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 4 us and
-falling 500 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18.
+falling 300 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18.
 The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped ngspice at ff_hot, and EN
-rises once the sequencer has woken and released (section 3). The fall takes about 1 us at
-ss_cold, so the run ends at 6 us, and it uses gear integration with reltol 1e-4, which carries it
+rises once the sequencer has woken and released (section 3). The fall takes about 0.75 us at
+ss_cold, so the run ends at 5.3 us, and it uses gear integration with reltol 1e-4, which carries it
 through the floating mid nodes of the switch pairs on the fall. Every device net is saved from
 3.5 us on, because the wake of the sequencer after a start from zero is no operating condition
 of the pump. A device's nets are taken from the netlist
@@ -393,7 +393,127 @@ is pulled a little below VSS on the fall. peak_ratio of the same runs lies betwe
 (ff_hot) and 3.594 (ss_cold). The rows stress_ratio (at most 1.0), well_forward_v (at most 0.3 V)
 and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every corner.
 
-7. Faults on the schematic
+7. Switching order
+==================
+
+The timing bench (``benches/timing.sp``) runs the two switching sequences of one Enable pulse.
+As in the stress bench the supply ramps over 1 us from zero and EN rises at 4 us, once the
+sequencer is at rest. EN is high for 300 ns, and its fall is taken once q_1 has risen, about
+0.25 us into the pulse at ss_cold. The release then takes about 0.75 us, so the run ends at
+5.3 us. It uses gear integration with reltol 1e-4 and gmin 1e-15, as the stress and pulse
+benches do.
+
+A switch is closed while its gate-to-source voltage lies past the threshold of a reference
+device of its drawn size. The bench places the three reference devices below with VDD across
+them and the source on the bulk, and reads their thresholds with ``.op`` before the transient of
+the same run, with the pump still unpowered. The source of a PMOS is the higher of its two
+channel terminals, and S_GND is read at MN2, whose gate carries the lv command and whose source
+is VSS. MN3 of the stack sits on its tap and is not an event.
+
+======== =============================== ======== ============ ========= ========= =========
+Switch   Reference device                Gate     Source       tt (V)    ss_cold   ff_hot
+                                                                         (V)       (V)
+======== =============================== ======== ============ ========= ========= =========
+S_GND    sg13_hv_nmos 10 um, 0.6 um, 2   cgnd_k   VSS          TH_N_TT   TH_N_SS   TH_N_FF
+S_VDD    sg13_hv_pmos 60 um, 0.5 um, 6   G1       A_k or VDD   TH_P_TT   TH_P_SS   TH_P_FF
+S_CPL    sg13_hv_pmos 100 um, 0.5 um, 10 G2       A_k or O_k   TH_P_TT   TH_P_SS   TH_P_FF
+======== =============================== ======== ============ ========= ========= =========
+
+The bench writes the gates and the A and O nodes of every stage to a raw file, and
+``benches/switch_events.tcl`` finds every crossing by linear interpolation between time points.
+A switch that must open first is taken at its last opening within the edge's window, and one that
+must close second at its first closing, so a switch that crosses back shows as an overlap. The
+figures are listed below, each the least over the stages, with the stage that sets it.
+
+================= ============================================== ===============================
+Figure            Spacing                                        Edge
+================= ============================================== ===============================
+nonoverlap_ns     S_GND_k opens to S_CPL_k closes                rise, stages 1 to 5
+handoff_ns        S_VDD_k opens to S_CPL_(k-1) closes            rise, stages 2 to 5
+release_order_ns  S_CPL_k opens to S_GND_k closes                fall, stages 1 to 5
+reclose_ns        S_GND_(k-1) closes to S_VDD_k closes           fall, stages 2 to 5
+================= ============================================== ===============================
+
+The bench fails with no figure when the pump is not at rest as EN rises or at the end of the run,
+when a switch never changes state within its window, or when a vector is missing.
+
+Every figure of this section and of section 8 comes from the ``signoff run
+signoff/pulse_pump.toml`` of ``.ci/run`` on a clean clone on 2026-12-24 (commit COMMIT). The
+event times at VDD 0.8 V are given below in ns, the first three from EN rising through VDD/2 and
+the last three from EN falling through VDD/2.
+
+EVENT_TABLE
+
+The four spacings at each corner are given below in ns, with the stage that sets each in
+parentheses.
+
+SPACING_TABLE
+
+Over the 40 mismatch samples at tt the least non-overlap lies between MC_LOW and MC_HIGH ns. The
+non-overlap, the release order and the re-close hold at every corner and at both supplies. The
+hand-off is missed everywhere: S_VDD_k opens after S_CPL_(k-1) has closed. At ss_cold and
+VDD 0.8 V the pull-up of MP1's gate, XPU1, has A_k at VDD on its source and VSS on its gate, 64 mV
+past the 0.736 V threshold, so S_VDD_k stays closed until stage k-1 lifts A_k. At the other
+corners the lv hand-off runs ahead of the hv switches. The attempts to correct it are listed in
+the design review table, section 6, and the rows stand in ``signoff/pending``.
+
+On the fall the events of a stage follow in the order S_VDD, S_CPL and S_GND, so the release
+order is set by the release delay d_k and the re-close by the three cells of p_k, each at least
+RELEASE_MIN ns and RECLOSE_MIN ns.
+
+7.1 Event check
+---------------
+
+``make check`` runs the event code on waveforms written by hand in its tests, with the least
+stage in both orders for each figure, a switch that crosses back, a switch that never changes,
+the pump out of rest, a missing vector, a missing or garbled threshold and a raw file that
+cannot be read. Every run of the bench also measures the closing of S_CPL_5 a second time, with
+an ngspice ``meas`` on the same waveform, and the run fails if the two differ by more than 1 ps.
+They differed by CHECK_PS ps at most over the runs of this section.
+
+8. Repeat, burst and energy
+===========================
+
+The repeat bench (``benches/repeat.sp``) drives two Enable pulses of 50 us at 10 kHz into 100 fF.
+It uses the step and options of the hold bench, the supply ramped over 10 us and EN rising at
+15 us and 115 us. rest_mv is the magnitude of VOUT 1 ns before the second rise, and peak2_ratio
+the largest VOUT in the first microsecond of the second pulse over VDD. The energy bench
+(``benches/energy.sp``) runs the first period of the same train and prints energy_pj, the
+supply energy from the first rise to the second, and standby_pj, that of its last 10 us. The
+figures at each corner are given below.
+
+REPEAT_TABLE
+
+Both repeat rows are met at every corner, so the pump is back at rest 50 us after a pulse. The
+standby energy agrees with the standby bench: STANDBY_CHECK
+
+The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest. The same
+reference devices and events as in the timing bench are read by ``benches/switch_events.tcl``,
+which counts order faults over the whole run. A fault is an interval in which S_GND_k and
+S_CPL_k are both closed, in which S_VDD_k and S_CPL_(k-1) are both closed, or in which S_VDD_k
+is closed while A_k lies more than VDD/2 above VDD. A pump not at rest at the end of the run
+counts as one more.
+
+============ ============================================== ==========
+Point        Enable                                         From (us)
+============ ============================================== ==========
+pulse 5 ns   high for 5 ns                                  4.0
+pulse 40 ns  high for 40 ns                                 5.3
+gap 5 ns     high for 250 ns, low for 5 ns, high for 1 us   6.6
+gap 40 ns    high for 250 ns, low for 40 ns, high for 1 us  9.1
+train        three pulses of 40 ns, 40 ns apart             11.6
+============ ============================================== ==========
+
+The bench also prints enable_pulses, the rises of EN, and sequences, the openings of S_GND_1,
+one for each rise sequence that reaches stage 1. The figures at each corner are given below.
+
+BURST_TABLE
+
+Every short pulse gives one whole sequence, every gap point two, and the train one, so the
+latch takes each pulse once and in order. The faults counted are the four hand-off overlaps of
+every sequence and no other kind, and burst_order_faults stands missed with handoff_ns.
+
+9. Faults on the schematic
 ==========================
 
 Each fault is a patch of the schematic descriptions or of the primitives' netlists in
@@ -411,7 +531,13 @@ mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ra
 iso_on_top             every pair's isolation well on A_k                peak_ratio 3.112 at ss_cold    no
 stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT       stress_ratio 1.301 at ss_cold  yes
 mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair             stress_ratio 1.272 at ss_cold  yes
+rise_chain_short       S_CPL command of every stage from r_k, not b_k    nonoverlap_ns FAULT_RCS        no
 ====================== ================================================ ============================== ==========
+
+rise_chain_short removes the delay cell of b_k from the S_CPL command and takes the figure of the
+timing bench at every corner. The least non-overlap falls only by FAULT_RCS_DROP, because the set
+of MP2's gate, which takes several nanoseconds to pull G2 under A_k less a threshold, sets the
+spacing, not the delay cell. The fault stands in ``signoff/pending``.
 
 iso_on_top lowers the peak by 0.11 to 0.22 of VDD and lifts rise_ns to 106.0 ns at ss_cold, but
 its row is the peak, which stays above 3.0, so the fault stands in ``signoff/pending``. Under

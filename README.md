@@ -21,10 +21,14 @@ analysis (`analysis/pump_budget.tcl`, `doc/budget.rst`) estimates the stage time
 settling delays, the peak and the rise of the pump from the primitives' figures. The pump exists as
 an xschem schematic (`xschem/pump_stage.sch`, `xschem/pulse_pump.sch`, datasheet `doc/pulse_pump.rst`),
 which meets peak_ratio, rise_ns, peak_ratio_mc, hold_ratio, standby_power_nw and, at VDD 1.2 V,
-stress_ratio, well_forward_v and peak_ratio_1v2 at every corner of the specification. The hold
-droop is compared with an estimate from the leakage of every chain node
-(`analysis/hold_estimate.tcl`), which accounts for about half of it, a listed miss. The layout
-of the pump and its timing, repeat, burst and energy benches are not built yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
+stress_ratio, well_forward_v and peak_ratio_1v2 at every corner of the specification. The timing
+bench reads every switch event against the threshold of a reference device and meets the
+non-overlap, release order and re-close rows at every corner and at VDD 1.2 V, but S_VDD_k opens
+after S_CPL_(k-1) closes at every corner, so handoff_ns and, through the same overlaps,
+burst_order_faults are missed on the schematic. The repeat rows are met, and the energy of one
+pulse at 10 kHz is printed. The hold droop is compared with an estimate from the leakage of every
+chain node (`analysis/hold_estimate.tcl`), which accounts for about half of it, a listed miss.
+The layout of the pump is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
@@ -88,7 +92,7 @@ The folders are listed below.
 | `xschem/` | `xschemrc` on the kit's own, the schematic writer and netlister, descriptions and schematics of the top cells, `symbols/` of the primitives |
 | `checks/` | own checks (`well_junctions.tcl`, `schematic_wells.tcl` for the schematic's wells) |
 | `analysis/` | hand analysis of the pump (`pump_budget.tcl`), the hold droop estimate (`hold_estimate.tcl`) and its bias table (`hold_bias.tcl`, `hold_bias.csv`) |
-| `benches/` | ngspice decks and the kit's `.spiceinit` |
+| `benches/` | ngspice decks, the stress command bench (`stress.tcl`), the switch-event reader of the timing and burst benches (`switch_events.tcl`) and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | datasheets and the design review table |
