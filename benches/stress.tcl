@@ -678,7 +678,15 @@ proc stress::main {argv} {
     }
     close $fd
     report $result
-    puts [timing [file join $dir stress.raw] [file join $dir stress.log]]
+
+    # A pump that does not switch in order, as under a fault, still gets its
+    # stress figures. Its timing figures are then missing, and their rows fail
+    # as not measured.
+    if {[catch {timing [file join $dir stress.raw] [file join $dir stress.log]} figures]} {
+        puts stderr $figures
+    } else {
+        puts $figures
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

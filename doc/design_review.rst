@@ -86,7 +86,7 @@ and its parts are listed in ``signoff/pending``.
        threshold by ``.op`` before the transient of the same run. The thresholds read 0.634 V and
        0.628 V at tt, 0.717 V and 0.736 V at ss_cold and 0.546 V and 0.519 V at ff_hot for the
        NMOS and the PMOS, close to the figures of the finding. ``make check`` tests the event
-       code on waveforms written by hand, and every run compares the closing of S_CPL_5 with an
+       code on waveforms that its tests build, and every run compares the closing of S_CPL_5 with an
        ngspice ``meas`` of the same crossing (pump datasheet, section 7.1).
      - built, in every timing and burst run
    * - 10. Standby at the fast, hot crossing
@@ -99,10 +99,18 @@ and its parts are listed in ``signoff/pending``.
        of the pump is not built.
      - lv cells closed at 27 C, crossing open
    * - 11. CI time
-     - A whole ``.ci/run`` on a clean clone took 222 s on 8 cores on 2026-12-24, with the pulse
-       bench on the schematic at five corners, 40 samples and four faults. The pump's extraction
-       and its other benches are not timed yet.
-     - open until the first extraction of the pump
+     - A whole ``.ci/run`` on a clean clone of commit 4861f5b on 2026-12-24 took about 65 minutes
+       on 8 cores, of which the specification of the pump took 43 minutes and its faults about
+       20. Every pump bench first simulates the wake of the sequencer after a supply ramp, about
+       half of a timing run. The two stress faults ran their five corners one after another on one
+       core each, because signoff shares its jobs evenly among the seven faults. ``.ci/run`` now
+       gives signoff three jobs a core. The mismatch peak is read from the timing bench, the
+       pulse bench runs no samples, the timing rows at VDD 1.2 V come from the stress runs, one
+       bench gives the repeat rows and the energy, and the burst sweep holds three points, which
+       took the runs of the specification from 463 to 315 minutes of one core (sums of the run
+       times of the two CI runs, each with scratch runs beside it). The start from rest of the
+       plan (section 7.1) is not built.
+     - open, start from rest not built
    * - 12. Gate drive of MP2 across one VDD
      - MP2's gate is set to the driver's low rail O_(k-2) and held there once O_(k-1) has risen
        (pump datasheet, section 2.2). mp2_driver_one_vdd, which moves the low rail to O_(k-1), is

@@ -195,16 +195,19 @@ sf       3.361       48.9      4.05    1.37    5.53    6.37    7.32
 fs       3.357       50.1      3.84    1.42    5.20    5.98    10.41
 ======== =========== ========= ======= ======= ======= ======= =======
 
-Over the 40 fixed-seed mismatch samples at tt the peak ratio lies between 3.348 and 3.389 (mean
-3.367, sigma 0.009), and the rise between 45.9 ns and 49.5 ns. The rows that the schematic
-meets are listed below. The same rows on the layout stay open until the layout is drawn.
+In that run the pulse bench also ran the 40 fixed-seed mismatch samples at tt, where the peak
+ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise between 45.9 ns and
+49.5 ns. The samples now run in the timing bench (section 7), which reads the peak over its
+300 ns pulse. The rows that the schematic meets are listed below, those of the switching order
+and of the repeat in sections 7 and 8. The same rows on the layout stay open until the layout
+is drawn.
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
 ====================== ============== ================================ ==================
 peak_ratio             at least 3.0   3.247                            ff_hot
 rise_ns                at most 100 ns 97.8 ns                          ss_cold
-peak_ratio_mc          at least 3.0   3.348                            tt, sample 5
+peak_ratio_mc          at least 3.0   3.352                            tt, sample 26 (section 7)
 hold_ratio             at least 0.9   0.974                            ff_hot, 27 C
 standby_power_nw       at most 50 nW  17.3 nW                          ff_hot, 27 C
 stress_ratio           at most 1.0    0.943                            ss_cold, 1.2 V
@@ -225,9 +228,10 @@ prints power_nw, VDD times the supply current averaged over 10 us after 30 us of
 give the largest time step (100 ns) and run with gear integration and reltol 1e-4, because with
 steps that long the well diodes of the A nodes do not converge during the supply ramp at every
 corner otherwise. The supply ramps over 10 us and EN rises at 15 us for the same reason. The hold
-bench also puts 1e15 ohm from every node to ground (rshunt), because its supply ramp stopped at
-sf once the reset path of MP2 was added. That draws 4 fA at 4 V, against picoamperes of
-leakage.
+bench runs at gmin 1e-14, because its supply ramp stopped at sf once the reset path of MP2 was
+added, with gmin at 1e-18 or 1e-15. That puts 10 fS across each junction, against picoamperes
+of leakage. Both benches run at 27 C only, as their rows ask, and at -40 C the same step of
+100 ns stopped ngspice in the supply ramp (section 8).
 
 Every figure of this section comes from the run named in section 4. The figures at 27 C are
 given below.
@@ -397,11 +401,12 @@ and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every co
 ==================
 
 The timing bench (``benches/timing.sp``) runs the two switching sequences of one Enable pulse.
-As in the stress bench the supply ramps over 1 us from zero and EN rises at 4 us, once the
-sequencer is at rest. EN is high for 300 ns, and its fall is taken once q_1 has risen, about
-0.25 us into the pulse at ss_cold. The release then takes about 0.75 us, so the run ends at
-5.3 us. It uses gear integration with reltol 1e-4 and gmin 1e-15, as the stress and pulse
-benches do.
+The supply ramps over 2 us from zero and EN rises at 4 us, once the sequencer is at rest. With
+the 1 us ramp of the pulse and stress benches, ngspice stopped in the wake of the sequencer in
+one of the 40 mismatch samples. EN is high for 300 ns, and its fall is taken once q_1 has risen,
+about 0.25 us into the pulse at ss_cold. The release then takes about 0.75 us, so the run ends
+at 5.3 us. It uses gear integration with reltol 1e-4, as the stress bench does, and gmin 1e-15,
+as the pulse bench does.
 
 A switch is closed while its gate-to-source voltage lies past the threshold of a reference
 device of its drawn size. The bench places the three reference devices below with VDD across
@@ -414,9 +419,9 @@ is VSS. MN3 of the stack sits on its tap and is not an event.
 Switch   Reference device                Gate     Source       tt (V)    ss_cold   ff_hot
                                                                          (V)       (V)
 ======== =============================== ======== ============ ========= ========= =========
-S_GND    sg13_hv_nmos 10 um, 0.6 um, 2   cgnd_k   VSS          TH_N_TT   TH_N_SS   TH_N_FF
-S_VDD    sg13_hv_pmos 60 um, 0.5 um, 6   G1       A_k or VDD   TH_P_TT   TH_P_SS   TH_P_FF
-S_CPL    sg13_hv_pmos 100 um, 0.5 um, 10 G2       A_k or O_k   TH_P_TT   TH_P_SS   TH_P_FF
+S_GND    sg13_hv_nmos 10 um, 0.6 um, 2   cgnd_k   VSS          0.634     0.717     0.546
+S_VDD    sg13_hv_pmos 60 um, 0.5 um, 6   G1       A_k or VDD   0.628     0.736     0.519
+S_CPL    sg13_hv_pmos 100 um, 0.5 um, 10 G2       A_k or O_k   0.628     0.736     0.519
 ======== =============================== ======== ============ ========= ========= =========
 
 The bench writes the gates and the A and O nodes of every stage to a raw file, and
@@ -435,21 +440,69 @@ reclose_ns        S_GND_(k-1) closes to S_VDD_k closes           fall, stages 2 
 ================= ============================================== ===============================
 
 The bench fails with no figure when the pump is not at rest as EN rises or at the end of the run,
-when a switch never changes state within its window, or when a vector is missing.
+when a switch never changes state within its window, or when a vector is missing. It also prints
+peak_ratio, the largest VOUT over VDD while EN is high, which holds the row peak_ratio_mc over
+the 40 mismatch samples that the bench runs for nonoverlap_ns. At VDD 1.2 V the stress bench
+(section 6) places the same reference devices and prints the same figures from its own run,
+which has the same Enable pulse.
 
 Every figure of this section and of section 8 comes from the ``signoff run
-signoff/pulse_pump.toml`` of ``.ci/run`` on a clean clone on 2026-12-24 (commit COMMIT). The
+signoff/pulse_pump.toml`` of ``.ci/run`` on a clean clone of commit 4861f5b on 2026-12-24. The
 event times at VDD 0.8 V are given below in ns, the first three from EN rising through VDD/2 and
 the last three from EN falling through VDD/2.
 
-EVENT_TABLE
+======== ====== ======== ======== ======== ======== ======== ========
+Corner   Stage  S_GND    S_CPL    S_VDD    S_CPL    S_GND    S_VDD
+                opens    closes   opens    opens    closes   closes
+======== ====== ======== ======== ======== ======== ======== ========
+tt       5      3.1      11.6     20.7     642.7    671.2    643.2
+         4      7.4      15.9     27.0     484.0    513.7    483.1
+         3      12.9     21.7     34.6     326.4    356.3    325.6
+         2      24.8     31.9     44.4     168.9    198.8    168.4
+         1      36.7     43.5     78.8     10.3     41.4     12.8
+ss_cold  5      4.2      30.3     47.0     727.3    745.1    735.3
+         4      10.4     34.3     53.0     472.4    570.5    553.2
+         3      18.4     43.3     61.3     304.7    395.9    376.9
+         2      33.1     50.8     69.7     146.6    221.4    202.5
+         1      47.8     65.0     109.9    20.7     46.8     25.8
+ff_hot   5      2.3      6.9      13.5     512.1    537.4    511.4
+         4      5.4      10.0     17.7     385.4    411.3    384.1
+         3      9.3      14.1     23.7     259.2    285.2    258.2
+         2      18.4     22.5     31.1     133.0    159.1    132.2
+         1      27.6     31.5     60.5     6.6      33.0     7.0
+sf       5      3.0      12.8     22.0     607.6    632.4    610.7
+         4      7.3      17.1     27.8     458.1    484.1    458.9
+         3      12.8     22.9     35.1     309.3    335.8    310.8
+         2      24.3     32.2     43.4     160.9    187.5    162.9
+         1      35.8     43.5     73.0     11.7     39.3     16.7
+fs       5      3.1      11.0     20.5     682.9    715.0    681.8
+         4      7.5      15.4     27.4     513.4    547.2    512.2
+         3      13.1     21.3     34.9     345.9    379.5    344.2
+         2      25.7     32.2     46.3     178.2    211.7    176.5
+         1      38.2     44.4     84.0     9.5      44.0     10.2
+======== ====== ======== ======== ======== ======== ======== ========
 
 The four spacings at each corner are given below in ns, with the stage that sets each in
-parentheses.
+parentheses. The rows at VDD 1.2 V come from the stress runs.
 
-SPACING_TABLE
+======== ======= ============= ============= ============= =============
+Corner   VDD (V) nonoverlap    handoff       release_order reclose
+======== ======= ============= ============= ============= =============
+tt       0.8     6.81 (1)      -5.24 (4)     28.44 (5)     126.76 (3)
+         1.2     1.43 (1)      -1.53 (5)     14.82 (5)     52.81 (4)
+ss_cold  0.8     17.18 (1)     -12.68 (5)    17.82 (5)     155.55 (3)
+         1.2     1.60 (1)      -1.59 (5)     14.46 (5)     52.81 (3)
+ff_hot   0.8     3.96 (1)      -3.62 (4)     25.24 (5)     98.97 (4)
+         1.2     1.22 (1)      -1.59 (5)     13.35 (5)     47.36 (4)
+sf       0.8     7.72 (1)      -4.98 (4)     24.85 (5)     123.08 (4)
+         1.2     1.43 (1)      -1.48 (5)     14.90 (5)     53.22 (3)
+fs       0.8     6.26 (1)      -6.08 (4)     32.05 (5)     132.47 (3)
+         1.2     1.43 (1)      -1.61 (5)     14.80 (5)     52.61 (3)
+======== ======= ============= ============= ============= =============
 
-Over the 40 mismatch samples at tt the least non-overlap lies between MC_LOW and MC_HIGH ns. The
+Over the 40 mismatch samples at tt the least non-overlap lies between 6.66 ns (sample 32) and
+7.02 ns (mean 6.84 ns, sigma 0.09 ns), and the peak ratio between 3.352 (sample 26) and 3.379
+(mean 3.363, sigma 0.005). The
 non-overlap, the release order and the re-close hold at every corner and at both supplies. The
 hand-off is missed everywhere: S_VDD_k opens after S_CPL_(k-1) has closed. At ss_cold and
 VDD 0.8 V the pull-up of MP1's gate, XPU1, has A_k at VDD on its source and VSS on its gate, 64 mV
@@ -458,60 +511,93 @@ corners the lv hand-off runs ahead of the hv switches. The attempts to correct i
 the design review table, section 6, and the rows stand in ``signoff/pending``.
 
 On the fall the events of a stage follow in the order S_VDD, S_CPL and S_GND, so the release
-order is set by the release delay d_k and the re-close by the three cells of p_k, each at least
-RELEASE_MIN ns and RECLOSE_MIN ns.
+order is set by the release delay d_k and the re-close by the three cells of p_k, at least
+17.8 ns and 99.0 ns at VDD 0.8 V and 13.3 ns and 47.4 ns at 1.2 V.
 
 7.1 Event check
 ---------------
 
-``make check`` runs the event code on waveforms written by hand in its tests, with the least
+``make check`` runs the event code on waveforms that its tests build, with the least
 stage in both orders for each figure, a switch that crosses back, a switch that never changes,
 the pump out of rest, a missing vector, a missing or garbled threshold and a raw file that
 cannot be read. Every run of the bench also measures the closing of S_CPL_5 a second time, with
 an ngspice ``meas`` on the same waveform, and the run fails if the two differ by more than 1 ps.
-They differed by CHECK_PS ps at most over the runs of this section.
+ngspice prints the measured time to seven digits, 1 ps at 4 us, so the two differ by the
+rounding of that print. They differed by 0.57 ps at most over the runs of this section.
 
 8. Repeat, burst and energy
 ===========================
 
-The repeat bench (``benches/repeat.sp``) drives two Enable pulses of 50 us at 10 kHz into 100 fF.
-It uses the step and options of the hold bench, the supply ramped over 10 us and EN rising at
-15 us and 115 us. rest_mv is the magnitude of VOUT 1 ns before the second rise, and peak2_ratio
-the largest VOUT in the first microsecond of the second pulse over VDD. The energy bench
-(``benches/energy.sp``) runs the first period of the same train and prints energy_pj, the
-supply energy from the first rise to the second, and standby_pj, that of its last 10 us. The
-figures at each corner are given below.
+The energy bench (``benches/energy.sp``) drives two Enable pulses of 50 us at 10 kHz into 100 fF,
+rising at 15 us and 115 us after a supply ramp of 10 us, with the options of the hold bench. Its
+largest step is 10 ns, because at -40 C the 100 ns of the hold bench, and 25 ns, stopped ngspice
+in the supply ramp on the well of MP1 of stage 5. It prints the figures below.
 
-REPEAT_TABLE
+============ ========================================================================
+Figure       Meaning
+============ ========================================================================
+peak1_ratio  largest VOUT in the first microsecond of the first pulse over VDD
+rest_mv      magnitude of VOUT 1 ns before the second rise (row repeat_rest_mv)
+peak2_ratio  largest VOUT in the first microsecond of the second pulse over VDD (row
+             repeat_peak_ratio)
+energy_pj    supply energy from the first rise to the second, one pulse at 10 kHz
+standby_pj   supply energy of the last 10 us before the second rise
+============ ========================================================================
 
-Both repeat rows are met at every corner, so the pump is back at rest 50 us after a pulse. The
-standby energy agrees with the standby bench: STANDBY_CHECK
+The figures at each corner are given below.
 
-The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest. The same
-reference devices and events as in the timing bench are read by ``benches/switch_events.tcl``,
-which counts order faults over the whole run. A fault is an interval in which S_GND_k and
-S_CPL_k are both closed, in which S_VDD_k and S_CPL_(k-1) are both closed, or in which S_VDD_k
-is closed while A_k lies more than VDD/2 above VDD. A pump not at rest at the end of the run
-counts as one more.
+======== =========== ========== =========== ========== ===========
+Corner   peak1       rest_mv    peak2       energy_pj  standby_pj
+======== =========== ========== =========== ========== ===========
+tt       3.367       1.8e-05    3.367       8.18       0.0354
+ss_cold  3.303       6.4e-08    3.301       5.70       0.0063
+ff_hot   3.261       0.0027     3.262       23.83      1.3574
+sf       3.339       4.4e-05    3.338       8.27       0.0551
+fs       3.366       7.8e-06    3.366       7.84       0.0373
+======== =========== ========== =========== ========== ===========
+
+Both repeat rows are met at every corner, so the pump is back at rest 50 us after a pulse and
+pulses again as high. The standby energy of the last 10 us agrees with the standby bench
+(section 5), whose power over 10 us gives 0.0368 pJ at tt, 0.0564 pJ at sf and 0.0386 pJ at fs,
+against 0.0354, 0.0551 and 0.0373 pJ here. At ss_cold (-40 C) and ff_hot (85 C) the two run at
+other temperatures. The energy of a pulse is largest at ff_hot, 23.8 pJ, where 135 nW of
+leakage over the period add 13.6 pJ.
+
+The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest, with the
+supply ramp, options and reference devices of the timing bench. ``benches/switch_events.tcl``
+reads the same events and counts order faults over the whole run. A fault is an interval in
+which S_GND_k and S_CPL_k are both closed, in which S_VDD_k and S_CPL_(k-1) are both closed, or
+in which S_VDD_k is closed while A_k lies more than VDD/2 above VDD. A pump not at rest at the
+end of the run counts as one more.
 
 ============ ============================================== ==========
 Point        Enable                                         From (us)
 ============ ============================================== ==========
 pulse 5 ns   high for 5 ns                                  4.0
-pulse 40 ns  high for 40 ns                                 5.3
-gap 5 ns     high for 250 ns, low for 5 ns, high for 1 us   6.6
-gap 40 ns    high for 250 ns, low for 40 ns, high for 1 us  9.1
-train        three pulses of 40 ns, 40 ns apart             11.6
+gap 5 ns     high for 250 ns, low for 5 ns, high for 1 us   5.3
+train        three pulses of 40 ns, 40 ns apart             7.8
 ============ ============================================== ==========
 
-The bench also prints enable_pulses, the rises of EN, and sequences, the openings of S_GND_1,
-one for each rise sequence that reaches stage 1. The figures at each corner are given below.
+The first pulse of the train is a lone 40 ns pulse, and the two after it come while it runs.
+Each sequence costs about 1.5 minutes of ngspice, so the sweep holds these three points only. The
+bench also prints enable_pulses, the rises of EN, and sequences, the openings of S_GND_1, one for
+each rise that reaches stage 1. The figures at each corner are given below.
 
-BURST_TABLE
+======== ============= ============== ==========
+Corner   order_faults  enable_pulses  sequences
+======== ============= ============== ==========
+tt       16            6              4
+ss_cold  16            6              4
+ff_hot   12            6              4
+sf       12            6              4
+fs       16            6              4
+======== ============= ============== ==========
 
-Every short pulse gives one whole sequence, every gap point two, and the train one, so the
-latch takes each pulse once and in order. The faults counted are the four hand-off overlaps of
-every sequence and no other kind, and burst_order_faults stands missed with handoff_ns.
+The short pulse and the train each give one whole sequence and the gap point two, so the latch
+takes each pulse once and in order. The faults counted are the hand-off overlaps of every
+sequence and no other kind, and burst_order_faults stands missed with handoff_ns. A run of the
+bench with two more points (a lone 40 ns pulse and a 40 ns gap) in the CI run of 2026-12-24
+before this one gave the same four overlaps in each sequence and no other fault.
 
 9. Faults on the schematic
 ==========================
@@ -531,13 +617,15 @@ mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ra
 iso_on_top             every pair's isolation well on A_k                peak_ratio 3.112 at ss_cold    no
 stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT       stress_ratio 1.301 at ss_cold  yes
 mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair             stress_ratio 1.272 at ss_cold  yes
-rise_chain_short       S_CPL command of every stage from r_k, not b_k    nonoverlap_ns FAULT_RCS        no
+rise_chain_short       S_CPL command of every stage from r_k, not b_k    nonoverlap_ns 3.63 at ff_hot  no
 ====================== ================================================ ============================== ==========
 
 rise_chain_short removes the delay cell of b_k from the S_CPL command and takes the figure of the
-timing bench at every corner. The least non-overlap falls only by FAULT_RCS_DROP, because the set
-of MP2's gate, which takes several nanoseconds to pull G2 under A_k less a threshold, sets the
-spacing, not the delay cell. The fault stands in ``signoff/pending``.
+timing bench at every corner. In ``signoff sim --schematic`` runs of 2026-12-24 on a copy of the
+faulted netlist, the least non-overlap fell only from 6.83 ns to 6.35 ns at tt, from 17.2 ns to
+16.5 ns at ss_cold and from 3.98 ns to 3.63 ns at ff_hot. The set of MP2's gate, which takes
+several nanoseconds to pull G2 under A_k less a threshold, sets the spacing, not the delay cell.
+The fault stands in ``signoff/pending``.
 
 iso_on_top lowers the peak by 0.11 to 0.22 of VDD and lifts rise_ns to 106.0 ns at ss_cold, but
 its row is the peak, which stays above 3.0, so the fault stands in ``signoff/pending``. Under

@@ -109,7 +109,7 @@ proc events_pulse {nonoverlap release} {
     return $changes
 }
 
-# Figures by hand for events_pulse: handoff_k = 30 + n_(k-1) - n_k and
+# Expected figures of events_pulse: handoff_k = 30 + n_(k-1) - n_k and
 # reclose_k = 148 - r_(k-1), each the least over the stages.
 proc events_expected {nonoverlap release} {
     set least [dict create]
@@ -159,7 +159,7 @@ proc events_near {what found expected} {
 }
 
 # ==============================================================================
-# Timing figures against the events by hand
+# Timing figures against the expected ones
 # ==============================================================================
 
 # The least stage of each figure differs between the two orders.

@@ -43,11 +43,12 @@ set env(PDK) ihp-sg13g2
 
 # xschem keeps a recent_files list under HOME, which two runs at once (the
 # faults of signoff build in parallel) corrupt, so each run has a HOME of
-# its own.
+# its own, which also holds its temporary folders (xschemrc).
 set home [file join [file normalize $outdir] .xschem_home_[pid]]
 file mkdir $home
 set saved_home [expr {[info exists env(HOME)] ? $env(HOME) : ""}]
 set env(HOME) $home
+set env(AALPRIM_XSCHEM_TMP) $home
 set code [catch {
     exec timeout 300 xschem -r -n -s -q -x --rcfile [file join $here xschemrc] -o $outdir $schematic \
         </dev/null 2>@1

@@ -13,6 +13,14 @@ if {![info exists ::env(PWD)]} {
 }
 source $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# xschem names its temporary folder under /tmp with a random generator seeded
+# by the second, so two runs started together (the faults of signoff build in
+# parallel) pick the same names and one aborts. xschem/netlist.tcl gives each
+# run a folder of its own.
+if {[info exists ::env(AALPRIM_XSCHEM_TMP)]} {
+    set XSCHEM_TMP_DIR $::env(AALPRIM_XSCHEM_TMP)
+}
+
 # ==============================================================================
 # Project symbols and netlist
 # ==============================================================================
