@@ -3,39 +3,41 @@
 * pulse.sp   one Enable pulse of 2 us, output into 100 fF
 * -----------------------------------------------------------------------------
 
-* The pump has no DC operating point that ngspice finds from the default
-* start, so the run starts from zero with the supply ramped over 1 us (uic).
-* A 10 ns ramp stopped ngspice at 8.7 ns in 5 of the 40 mismatch samples once
-* the reset path of MP2 was added. The sequencer wakes in an arbitrary state
-* and at ss_cold takes until about 2.3 us to release every stage, so Enable
-* rises at 4 us. ngspice puts gmin across every junction of the kit's well
-* diodes, and the default 1 pS would tie the isolation wells to their
-* neighbours far harder than their leakage. At 1e-18 ngspice stopped in the
-* wake of the sequencer in 1 of the 40 mismatch samples, so gmin is 1e-15,
-* a thousandth of the default. The run stops 1 us into the pulse, well after
-* the peak. The fall of Enable is left to the stress, timing and repeat
-* benches.
-.option gmin=1e-15
+* The run starts at the rest state with EN low, found by ngspice's operating
+* point as in the timing bench, and stops 1 us into the pulse, well after
+* the peak. The fall of Enable is left to the stress, timing and energy
+* benches. ngspice puts gmin across every junction of the kit's well diodes,
+* and the default 1 pS would tie the isolation wells to their neighbours far
+* harder than their leakage, so gmin is 1e-15.
+.option gmin=1e-15 method=gear
 .include netlist/pulse_pump_wells.spice
 
-.param t_en=4u t_pulse=2u
+.param t_en=20n t_pulse=2u
 
-vdd   vdd 0 pwl(0 0 1u {vdd})
+vdd   vdd 0 {vdd}
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
 
 .control
 set num_threads=1
-tran 0.1n 5u 0 1n uic
+* Newton with source stepping where it converges, else the transient op
+optran 1 0 1 1p 2p 0
+op
+if v(xdut.a5) > 0.9 * v(vdd)
+  optran 1 0 1 2n 3u 0
+else
+  optran 0 0 0 2n 3u 0
+end
+tran 0.1n 1.02u 0 1n
 
 * peak and rise
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * supply
-meas tran peak_v max v(vout) from=4u to=5u
+meas tran peak_v max v(vout) from=20n to=1.02u
 let peak_ratio = peak_v / supply
 let rise_level = 0.9 * peak_v
-meas tran rise_s trig v(en) val=$&half td=3.9u rise=1 targ v(vout) val=$&rise_level td=4u rise=1
+meas tran rise_s trig v(en) val=$&half td=10n rise=1 targ v(vout) val=$&rise_level td=20n rise=1
 print peak_ratio
 let rise_ns = rise_s * 1e9
 print rise_ns
@@ -62,11 +64,11 @@ let out0 = 0
 * Each stage's step starts when MP2's gate falls through VDD/2 and ends when
 * the next stage's starts (stage 1: 500 ns later). tau_k_ns is the time to 63%
 * of the step at VOUT.
-meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=4u
-meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=4u
-meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=4u
-meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=4u
-meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=4u
+meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=20n
+meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=20n
+meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=20n
+meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=20n
+meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=20n
 let end1 = start1 + 500e-9
 meas tran out5 find v(vout) at=$&start5
 meas tran out4 find v(vout) at=$&start4

@@ -30,6 +30,16 @@ namespace eval stress {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     variable plain_cards {.param .option .options .global .temp .model .lib}
+
+    # Control lines that find the rest state before a transient: Newton with
+    # source stepping where it converges, else the transient op. A failed
+    # stepping leaves a state that the transient op cannot start from, and
+    # the transient op alone stops at fs, so a 2 ps trial op picks the method.
+    variable start_cards {
+        "optran 1 0 1 1p 2p 0" "op"
+        "if v(xdut.a5) > 0.9 * v(vdd)" "  optran 1 0 1 2n 3u 0"
+        "else" "  optran 0 0 0 2n 3u 0" "end"
+    }
 }
 
 proc stress::fail {message} {
@@ -556,23 +566,17 @@ proc stress::nets_of {devices junctions} {
     return [lsearch -all -inline -not -exact [lsort -unique $nets] 0]
 }
 
-# The run starts from zero with the supply ramped over 1 us (uic), as the
-# pump has no operating point that ngspice finds. The sequencer wakes in an
-# arbitrary state and takes until about 2.3 us at ss_cold to release every
-# stage, so Enable rises at 4 us and falls at 4.3 us, once q_1 has risen.
-# The release of the five stages takes about 0.75 us at ss_cold and VDD 0.8 V
-# and less at 1.2 V, so the run ends at 5.3 us. Gear
-# integration with reltol 1e-4 carries ngspice through the floating mid
-# nodes of the switch pairs on the fall, where the default trapezoidal steps
-# shrink to nothing. Figures are taken from 3.5 us on, at rest.
+# The run starts at the rest state with EN low, found by ngspice's operating
+# point as in the timing bench, and keeps both switching sequences. The
+# supply ramp is left to the power-up bench.
 proc stress::deck_text {header netlist wells nets} {
     set rule "* [string repeat - 78]"
     lappend lines "* stress: terminal-pair voltages of the pulse pump over one Enable pulse"
     lappend lines $rule "* stress.sp   written by benches/stress.tcl" $rule ""
     lappend lines ".include $header" ".include $netlist" ".include $wells" ""
-    lappend lines ".option gmin=1e-18 method=gear reltol=1e-4"
-    lappend lines ".param t_en=4u t_pulse=300n"
-    lappend lines "vdd   vdd 0 pwl(0 0 1u {vdd})"
+    lappend lines ".option gmin=1e-15 method=gear"
+    lappend lines ".param t_en=20n t_pulse=300n"
+    lappend lines "vdd   vdd 0 {vdd}"
     lappend lines "ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)"
     lappend lines "xdut  en vout vdd 0 pulse_pump"
     lappend lines "cload vout 0 100f" ""
@@ -585,16 +589,16 @@ proc stress::deck_text {header netlist wells nets} {
     lappend lines "xrefn  ref  refg 0   0   sg13_hv_nmos w=10u  l=0.6u ng=2"
     lappend lines "xrefp1 0    refg ref ref sg13_hv_pmos w=60u  l=0.5u ng=6"
     lappend lines "xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10"
+    lappend lines ".save @n.xrefn.nsg13_hv_nmos\[vth\] @n.xrefp1.nsg13_hv_pmos\[vth\] @n.xrefp2.nsg13_hv_pmos\[vth\]"
 
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines "op" "let vth_sgnd = @n.xrefn.nsg13_hv_nmos\[vth\]"
-    lappend lines "let vth_svdd = @n.xrefp1.nsg13_hv_pmos\[vth\]"
-    lappend lines "let vth_scpl = @n.xrefp2.nsg13_hv_pmos\[vth\]"
+    lappend lines {*}$stress::start_cards "tran 0.1n 1.32u 0 0.5n" "write stress.raw"
+    lappend lines "let vth_sgnd = @n.xrefn.nsg13_hv_nmos\[vth\]\[0\]"
+    lappend lines "let vth_svdd = @n.xrefp1.nsg13_hv_pmos\[vth\]\[0\]"
+    lappend lines "let vth_scpl = @n.xrefp2.nsg13_hv_pmos\[vth\]\[0\]"
     lappend lines "print vth_sgnd vth_svdd vth_scpl"
-    lappend lines "tran 0.1n 5.3u 3.5u 1n uic"
-    lappend lines "write stress.raw"
-    lappend lines "let sg5 = v(xdut.a5) - v(xdut.xs5.g2)" "let level = op1.vth_scpl"
-    lappend lines "meas tran check_scpl5_close_s when sg5=\$&level rise=1 td=4u"
+    lappend lines "let sg5 = v(xdut.a5) - v(xdut.xs5.g2)" "let level = vth_scpl"
+    lappend lines "meas tran check_scpl5_close_s when sg5=\$&level rise=1 td=20n"
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }

@@ -3,20 +3,22 @@
 * timing.sp   both switching sequences of the pulse pump
 * -----------------------------------------------------------------------------
 
-* The supply ramps over 2 us from zero (uic) and the sequencer is at rest by
-* 4 us. With the 1 us ramp of the stress bench ngspice stopped in the wake
-* of the sequencer at 1.3 us in 1 of the 40 mismatch samples (time step too
-* small on A_5), with gmin 1e-14 to 1e-16, reltol 5e-5, trtol 1 or rshunt
-* alike. Enable is high for 300 ns, and its fall is taken once q_1 has
-* risen, about 0.25 us into the pulse at ss_cold. The release then takes
-* about 0.75 us, so the run ends at 5.3 us and keeps only the two sequences
-* from 3.9 us on.
-.option gmin=1e-15 method=gear reltol=1e-4
+* The run starts at the rest state with EN low and keeps both sequences.
+* ngspice finds that state by Newton with source stepping at tt, ff and fs.
+* At ss and sf the stepped supply meets a fold near 70 mV, and a transient
+* op of 3 us from zero with the supply at VDD reaches rest instead. A failed
+* stepping leaves a state that the transient op cannot start from, so a trial
+* op picks the method. reltol stays at 1e-3, because at 1e-4 neither method
+* converges at every corner, and steps of at most 0.5 ns carry ngspice
+* through the release (at 1 ns it stopped in 2 of 3 mismatch samples).
+* Enable is high for 300 ns, and its fall is taken once q_1 has risen, about
+* 0.25 us into the pulse at ss_cold. The release then takes about 0.75 us.
+.option gmin=1e-15 method=gear
 .include netlist/pulse_pump_wells.spice
 
-.param t_en=4u t_pulse=300n
+.param t_en=20n t_pulse=300n
 
-vdd   vdd 0 pwl(0 0 2u {vdd})
+vdd   vdd 0 {vdd}
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
@@ -26,7 +28,7 @@ cload vout 0 100f
 * ------------------------------------------------------------------------------
 
 * One device of each drawn switch size, with VDD across it and the source on
-* the bulk. The .op runs before the supply ramp, with the pump unpowered.
+* the bulk, read at the operating point of the run.
 vref   ref  0 {vdd}
 vrefg  refg 0 {vdd / 2}
 xrefn  ref  refg 0   0   sg13_hv_nmos w=10u  l=0.6u ng=2
@@ -34,6 +36,7 @@ xrefp1 0    refg ref ref sg13_hv_pmos w=60u  l=0.5u ng=6
 xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
 
 .save v(en) v(vout) v(vdd)
+.save @n.xrefn.nsg13_hv_nmos[vth] @n.xrefp1.nsg13_hv_pmos[vth] @n.xrefp2.nsg13_hv_pmos[vth]
 .save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5)
 .save v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4)
 .save v(xdut.cgnd1) v(xdut.cgnd2) v(xdut.cgnd3) v(xdut.cgnd4) v(xdut.cgnd5)
@@ -44,19 +47,25 @@ xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
 set num_threads=1
 set filetype=binary
 
+* Newton with source stepping where it converges, else the transient op
+optran 1 0 1 1p 2p 0
 op
-let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth]
-let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth]
-let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth]
-print vth_sgnd vth_svdd vth_scpl
-
-tran 0.1n 5.3u 3.9u 1n uic
+if v(xdut.a5) > 0.9 * v(vdd)
+  optran 1 0 1 2n 3u 0
+else
+  optran 0 0 0 2n 3u 0
+end
+tran 0.1n 1.32u 0 0.5n
 write timing.raw
+let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][0]
+let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth][0]
+let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth][0]
+print vth_sgnd vth_svdd vth_scpl
 
 * S_CPL_5 closing a second time, by meas on the same waveform
 let source5 = v(xdut.a5)
 let sg5 = source5 - v(xdut.xs5.g2)
-let level = op1.vth_scpl
-meas tran check_scpl5_close_s when sg5=$&level rise=1 td=4u
+let level = vth_scpl
+meas tran check_scpl5_close_s when sg5=$&level rise=1 td=20n
 .endc
 .end

@@ -43,11 +43,16 @@ set settle {
 # follows the opening of S_VDD_1 and the rise of every p_k and q_k: a fall
 # taken earlier would find a stage whose release delays have not yet risen,
 # and that stage would release at once, out of order.
+#
+# The latch is busy while r_5 is high and q_1 is low. Otherwise a low EN
+# holds it in reset, so the rest state is set by level and the operating
+# point with EN low is unique.
 inverter XIEN  EN nen
 delay    XRDY  n6_d4_l2_c1p5 nq5 ready
 inverter XIRDY ready nready
 nor      XSET  nen nready set_req
-nor      XRST  EN nq1 reset_req
+nor      XBUSY q1 nr5 busy
+nor      XRST  EN busy reset_req
 nor      XLQ   reset_req enlb enl
 nor      XLQB  set_req enl enlb
 
