@@ -3,25 +3,26 @@
 * standby.sp   supply power with Enable low, after settling
 * -----------------------------------------------------------------------------
 
-* The pump starts from zero with the supply ramped over 10 us, because with
-* the largest step of 100 ns a faster ramp does not converge at every
-* corner. The supply current is averaged over the 10 us that follow 30 us of
-* settling.
-* Steps of this length fail to converge on the well diodes of the A nodes
-* during the supply ramp at some corners, unless the integration is gear and
-* reltol is 1e-4.
-.option gmin=1e-18 method=gear reltol=1e-4
+* The run starts at the rest state with EN low. Where source stepping fails
+* to find it (ss, sf), ngspice takes its transient operating point: 3 us in
+* 10 ns steps with the supplies ramped over the first 1 us, since without
+* the ramp it stopped at sf (time step too small). That leaves the stack mid
+* nodes short of rest, and the supply current falls for about 1 ms after
+* it, so EN stays low for 5 ms and the current is averaged over the last
+* 10 us.
+.option gmin=1e-18 method=gear
 .include netlist/pulse_pump_wells.spice
 
-vdd   vdd 0 pwl(0 0 10u {vdd})
+vdd   vdd 0 {vdd}
 ven   en  0 0
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
 
 .control
 set num_threads=1
-tran 0.1n 40u 0 100n uic
-meas tran supply_a avg i(vdd) from=30u to=40u
+optran 1 0 1 10n 3u 1u
+tran 10n 5m 0 10u
+meas tran supply_a avg i(vdd) from=4.99m to=5m
 let supply = v(vdd)[length(v(vdd)) - 1]
 let power_nw = -supply_a * supply * 1e9
 print power_nw
