@@ -52,7 +52,8 @@ proc power_up::op_deck {header netlist wells nets start} {
         lappend lines $line
     }
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines {*}$stress::start_cards "op" "write power_up_op_$start.raw" ".endc" ".end"
+    lappend lines {*}$stress::trial_cards "if start_from_rest" "  write power_up_op_$start.raw"
+    lappend lines "else" "  echo no operating point" "end" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -99,15 +100,22 @@ proc power_up::run {dir deck log} {
 # Figures
 # ==============================================================================
 
+proc power_up::wave {waves net} {
+    if {![dict exists $waves $net]} {
+        fail "no vector v($net) in the waveforms"
+    }
+    return [dict get $waves $net]
+}
+
 # Time after the ramp from which the pump stays at rest to the end.
 proc power_up::wake {waves vdd ramp} {
     variable top_band
     variable output_max
     variable stages
-    set time [stress::wave $waves time]
-    set supply [stress::wave $waves vdd]
-    set output [stress::wave $waves vout]
-    set tops [lmap k $stages {stress::wave $waves xdut.a$k}]
+    set time [wave $waves time]
+    set supply [wave $waves vdd]
+    set output [wave $waves vout]
+    set tops [lmap k $stages {wave $waves xdut.a$k}]
 
     set settled ""
     for {set index [expr {[llength $time] - 1}]} {$index >= 0} {incr index -1} {
@@ -131,8 +139,8 @@ proc power_up::wake {waves vdd ramp} {
 
 # Supply power averaged over the last span of the run.
 proc power_up::end_power {waves span} {
-    set time [stress::wave $waves time]
-    set supply [stress::wave $waves vdd]
+    set time [wave $waves time]
+    set supply [wave $waves vdd]
     if {![dict exists $waves i(vdd)]} {
         fail "no vector i(vdd) in the waveforms"
     }
@@ -148,7 +156,11 @@ proc power_up::end_power {waves span} {
         }
         set p0 [expr {-[lindex $supply [expr {$index - 1}]] * [lindex $current [expr {$index - 1}]]}]
         set p1 [expr {-[lindex $supply $index] * [lindex $current $index]}]
-        set energy [expr {$energy + 0.5 * ($p0 + $p1) * ($t1 - max($t0, $from))}]
+        if {$t0 < $from} {
+            set p0 [expr {$p0 + ($p1 - $p0) * ($from - $t0) / ($t1 - $t0)}]
+            set t0 $from
+        }
+        set energy [expr {$energy + 0.5 * ($p0 + $p1) * ($t1 - $t0)}]
     }
     return [expr {$energy / $span}]
 }
@@ -158,8 +170,8 @@ proc power_up::end_power {waves span} {
 proc power_up::distance {waves rest nets} {
     set worst [list -1 ""]
     foreach net $nets {
-        set end [lindex [stress::wave $waves $net] end]
-        set state [lindex [stress::wave $rest $net] end]
+        set end [lindex [wave $waves $net] end]
+        set state [lindex [wave $rest $net] end]
         set difference [expr {abs($end - $state)}]
         if {$difference > [lindex $worst 0]} {
             set worst [list $difference $net]
@@ -177,8 +189,6 @@ proc power_up::evaluate {netlist wells raw rest_raw opposite_raw vdd ramp} {
     set junctions [stress::junctions_of $wells]
     set nets [stress::nets_of $devices $junctions]
     set waves [stress::read_raw $raw]
-    set rest [stress::read_raw $rest_raw]
-    set opposite [stress::read_raw $opposite_raw]
 
     set result [stress::stress $devices $waves]
     lassign [stress::well_forward $junctions $waves] forward junction forward_time
@@ -187,13 +197,22 @@ proc power_up::evaluate {netlist wells raw rest_raw opposite_raw vdd ramp} {
     dict set result junction_time $forward_time
     dict set result wake [wake $waves $vdd $ramp]
     dict set result power [end_power $waves 0.5e-6]
-    set inner [lsearch -all -inline -not -exact $nets vdd]
-    lassign [distance $waves $rest $inner] gap gap_net
-    dict set result gap $gap
-    dict set result gap_net $gap_net
-    lassign [distance $opposite $rest $inner] split split_net
-    dict set result split $split
-    dict set result split_net $split_net
+
+    # Where ngspice finds no operating point its two figures are left out,
+    # and their rows fail as not measured.
+    dict set result gap ""
+    dict set result split ""
+    if {$rest_raw ne ""} {
+        set rest [stress::read_raw $rest_raw]
+        set opposite [stress::read_raw $opposite_raw]
+        set inner [lsearch -all -inline -not -exact $nets vdd]
+        lassign [distance $waves $rest $inner] gap gap_net
+        dict set result gap $gap
+        dict set result gap_net $gap_net
+        lassign [distance $opposite $rest $inner] split split_net
+        dict set result split $split
+        dict set result split_net $split_net
+    }
     return $result
 }
 
@@ -203,15 +222,21 @@ proc power_up::report {result} {
     puts "stress_ratio = [format %.4f $ratio]"
     puts "well_forward_v = [format %.4f $well_forward_v]"
     puts "power_nw = [format %.3f [expr {$power * 1e9}]]"
-    puts "rest_gap_mv = [format %.4f [expr {$gap * 1e3}]]"
-    puts "op_split_mv = [format %.4f [expr {$split * 1e3}]]"
+    if {$gap ne ""} {
+        puts "rest_gap_mv = [format %.4f [expr {$gap * 1e3}]]"
+        puts "op_split_mv = [format %.4f [expr {$split * 1e3}]]"
+    }
     puts "# worst device $device, pair $pair, [format %.3f $volts] V against $rating V\
         at [format %.1f [expr {$time * 1e9}]] ns"
     puts "# worst junction $junction, [format %.3f $well_forward_v] V forward\
         at [format %.1f [expr {$junction_time * 1e9}]] ns"
-    puts "# farthest from the rest state: $gap_net, [format %.3f [expr {$gap * 1e3}]] mV"
-    puts "# operating points from opposite nodesets differ most at $split_net,\
-        [format %.3f [expr {$split * 1e3}]] mV"
+    if {$gap eq ""} {
+        puts "# no operating point: Newton with source stepping did not reach rest"
+    } else {
+        puts "# farthest from the rest state: $gap_net, [format %.3f [expr {$gap * 1e3}]] mV"
+        puts "# operating points from opposite nodesets differ most at $split_net,\
+            [format %.3f [expr {$split * 1e3}]] mV"
+    }
 }
 
 # ==============================================================================
@@ -274,8 +299,17 @@ proc power_up::main {argv} {
     run $dir power_up_op_rest.sp power_up_op_rest.log
     run $dir power_up_op_opposite.sp power_up_op_opposite.log
     run $dir power_up.sp power_up.log
+    set rest [file join $dir power_up_op_rest.raw]
+    set opposite [file join $dir power_up_op_opposite.raw]
+    if {[file exists $rest] != [file exists $opposite]} {
+        fail "Newton reached rest from one nodeset and not from the other"
+    }
+    if {![file exists $rest]} {
+        set rest ""
+        set opposite ""
+    }
     report [evaluate $env(SIGNOFF_NETLIST) $wells [file join $dir power_up.raw] \
-        [file join $dir power_up_op_rest.raw] [file join $dir power_up_op_opposite.raw] $vdd $ramp]
+        $rest $opposite $vdd $ramp]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -3,41 +3,54 @@
 * pulse.sp   one Enable pulse of 2 us, output into 100 fF
 * -----------------------------------------------------------------------------
 
-* The run starts at the rest state with EN low, found by ngspice's operating
-* point as in the timing bench, and stops 1 us into the pulse, well after
-* the peak. The fall of Enable is left to the stress, timing and energy
-* benches. ngspice puts gmin across every junction of the kit's well diodes,
-* and the default 1 pS would tie the isolation wells to their neighbours far
-* harder than their leakage, so gmin is 1e-15.
+* The run starts at the rest state with EN low where ngspice finds it, and
+* otherwise from a supply ramp, as in the timing bench. It stops 1 us into
+* the pulse, well after the peak. The fall of Enable is left to the stress,
+* timing and energy benches. ngspice puts gmin across every junction of the
+* kit's well diodes, and the default 1 pS would tie the isolation wells to
+* their neighbours far harder than their leakage, so gmin is 1e-15.
 .option gmin=1e-15 method=gear
 .include netlist/pulse_pump_wells.spice
 
 .param t_en=20n t_pulse=2u
 
-vdd   vdd 0 {vdd}
+vdd   vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
 
 .control
 set num_threads=1
-* Newton with source stepping where it converges, else the transient op
+* start from rest, else from a ramp
 optran 1 0 1 1p 2p 0
 op
-if v(xdut.a5) > 0.9 * v(vdd)
+let supply = v(vdd)
+let start_from_rest = v(xdut.a5) gt 0.9 * supply
+if start_from_rest
+  set t_en = 20n
+  set t_end = 1.02u
+  set from_rest = 1
   optran 1 0 1 2n 3u 0
+  tran 0.1n 1.02u 0 1n
 else
-  optran 0 0 0 2n 3u 0
+  set t_en = 4u
+  set t_end = 5u
+  set from_rest = 0
+  alter @vdd[pwl] = [ 0 0 2u $&supply 1 $&supply ]
+  alter @ven[pulse] = [ 0 $&supply 4u 1n 1n 2u 10u ]
+  option reltol=1e-4
+  tran 0.1n 5u 3.9u 1n uic
 end
-tran 0.1n 1.02u 0 1n
+let start_from_rest = $from_rest
+print start_from_rest
 
 * peak and rise
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * supply
-meas tran peak_v max v(vout) from=20n to=1.02u
+meas tran peak_v max v(vout) from=$t_en to=$t_end
 let peak_ratio = peak_v / supply
 let rise_level = 0.9 * peak_v
-meas tran rise_s trig v(en) val=$&half td=10n rise=1 targ v(vout) val=$&rise_level td=20n rise=1
+meas tran rise_s trig v(en) val=$&half td=0 rise=1 targ v(vout) val=$&rise_level td=$t_en rise=1
 print peak_ratio
 let rise_ns = rise_s * 1e9
 print rise_ns
@@ -64,11 +77,11 @@ let out0 = 0
 * Each stage's step starts when MP2's gate falls through VDD/2 and ends when
 * the next stage's starts (stage 1: 500 ns later). tau_k_ns is the time to 63%
 * of the step at VOUT.
-meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=20n
-meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=20n
-meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=20n
-meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=20n
-meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=20n
+meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=$t_en
+meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=$t_en
+meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=$t_en
+meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=$t_en
+meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=$t_en
 let end1 = start1 + 500e-9
 meas tran out5 find v(vout) at=$&start5
 meas tran out4 find v(vout) at=$&start4

@@ -92,7 +92,7 @@ The folders are listed below.
 | `xschem/` | `xschemrc` on the kit's own, the schematic writer and netlister, descriptions and schematics of the top cells, `symbols/` of the primitives |
 | `checks/` | own checks (`well_junctions.tcl`, `schematic_wells.tcl` for the schematic's wells) |
 | `analysis/` | hand analysis of the pump (`pump_budget.tcl`), the hold droop estimate (`hold_estimate.tcl`) and its bias table (`hold_bias.tcl`, `hold_bias.csv`) |
-| `benches/` | ngspice decks, the stress command bench (`stress.tcl`), the switch-event reader of the timing and burst benches (`switch_events.tcl`) and the kit's `.spiceinit` |
+| `benches/` | ngspice decks, the stress and power-up command benches (`stress.tcl`, `power_up.tcl`), the switch-event reader of the timing and burst benches (`switch_events.tcl`) and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | datasheets and the design review table |
