@@ -431,3 +431,60 @@ G1 pull-up from a node two VDD above VSS (A_(k+1) once stage k has stepped, whic
 were not tried. handoff_ns and handoff_1v2_ns stand missed in
 ``signoff/pending`` with the figures of the design as drawn. The burst bench counts the same
 overlaps, and burst_order_faults stands missed with them.
+
+7. Start from rest and power-up
+===============================
+
+The Enable latch was reset only once q_1 had risen, so with EN low its rest state was held by
+memory, not by level, and a supply ramp could wake it set. The gate XBUSY now makes the latch
+busy only while r_5 is high and q_1 is low, and a low EN holds it in reset at every other time
+(pump datasheet, section 3). With EN low the only consistent logic state is then the rest state:
+a set latch would raise every r_k, hence q_1, hence reset. The timing, burst and order rows are
+those of the latch before, because the busy span covers every case in which a fall of EN was
+held back.
+
+The benches were to start from ngspice's operating point with EN low. The attempts below were run
+on the pump schematic with ``signoff sim --schematic`` on 2026-12-24 and in scratch decks of the
+same run folders, which are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 48 12
+
+   * - Attempt
+     - Result
+     - Kept
+   * - ``op`` with the benches' options (gear, reltol 1e-4, gmin 1e-15): Newton, gmin stepping,
+       source stepping, then ngspice's transient op
+     - fails at every corner but ff_hot, each failure taking 3 to 5 minutes in the transient op
+     - no
+   * - the same with reltol 1e-3
+     - source stepping converges at tt, ff_hot and fs in about 4 s, also over every mismatch
+       sample tried, and fails at ss_cold and sf. A DC sweep of VDD from zero at ss_cold stops
+       near 70 mV, where the stepped supply meets a fold of the sequencer's solution. Source
+       stepping fails in the same way without the wells, without the stages, and with the
+       latch replaced by a plain gate.
+     - yes, where it converges
+   * - nodesets at ss_cold on the 124 nets of the top cell, set from the tt solution
+     - Newton fails from them. Nodesets on all 496 nodes, cell internals included, converge in
+       one Newton run in 4 s, but those nets carry no label in a layout
+     - no
+   * - the transient op alone (3 us from zero with the supply at VDD, 10 ns, 2 ns or 1 ns steps)
+     - reaches rest at ss_cold and sf in some decks and stops in others (time step too small in
+       the first steps). It stops at fs in every try, and at ff_hot at reltol 1e-4 and 3e-4.
+       After a failed source stepping it starts from an unusable state and stops at sf
+     - no
+   * - the transient op with its own 1 us supply ramp, or with ``.ic`` on the labelled nets
+     - stops at ss_cold and sf at VDD 1.2 V (ramp), and at ff_hot and fs (``.ic``). The hold and
+       standby benches, whose transient holds no release, run from the ramped transient op at
+       every corner
+     - hold and standby only
+
+The pulse, timing and stress benches therefore take a trial op first (source stepping and a
+2 ps transient op, which never stops). Where it ends at rest (A_5 above 0.9 VDD) the run starts
+from the operating point with EN rising at 20 ns; elsewhere, at ss and sf, the run starts from
+zero with the supply ramped, as before. Each run prints start_from_rest. The rest-started runs
+take reltol 1e-3 and steps of at most 0.5 ns through the release; at 1 ns ngspice stopped in
+the release of 2 of 3 mismatch samples (time step too small on the well of MP1 of stage 5).
+The start from rest is thus built at tt, ff_hot and fs and over the 40 mismatch samples, and
+not at ss_cold and sf, which stands in ``signoff/pending``.
