@@ -99,18 +99,35 @@ and its parts are listed in ``signoff/pending``.
        of the pump is not built.
      - lv cells closed at 27 C, crossing open
    * - 11. CI time
-     - A whole ``.ci/run`` on a clean clone of commit 4861f5b on 2026-12-24 took about 65 minutes
-       on 8 cores, of which the specification of the pump took 43 minutes and its faults about
-       20. Every pump bench first simulates the wake of the sequencer after a supply ramp, about
-       half of a timing run. The two stress faults ran their five corners one after another on one
-       core each, because signoff shares its jobs evenly among the seven faults. ``.ci/run`` now
-       gives signoff three jobs a core. The mismatch peak is read from the timing bench, the
-       pulse bench runs no samples, the timing rows at VDD 1.2 V come from the stress runs, one
-       bench gives the repeat rows and the energy, and the burst sweep holds three points, which
-       took the runs of the specification from 463 to 315 minutes of one core (sums of the run
-       times of the two CI runs, each with scratch runs beside it). The start from rest of the
-       plan (section 7.1) is not built.
-     - open, start from rest not built
+     - The pulse, timing, stress, hold and standby benches start from the operating point with
+       EN low at tt, ff_hot and fs and over the 40 mismatch samples, and from the supply ramp at
+       ss_cold and sf, where ngspice finds no operating point (section 7). One run costs the
+       user CPU seconds below, read from ``signoff sim --schematic`` runs of 2026-12-24 on this
+       machine while it carried 13 to 30 jobs on 8 cores, which inflates each figure, and the
+       hold and standby runs from ``signoff sim`` of commit 9f06ac1, which at ss and sf start
+       from ngspice's transient op with its own supply ramp.
+
+       ============ ===================== =====================
+       Bench        tt, ff_hot, fs        ss_cold, sf
+       ============ ===================== =====================
+       pulse        45 to 50              122 (ss_cold)
+       timing       86 to 99              287 (sf)
+       stress 1.2 V 115 (tt)              239 to 336
+       hold         34 to 44              54 to 135
+       standby      12 to 17              30 to 97
+       power_up     311 to 334 (2 runs)   411 to 461 (2 runs)
+       ============ ===================== =====================
+
+       A whole ``.ci/run`` on a clean clone of commit 9137bfc on 2026-12-24, with signoff at
+       24 jobs on 8 cores and four simulation jobs of other work beside it, was stopped after
+       40 minutes with the specification not yet complete: the stress runs at ss_cold and sf,
+       which start from the ramp, had reached the 20-minute limit of one run. Each bench's run
+       limit is now 30 to 60 minutes. From the costs above the specification takes about 200
+       and its faults about 70 minutes of one core, so a whole run takes about 35 minutes on 8
+       cores and about 135 minutes on 2, over the target of 60 minutes. The 40 timing samples
+       (about 60 of those minutes) and the runs that start from the ramp (about a third) cost
+       most. No run was pinned to two cores, which stands in ``signoff/pending``.
+     - open, start from rest built at tt, ff_hot and fs, 2-core target missed by estimate
    * - 12. Gate drive of MP2 across one VDD
      - MP2's gate is set to the driver's low rail O_(k-2) and held there once O_(k-1) has risen
        (pump datasheet, section 2.2). mp2_driver_one_vdd, which moves the low rail to O_(k-1), is
