@@ -276,9 +276,12 @@ proc power_up::main {argv} {
     set devices [stress::devices_of $env(SIGNOFF_NETLIST) pulse_pump "xdut en vout vdd 0 pulse_pump"]
     set nets [stress::nets_of $devices [stress::junctions_of $wells]]
 
-    # the largest step follows the ramp, 1 ns for 1 us
+    # The largest step follows the ramp, 1 ns for 1 us, and is at most 10 ns:
+    # with 100 ns ngspice stopped at -40 C in the 100 us ramp (time step too
+    # small on the well of MP1 of stage 5), as the energy bench did in its
+    # ramp before.
     set stop [expr {$ramp + $wake_limit + $tail}]
-    set step [format %.3g [expr {max(1e-9, $ramp / 1000.0)}]]
+    set step [format %.3g [expr {min(10e-9, max(1e-9, $ramp / 1000.0))}]]
     set decks {}
     foreach start {rest opposite} {
         lappend decks power_up_op_$start.sp \
