@@ -14,6 +14,17 @@ namespace eval power_up {
     # time allowed after the ramp, and the run beyond it
     variable wake_limit 5e-6
     variable tail       0.5e-6
+
+    # Control lines of the operating point: Newton with source stepping, and
+    # a transient op of 2 ps that only ends the search. at_rest is 1 where
+    # the search ends at the rest state; at ss and sf the stepped supply
+    # meets a fold near 70 mV and there is no operating point to compare.
+    # No bench that a fault runs takes these lines: where no operating point
+    # is found ngspice may stop with an error (design review, section 7).
+    variable op_cards {
+        "optran 1 0 1 1p 2p 0" "op" "let supply = v(vdd)"
+        "let at_rest = v(xdut.a5) gt 0.9 * supply"
+    }
 }
 
 proc power_up::fail {message} {
@@ -38,7 +49,7 @@ proc power_up::nodesets {name} {
     return $cards
 }
 
-# The operating point of the pump with EN low, found as in the pulse bench.
+# The operating point of the pump with EN low.
 proc power_up::op_deck {header netlist wells nets start} {
     set rule "* [string repeat - 78]"
     lappend lines "* power_up_op: rest state of the pulse pump with Enable low"
@@ -52,7 +63,7 @@ proc power_up::op_deck {header netlist wells nets start} {
         lappend lines $line
     }
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines {*}$stress::trial_cards "if start_from_rest" "  write power_up_op_$start.raw"
+    lappend lines {*}$power_up::op_cards "if at_rest" "  write power_up_op_$start.raw"
     lappend lines "else" "  echo no operating point" "end" ".endc" ".end"
     return [join $lines \n]\n
 }

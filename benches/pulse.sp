@@ -3,48 +3,31 @@
 * pulse.sp   one Enable pulse of 2 us, output into 100 fF
 * -----------------------------------------------------------------------------
 
-* The run starts at the rest state with EN low where ngspice finds it, as
-* in the timing bench, with gear integration. Elsewhere it starts as it did
-* before, from zero with the supply ramped over 1 us (uic), trapezoidal
-* integration and Enable rising at 4 us. It stops 1 us into the pulse, well
-* after the peak. The fall of Enable is left to the stress, timing and
-* energy benches. ngspice puts gmin across every junction of the kit's well
-* diodes, and the default 1 pS would tie the isolation wells to their
-* neighbours far harder than their leakage, so gmin is 1e-15.
+* The run starts from zero with the supply ramped over 1 us (uic) and EN low,
+* which holds the sequencer in reset. The power-up bench has the pump at rest
+* 1.12 us after the ramp at the latest (ss_cold), so Enable rises at 3 us. No
+* operating point is taken: where ngspice finds none it stops with an error,
+* which voids the run, as it did at every corner under the fault iso_on_top
+* (design review, section 7). The run stops 1 us into the pulse, well after
+* the peak. The fall of Enable is left to the stress, timing and energy
+* benches. ngspice puts gmin across every junction of the kit's well diodes,
+* and the default 1 pS would tie the isolation wells to their neighbours far
+* harder than their leakage, so gmin is 1e-15.
 .option gmin=1e-15
 .include netlist/pulse_pump_wells.spice
 
-.param t_en=20n t_pulse=2u
+.param t_en=3u t_pulse=2u
 
-vdd   vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vdd   vdd 0 pwl(0 0 1u {vdd})
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
 
 .control
 set num_threads=1
-* start from rest, else from a ramp
-optran 1 0 1 1p 2p 0
-op
-let supply = v(vdd)
-let start_from_rest = v(xdut.a5) gt 0.9 * supply
-if start_from_rest
-  set t_en = 20n
-  set t_end = 1.02u
-  set from_rest = 1
-  option method=gear
-  optran 1 0 1 2n 3u 0
-  tran 0.1n 1.02u 0 1n
-else
-  set t_en = 4u
-  set t_end = 5u
-  set from_rest = 0
-  alter @vdd[pwl] = [ 0 0 1u $&supply 1 $&supply ]
-  alter @ven[pulse] = [ 0 $&supply 4u 1n 1n 2u 10u ]
-  tran 0.1n 5u 0 1n uic
-end
-let start_from_rest = $from_rest
-print start_from_rest
+set t_en = 3u
+set t_end = 4u
+tran 0.1n 4u 0 1n uic
 
 * peak and rise
 let supply = v(vdd)[length(v(vdd)) - 1]
@@ -56,6 +39,14 @@ meas tran rise_s trig v(en) val=$&half td=0 rise=1 targ v(vout) val=$&rise_level
 print peak_ratio
 let rise_ns = rise_s * 1e9
 print rise_ns
+
+* the state when Enable rises, against the rest state of the power-up bench
+* (every A_k within 10 mV of VDD, VOUT under 40 mV)
+meas tran a5_at_en find v(xdut.a5) at=$t_en
+meas tran vout_at_en find v(vout) at=$t_en
+let en_a5_gap_mv = (supply - a5_at_en) * 1e3
+let en_vout_mv = vout_at_en * 1e3
+print en_a5_gap_mv en_vout_mv
 
 * A stage that never steps (under a fault) leaves its measures undefined,
 * so each starts at zero and its tau_k_ns comes out zero or negative.

@@ -30,16 +30,6 @@ namespace eval stress {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     variable plain_cards {.param .option .options .global .temp .model .lib}
-
-    # Control lines of the trial op: start_from_rest is 1 where Newton with
-    # source stepping finds the rest state, and 0 at ss and sf, where the
-    # stepped supply meets a fold near 70 mV. A transient op from zero
-    # stopped at some corners and not at others, and a failed stepping leaves
-    # a state that it cannot start from.
-    variable trial_cards {
-        "optran 1 0 1 1p 2p 0" "op" "let supply = v(vdd)"
-        "let start_from_rest = v(xdut.a5) gt 0.9 * supply"
-    }
 }
 
 proc stress::fail {message} {
@@ -566,19 +556,23 @@ proc stress::nets_of {devices junctions} {
     return [lsearch -all -inline -not -exact [lsort -unique $nets] 0]
 }
 
-# The run starts at the rest state with EN low where ngspice finds it, as in
-# the timing bench, and keeps both switching sequences. Elsewhere it starts
-# from zero with the supply ramped over 1 us (uic) and Enable rising at 4 us,
-# with gear integration at reltol 1e-4 to carry ngspice through the floating
-# mid nodes of the switch pairs on the fall, and figures from 3.5 us on.
+# The run starts from zero with the supply ramped over 1 us (uic) and EN low,
+# as in the pulse bench, and Enable rises at 3 us and falls at 3.3 us, once
+# q_1 has risen. No operating point is taken, since a failed one stops
+# ngspice with an error (design review, section 7). The release of the five
+# stages takes about 0.75 us at ss_cold and VDD 0.8 V and less at 1.2 V, so
+# the run ends at 4.3 us. Gear integration with reltol 1e-4 carries ngspice
+# through the floating mid nodes of the switch pairs on the fall, where the
+# default trapezoidal steps shrink to nothing. Figures are taken from 2.5 us
+# on, at rest.
 proc stress::deck_text {header netlist wells nets} {
     set rule "* [string repeat - 78]"
     lappend lines "* stress: terminal-pair voltages of the pulse pump over one Enable pulse"
     lappend lines $rule "* stress.sp   written by benches/stress.tcl" $rule ""
     lappend lines ".include $header" ".include $netlist" ".include $wells" ""
-    lappend lines ".option gmin=1e-15 method=gear"
-    lappend lines ".param t_en=20n t_pulse=300n"
-    lappend lines "vdd   vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})"
+    lappend lines ".option gmin=1e-18 method=gear reltol=1e-4"
+    lappend lines ".param t_en=3u t_pulse=300n"
+    lappend lines "vdd   vdd 0 pwl(0 0 1u {vdd})"
     lappend lines "ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)"
     lappend lines "xdut  en vout vdd 0 pulse_pump"
     lappend lines "cload vout 0 100f" ""
@@ -594,16 +588,11 @@ proc stress::deck_text {header netlist wells nets} {
     lappend lines ".save @n.xrefn.nsg13_hv_nmos\[vth\] @n.xrefp1.nsg13_hv_pmos\[vth\] @n.xrefp2.nsg13_hv_pmos\[vth\]"
 
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines {*}$stress::trial_cards "if start_from_rest"
-    lappend lines "  set t_en = 20n" "  set from_rest = 1" "  optran 1 0 1 2n 3u 0"
-    lappend lines "  tran 0.1n 1.32u 0 0.5n" "else" "  set t_en = 4u" "  set from_rest = 0"
-    lappend lines "  alter @vdd\[pwl\] = \[ 0 0 1u \$&supply 1 \$&supply \]"
-    lappend lines "  alter @ven\[pulse\] = \[ 0 \$&supply 4u 1n 1n 300n 10u \]"
-    lappend lines "  option gmin=1e-18 reltol=1e-4" "  tran 0.1n 5.3u 3.5u 1n uic" "end"
-    lappend lines "let start_from_rest = \$from_rest" "print start_from_rest" "write stress.raw"
-    lappend lines "let vth_sgnd = @n.xrefn.nsg13_hv_nmos\[vth\]\[0\]"
-    lappend lines "let vth_svdd = @n.xrefp1.nsg13_hv_pmos\[vth\]\[0\]"
-    lappend lines "let vth_scpl = @n.xrefp2.nsg13_hv_pmos\[vth\]\[0\]"
+    lappend lines "set t_en = 3u" "tran 0.1n 4.3u 2.5u 1n uic" "write stress.raw"
+    set last "\[length(v(vdd)) - 1\]"
+    lappend lines "let vth_sgnd = @n.xrefn.nsg13_hv_nmos\[vth\]$last"
+    lappend lines "let vth_svdd = @n.xrefp1.nsg13_hv_pmos\[vth\]$last"
+    lappend lines "let vth_scpl = @n.xrefp2.nsg13_hv_pmos\[vth\]$last"
     lappend lines "print vth_sgnd vth_svdd vth_scpl"
     lappend lines "let sg5 = v(xdut.a5) - v(xdut.xs5.g2)" "let level = vth_scpl"
     lappend lines "meas tran check_scpl5_close_s when sg5=\$&level rise=1 td=\$t_en"

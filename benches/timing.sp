@@ -3,23 +3,21 @@
 * timing.sp   both switching sequences of the pulse pump
 * -----------------------------------------------------------------------------
 
-* The run starts at the rest state with EN low where ngspice finds it by
-* Newton with source stepping (tt, ff and fs, and every mismatch sample),
-* and keeps both sequences. At ss and sf the stepped supply meets a fold near
-* 70 mV, and a transient op from zero stopped at some corners and not at
-* others, so there the run starts from zero with the supply ramped over 2 us
-* (uic), as the benches did before, and EN rises at 4 us. A trial op picks
-* the start. From rest reltol stays at 1e-3 and the steps at most 0.5 ns (at
-* 1 ns ngspice stopped in the release in 2 of 3 mismatch samples); the ramp
-* needs reltol 1e-4. Enable is high for 300 ns, and its fall is taken once
-* q_1 has risen, about 0.25 us into the pulse at ss_cold. The release then
-* takes about 0.75 us.
-.option gmin=1e-15 method=gear
+* The run starts from zero with the supply ramped over 2 us (uic) and EN low,
+* and EN rises at 4 us. The ramp and the start are those of the benches before
+* the Enable latch held the sequencer in reset: with a 1 us ramp ngspice then
+* stopped in the wake at 1.3 us in 1 of the 40 mismatch samples (time step too
+* small on A_5). No operating point is taken, since a failed one stops ngspice
+* with an error (design review, section 7). Gear integration at reltol 1e-4.
+* Enable is high for 300 ns, and its fall is taken once q_1 has risen, about
+* 0.25 us into the pulse at ss_cold. The release then takes about 0.75 us, so
+* the run ends at 5.3 us and keeps both sequences from 3.9 us on.
+.option gmin=1e-15 method=gear reltol=1e-4
 .include netlist/pulse_pump_wells.spice
 
-.param t_en=20n t_pulse=300n
+.param t_en=4u t_pulse=300n
 
-vdd   vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vdd   vdd 0 pwl(0 0 2u {vdd})
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
@@ -29,7 +27,7 @@ cload vout 0 100f
 * ------------------------------------------------------------------------------
 
 * One device of each drawn switch size, with VDD across it and the source on
-* the bulk, read at the operating point of the run.
+* the bulk, read at the end of the run.
 vref   ref  0 {vdd}
 vrefg  refg 0 {vdd / 2}
 xrefn  ref  refg 0   0   sg13_hv_nmos w=10u  l=0.6u ng=2
@@ -48,30 +46,12 @@ xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
 set num_threads=1
 set filetype=binary
 
-* start from rest, else from a ramp
-optran 1 0 1 1p 2p 0
-op
-let supply = v(vdd)
-let start_from_rest = v(xdut.a5) gt 0.9 * supply
-if start_from_rest
-  set t_en = 20n
-  set from_rest = 1
-  optran 1 0 1 2n 3u 0
-  tran 0.1n 1.32u 0 0.5n
-else
-  set t_en = 4u
-  set from_rest = 0
-  alter @vdd[pwl] = [ 0 0 2u $&supply 1 $&supply ]
-  alter @ven[pulse] = [ 0 $&supply 4u 1n 1n 300n 10u ]
-  option reltol=1e-4
-  tran 0.1n 5.3u 3.9u 1n uic
-end
-let start_from_rest = $from_rest
-print start_from_rest
+set t_en = 4u
+tran 0.1n 5.3u 3.9u 1n uic
 write timing.raw
-let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][0]
-let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth][0]
-let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth][0]
+let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][length(v(vdd)) - 1]
+let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth][length(v(vdd)) - 1]
+let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth][length(v(vdd)) - 1]
 print vth_sgnd vth_svdd vth_scpl
 
 * S_CPL_5 closing a second time, by meas on the same waveform

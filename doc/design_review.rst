@@ -496,12 +496,33 @@ same run folders, which are not kept.
        standby benches, whose transient holds no release, run from the ramped transient op at
        every corner
      - hold and standby only
+   * - a trial op first (source stepping and a 2 ps transient op), the run from the operating
+       point where the trial ends at rest (A_5 above 0.9 VDD), from the former supply ramp
+       elsewhere; pulse, timing and stress benches of commit 732a1a7, in its clean-clone CI run
+       of 2026-12-25
+     - at the good netlist the trial ends at rest at tt, ff_hot, fs and over the 40 mismatch
+       samples, and ngspice stops at no corner. Under four faults of the specification
+       (stack_midnode_short, mn3_bulk_ground_stress, rise_chain_short, iso_on_top) source
+       stepping fails and the 2 ps transient op stops with an ngspice error at 1 to 5 corners
+       each, which voids the run, and the ramp after it takes its supply from the failed op. The
+       faults check of that run failed on them (3 of 7 passed)
+     - no
 
-The pulse, timing and stress benches therefore take a trial op first (source stepping and a
-2 ps transient op, which never stops). Where it ends at rest (A_5 above 0.9 VDD) the run starts
-from the operating point with EN rising at 20 ns; elsewhere, at ss and sf, the run starts from
-zero with the supply ramped, as before. Each run prints start_from_rest. The rest-started runs
-take reltol 1e-3 and steps of at most 0.5 ns through the release; at 1 ns ngspice stopped in
-the release of 2 of 3 mismatch samples (time step too small on the well of MP1 of stage 5).
-The start from rest is thus built at tt, ff_hot and fs and over the 40 mismatch samples, and
-not at ss_cold and sf, which stands in ``signoff/pending``.
+A start that takes an operating point can stop with an error wherever Newton, source stepping
+and the transient op all fail, and a faulted netlist is the case where that is most likely, so
+the pulse, timing and stress benches take none. Each starts from zero with the supply ramped
+(uic) and EN low, and the Enable latch holds the sequencer in reset through the ramp. The pulse
+and stress benches ramp over 1 us and raise EN at 3 us, 0.88 us after the latest wake of the
+power-up bench (1.124 us after the ramp at ss_cold, section 10 of the pump datasheet). The
+pulse bench prints how far A_5 lies from VDD and VOUT from zero when EN rises. The timing bench
+keeps the 2 us ramp and the 4 us start of the benches before the latch change, because with a
+1 us ramp ngspice stopped in the wake of 1 of the 40 mismatch samples then, and the rest-started
+runs needed reltol 1e-3, which moved the non-overlap (pump datasheet, section 7). The hold,
+standby, energy and burst benches keep ngspice's operating point, found by source stepping or
+by the transient op; no fault of the specification runs them, and under a fault they could stop
+in the same way.
+
+The start from rest is therefore not built: the operating point is not found at ss_cold and sf
+on the good netlist, and under faults it stops ngspice. That stands in ``signoff/pending``. The
+comparison of the two starts (``analysis/start_compare.tcl`` on ``analysis/start_ramp.csv`` and
+``analysis/start_rest.csv``) stays in ``make check`` as the record of the rest-started runs.

@@ -164,11 +164,12 @@ EN low the pump is at rest 0.057 us after the ramp at tt and 0.167 us at ff_hot 
 The testbench ``benches/pulse.sp`` drives EN with one pulse of 2 us and 1 ns edges and loads
 VOUT with 100 fF. It includes ``netlist/pulse_pump_wells.spice``, the kit diodes of the wells of
 every primitive instance on the nets that its pins are tied to (primitives datasheet, section
-5.1). The run starts from the operating point with EN low where ngspice finds it by Newton with
-source stepping (tt, ff_hot and fs), and EN rises at 20 ns. At ss_cold and sf ngspice finds no
-operating point, and the run starts from zero with the supply ramped over 1 us and EN rising at
-4 us (design review table, section 7). The run stops 1 us into the pulse, well after the peak.
-The bench prints the figures below.
+5.1). The run starts from zero with the supply ramped over 1 us (uic) and EN low, which holds
+the sequencer in reset, and EN rises at 3 us, 1.9 us after the ramp, where the power-up bench
+has the pump at rest 1.12 us after the ramp at the latest (section 10). It takes no operating
+point, since ngspice stops with an error where it finds none (design review table, section 7).
+The run stops 1 us into the pulse, well after the peak. The bench prints the figures below, and
+en_a5_gap_mv and en_vout_mv, how far A_5 lies from VDD and VOUT from zero when EN rises.
 
 ============ =====================================================================================
 Figure       Meaning
@@ -194,13 +195,13 @@ sf       3.361       48.9      4.05    1.37    5.53    6.37    7.32
 fs       3.357       50.1      3.84    1.42    5.20    5.98    10.41
 ======== =========== ========= ======= ======= ======= ======= =======
 
-That run started every corner from a supply ramp. The start from rest was compared at tt,
-ss_cold and the crossing of ss, -40 C and the small MIM corner with the ramp-started benches of
-the same netlist, by ``analysis/start_compare.tcl`` in ``make check`` on the figures of both
-(``analysis/start_ramp.csv``, ``analysis/start_rest.csv``, each naming its runs). At tt the peak
-moved by -0.028% and the rise by -0.48 ns (47.85 ns to 47.38 ns), against limits of 0.5% and
-1 ns. At ss_cold and the crossing both runs start from the ramp, and the greatest difference is
--0.33% of peak at the crossing.
+A start from the operating point was built and then dropped (design review table, section 7).
+It was compared at tt, ss_cold and the crossing of ss, -40 C and the small MIM corner with the
+ramp-started benches of the same netlist, by ``analysis/start_compare.tcl`` in ``make check`` on
+the figures of both (``analysis/start_ramp.csv``, ``analysis/start_rest.csv``, each naming its
+runs). At tt the peak moved by -0.028% and the rise by -0.48 ns (47.85 ns to 47.38 ns), against
+limits of 0.5% and 1 ns. At ss_cold and the crossing both runs started from the ramp, and the
+greatest difference is -0.33% of peak at the crossing.
 
 In that run the pulse bench also ran the 40 fixed-seed mismatch samples at tt, where the peak
 ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise between 45.9 ns and
@@ -411,23 +412,22 @@ and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every co
 ==================
 
 The timing bench (``benches/timing.sp``) runs the two switching sequences of one Enable pulse.
-It starts from the operating point with EN low where ngspice finds it (tt, ff_hot, fs and every
-mismatch sample), with EN rising at 20 ns, reltol 1e-3 and steps of at most 0.5 ns. At ss_cold
-and sf it starts from zero with the supply ramped over 2 us, EN rising at 4 us, gear
-integration and reltol 1e-4, as before (design review table, section 7). EN is high for 300 ns,
-and its fall is taken once q_1 has risen, about 0.25 us into the pulse at ss_cold. The release
-then takes about 0.75 us. gmin is 1e-15, as in the pulse bench. The figures of the tables below
-come from the ramp-started CI run named with them. From rest the least non-overlap at tt reads
-7.47 ns against 6.83 ns of that run, and 4.10 ns against 3.96 ns at ff_hot (``signoff sim``
-runs of 2026-12-24), a difference of reltol as much as of the start: from rest at reltol 3e-4
-three samples read up to 0.5 ns lower than at 1e-3.
+It starts from zero with the supply ramped over 2 us (uic), EN rising at 4 us, gear integration
+and reltol 1e-4, at every corner and sample, and takes no operating point (design review table,
+section 7). EN is high for 300 ns, and its fall is taken once q_1 has risen, about 0.25 us into
+the pulse at ss_cold. The release then takes about 0.75 us. gmin is 1e-15, as in the pulse
+bench. The figures of the tables below come from the CI run named with them. The start from the
+operating point that was dropped read the least non-overlap at tt as 7.47 ns against 6.83 ns of
+that run, and 4.10 ns against 3.96 ns at ff_hot (``signoff sim`` runs of 2026-12-24), a
+difference of reltol (1e-3 there) as much as of the start: from rest at reltol 3e-4 three
+samples read up to 0.5 ns lower than at 1e-3.
 
 A switch is closed while its gate-to-source voltage lies past the threshold of a reference
 device of its drawn size. The bench places the three reference devices below with VDD across
-them and the source on the bulk, and reads their thresholds at the first point of the transient
-of the same run. The source of a PMOS is the higher of its two
-channel terminals, and S_GND is read at MN2, whose gate carries the lv command and whose source
-is VSS. MN3 of the stack sits on its tap and is not an event.
+them and the source on the bulk, and reads their thresholds at the last point of the same run.
+The source of a PMOS is the higher of its two channel terminals, and S_GND is read at MN2, whose
+gate carries the lv command and whose source is VSS. MN3 of the stack sits on its tap and is not
+an event.
 
 ======== =============================== ======== ============ ========= ========= =========
 Switch   Reference device                Gate     Source       tt (V)    ss_cold   ff_hot
@@ -580,9 +580,9 @@ other temperatures. The energy of a pulse is largest at ff_hot, 23.8 pJ, where 1
 leakage over the period add 13.6 pJ.
 
 The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest. The run
-starts from the operating point with EN low (source stepping, else the transient op) with the
-options, steps and reference devices of the rest-started timing runs, and the schedule below is
-shifted 3.98 us earlier. The counts are those of the ramp-started bench at every corner (16 at
+starts from the operating point with EN low (source stepping, else the transient op) with
+reltol 1e-3 and steps of at most 0.5 ns, and the reference devices of the timing bench, and the
+schedule below is shifted 3.98 us earlier. The counts are those of the ramp-started bench at every corner (16 at
 tt, ss_cold and fs, 12 at ff_hot and sf, in ``signoff sim`` runs of commit a7c87df). ``benches/switch_events.tcl``
 reads the same events and counts order faults over the whole run. A fault is an interval in
 which S_GND_k and S_CPL_k are both closed, in which S_VDD_k and S_CPL_(k-1) are both closed, or
@@ -672,8 +672,8 @@ op_split_mv     largest difference of any net between the operating points from 
                 and from the opposite ones (latch set, every A_k low, every O_k high)
 =============== ===============================================================================
 
-The operating points take the trial op of the pulse bench, so at ss and sf, where Newton with
-source stepping does not reach rest, rest_gap_mv and op_split_mv are not printed. The figures
+The operating points take Newton with source stepping and a transient op of 2 ps that ends the
+search, so at ss and sf, where source stepping does not reach rest, rest_gap_mv and op_split_mv are not printed. The figures
 below come from ``signoff sim --schematic`` runs of 2026-12-24 of commit 58599e3 (power_up_slow
 of commit 536947b, whose figures code is the same). ``.ci/run`` prints every corner.
 

@@ -6,6 +6,7 @@ set top [file dirname [file dirname [file normalize [info script]]]]
 cd $top
 source [file join $top magic primitives.tcl]
 lappend auto_path [file join $top magic pumpcells]
+source [file join $top tests raw_file.tcl]
 package require pumpcells
 
 if {![info exists env(PDK_ROOT)]} {

@@ -7,39 +7,10 @@ source [file join $top benches power_up.tcl]
 set power_up_work [file join $work power_up]
 file mkdir $power_up_work
 
-# Writes an ascii raw file of the vectors given as name {values}; time, if
-# given, comes first, and names of the form i(...) are currents.
+# Writes an ascii raw file of the vectors given as name {values} (tests/raw_file.tcl).
 proc power_up_raw {name vectors} {
     global power_up_work
-    set names [dict keys $vectors]
-    set points [llength [dict get $vectors [lindex $names 0]]]
-    set plot [expr {[dict exists $vectors time] ? "Transient Analysis" : "Operating Point"}]
-    lappend lines "Title: $name" "Date: none" "Plotname: $plot" "Flags: real"
-    lappend lines "No. Variables: [llength $names]" "No. Points: $points" "Variables:"
-    set index 0
-    foreach vector $names {
-        if {$vector eq "time"} {
-            lappend lines "\t$index\ttime\ttime"
-        } elseif {[string match i(*) $vector]} {
-            lappend lines "\t$index\t$vector\tcurrent"
-        } else {
-            lappend lines "\t$index\tv($vector)\tvoltage"
-        }
-        incr index
-    }
-    lappend lines "Values:"
-    for {set point 0} {$point < $points} {incr point} {
-        set values [lmap vector $names {lindex [dict get $vectors $vector] $point}]
-        lappend lines " $point\t[lindex $values 0]"
-        foreach value [lrange $values 1 end] {
-            lappend lines "\t$value"
-        }
-    }
-    set path [file join $power_up_work $name.raw]
-    set fd [open $path w]
-    puts $fd [join $lines \n]
-    close $fd
-    return $path
+    return [raw_file $power_up_work $name $vectors]
 }
 
 # one case a body

@@ -7,31 +7,10 @@ source [file join $top benches stress.tcl]
 set stress_work [file join $work stress]
 file mkdir $stress_work
 
-# Writes an ascii raw file of the vectors given as name {values}, time first.
+# Writes an ascii raw file of the vectors given as name {values} (tests/raw_file.tcl).
 proc stress_raw {name vectors} {
     global stress_work
-    set names [dict keys $vectors]
-    set points [llength [dict get $vectors time]]
-    lappend lines "Title: $name" "Date: none" "Plotname: Transient Analysis" "Flags: real"
-    lappend lines "No. Variables: [llength $names]" "No. Points: $points" "Variables:"
-    set index 0
-    foreach vector $names {
-        lappend lines "\t$index\t[expr {$vector eq "time" ? "time" : "v($vector)"}]\tvoltage"
-        incr index
-    }
-    lappend lines "Values:"
-    for {set point 0} {$point < $points} {incr point} {
-        set values [lmap vector $names {lindex [dict get $vectors $vector] $point}]
-        lappend lines " $point\t[lindex $values 0]"
-        foreach value [lrange $values 1 end] {
-            lappend lines "\t$value"
-        }
-    }
-    set path [file join $stress_work $name.raw]
-    set fd [open $path w]
-    puts $fd [join $lines \n]
-    close $fd
-    return $path
+    return [raw_file $stress_work $name $vectors]
 }
 
 # Worst device of a netlist case against a raw file.
