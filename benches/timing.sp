@@ -3,21 +3,23 @@
 * timing.sp   both switching sequences of the pulse pump
 * -----------------------------------------------------------------------------
 
-* The run starts from zero with the supply ramped over 2 us (uic) and EN low,
-* and EN rises at 4 us. The ramp and the start are those of the benches before
-* the Enable latch held the sequencer in reset: with a 1 us ramp ngspice then
-* stopped in the wake at 1.3 us in 1 of the 40 mismatch samples (time step too
-* small on A_5). No operating point is taken, since a failed one stops ngspice
+* The run starts from zero with the supply ramped over 1 us (uic) and EN low,
+* and EN rises at 3 us, as in the pulse bench. Before the Enable latch held
+* the sequencer in reset, ngspice stopped in the wake at 1.3 us in 1 of the 40
+* mismatch samples with this ramp (time step too small on A_5), and the bench
+* ramped over 2 us; with the latch as it is, the 1 us ramp ran through the 40
+* samples and the five corners (signoff sim of 2026-12-25), and a run costs a
+* fifth less. No operating point is taken, since a failed one stops ngspice
 * with an error (design review, section 7). Gear integration at reltol 1e-4.
 * Enable is high for 300 ns, and its fall is taken once q_1 has risen, about
 * 0.25 us into the pulse at ss_cold. The release then takes about 0.75 us, so
-* the run ends at 5.3 us and keeps both sequences from 3.9 us on.
+* the run ends at 4.3 us and keeps both sequences from 2.9 us on.
 .option gmin=1e-15 method=gear reltol=1e-4
 .include netlist/pulse_pump_wells.spice
 
-.param t_en=4u t_pulse=300n
+.param t_en=3u t_pulse=300n
 
-vdd   vdd 0 pwl(0 0 2u {vdd})
+vdd   vdd 0 pwl(0 0 1u {vdd})
 ven   en  0 pulse(0 {vdd} {t_en} 1n 1n {t_pulse} 10u)
 xdut  en vout vdd 0 pulse_pump
 cload vout 0 100f
@@ -46,8 +48,8 @@ xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
 set num_threads=1
 set filetype=binary
 
-set t_en = 4u
-tran 0.1n 5.3u 3.9u 1n uic
+set t_en = 3u
+tran 0.1n 4.3u 2.9u 1n uic
 write timing.raw
 let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][length(v(vdd)) - 1]
 let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth][length(v(vdd)) - 1]

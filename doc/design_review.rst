@@ -99,35 +99,36 @@ and its parts are listed in ``signoff/pending``.
        of the pump is not built.
      - lv cells closed at 27 C, crossing open
    * - 11. CI time
-     - The pulse, timing, stress, hold and standby benches start from the operating point with
-       EN low at tt, ff_hot and fs and over the 40 mismatch samples, and from the supply ramp at
-       ss_cold and sf, where ngspice finds no operating point (section 7). One run costs the
-       user CPU seconds below, read from ``signoff sim --schematic`` runs of 2026-12-24 on this
-       machine while it carried 13 to 30 jobs on 8 cores, which inflates each figure, and the
-       hold and standby runs from ``signoff sim`` of commit 9f06ac1, which at ss and sf start
-       from ngspice's transient op with its own supply ramp.
+     - The pulse, timing and stress benches start from the supply ramp at every corner and
+       sample, and take no operating point (section 7); the hold, standby, energy and burst
+       benches start from the operating point with EN low. One run costs about the seconds
+       below on this machine, each with close to one core: pulse and timing from scratch copies
+       of their decks run 7 to 10 at a time on 8 cores, stress from a ``signoff sim
+       --schematic`` run beside two others, all of 2026-12-25 with the ramps of the benches as
+       they stand; hold, standby and power_up from the table of commit 9f06ac1, whose benches are
+       unchanged, read while the machine carried 13 to 30 jobs on 8 cores.
 
-       ============ ===================== =====================
-       Bench        tt, ff_hot, fs        ss_cold, sf
-       ============ ===================== =====================
-       pulse        45 to 50              122 (ss_cold)
-       timing       86 to 99              287 (sf)
-       stress 1.2 V 115 (tt)              239 to 336
-       hold         34 to 44              54 to 135
-       standby      12 to 17              30 to 97
-       power_up     311 to 334 (2 runs)   411 to 461 (2 runs)
-       ============ ===================== =====================
+       ============ ============================= ==========================
+       Bench        Seconds per run               Runs in a whole CI run
+       ============ ============================= ==========================
+       pulse        73 (tt) to 98 (ss_cold)       5, and 20 under faults
+       timing       136 (tt)                      45, and 5 under faults
+       stress 1.2 V 230 (tt)                      5, and 10 under faults
+       hold         34 to 135                     10
+       standby      12 to 97                      5
+       power_up     311 to 461                    10, and 2 of 100 us
+       ============ ============================= ==========================
 
-       A whole ``.ci/run`` on a clean clone of commit 9137bfc on 2026-12-24, with signoff at
-       24 jobs on 8 cores and four simulation jobs of other work beside it, was stopped after
-       40 minutes with the specification not yet complete: the stress runs at ss_cold and sf,
-       which start from the ramp, had reached the 20-minute limit of one run. Each bench's run
-       limit is now 30 to 60 minutes. From the costs above the specification takes about 200
-       and its faults about 70 minutes of one core, so a whole run takes about 35 minutes on 8
-       cores and about 135 minutes on 2, over the target of 60 minutes. The 40 timing samples
-       (about 60 of those minutes) and the runs that start from the ramp (about a third) cost
-       most. No run was pinned to two cores, which stands in ``signoff/pending``.
-     - open, start from rest built at tt, ff_hot and fs, 2-core target missed by estimate
+       ``signoff run -j 24 signoff/pulse_pump.toml`` of commit 12cf086's benches on 2026-12-25
+       took 2175 s for the specification and 767 s for the faults on 8 cores, with ``make
+       check`` running beside it for its first 8 minutes. The clean-clone CI run of commit
+       732a1a7, whose benches started from the operating point at tt, ff_hot and fs and over the
+       samples, took 2961 s on 8 cores and 21424 s of user CPU. The 45 timing runs cost most,
+       about 100 minutes of one core; with the 2 us ramp of commit 12cf086 they cost about 130.
+       From these figures a whole run takes about 50 minutes on 8 cores and over 180 on 2: the
+       user CPU of the run of 732a1a7 alone makes 178 minutes on 2 cores, and the ramp-started
+       runs cost more. No run was pinned to two cores, which stands in ``signoff/pending``.
+     - open, start from rest not built, 2-core target missed by estimate
    * - 12. Gate drive of MP2 across one VDD
      - MP2's gate is set to the driver's low rail O_(k-2) and held there once O_(k-1) has risen
        (pump datasheet, section 2.2). mp2_driver_one_vdd, which moves the low rail to O_(k-1), is
@@ -511,13 +512,17 @@ same run folders, which are not kept.
 A start that takes an operating point can stop with an error wherever Newton, source stepping
 and the transient op all fail, and a faulted netlist is the case where that is most likely, so
 the pulse, timing and stress benches take none. Each starts from zero with the supply ramped
-(uic) and EN low, and the Enable latch holds the sequencer in reset through the ramp. The pulse
-and stress benches ramp over 1 us and raise EN at 3 us, 0.88 us after the latest wake of the
-power-up bench (1.124 us after the ramp at ss_cold, section 10 of the pump datasheet). The
-pulse bench prints how far A_5 lies from VDD and VOUT from zero when EN rises. The timing bench
-keeps the 2 us ramp and the 4 us start of the benches before the latch change, because with a
-1 us ramp ngspice stopped in the wake of 1 of the 40 mismatch samples then, and the rest-started
-runs needed reltol 1e-3, which moved the non-overlap (pump datasheet, section 7). The hold,
+(uic) and EN low, and the Enable latch holds the sequencer in reset through the ramp. Each ramps
+over 1 us and raises EN at 3 us, 0.88 us after the latest wake of the power-up bench (1.124 us
+after the ramp at ss_cold, section 10 of the pump datasheet). The pulse bench prints how far A_5
+lies from VDD and VOUT from zero when EN rises: within 0.003 mV at every corner. The timing bench
+ramped over 2 us and raised EN at 4 us before the latch change, since with a 1 us ramp ngspice
+then stopped in the wake of 1 of the 40 mismatch samples. With the latch as it is, ``signoff sim
+--schematic`` of 2026-12-25 ran the 1 us ramp through the 40 samples and the five corners, and
+scratch copies of the rise_chain_short decks ran it at the five corners. Its figures lie within 0.01 ns of the 2 us ramp's
+(least non-overlap over the samples 6.639 ns against 6.644 ns, at ff_hot 3.961 ns against
+3.962 ns), and a run at tt costs 136 s against 176 s. It keeps reltol 1e-4: the runs that started
+from rest needed 1e-3, which moved the non-overlap (pump datasheet, section 7). The hold,
 standby, energy and burst benches keep ngspice's operating point, found by source stepping or
 by the transient op; no fault of the specification runs them, and under a fault they could stop
 in the same way.

@@ -180,19 +180,20 @@ tau_k_ns     time from G2 of stage k falling through VDD/2 to 63% of the stage's
              step ending where the next stage's starts (stage 1: 500 ns later)
 ============ =====================================================================================
 
-Every figure of this section comes from ``signoff run signoff/pulse_pump.toml --only spec`` of
-2026-12-24 on the schematic netlist ``netlist/pulse_pump.spice``. The figures at each corner are
-given below.
+Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-25
+with the benches of commit 12cf086, on the schematic netlist ``netlist/pulse_pump.spice``. The
+figures at each corner are given below. When EN rose, A_5 lay within 0.003 mV of VDD and VOUT
+within 0.003 mV of zero at every corner.
 
 ======== =========== ========= ======= ======= ======= ======= =======
 Corner   peak_ratio  rise_ns   tau_5   tau_4   tau_3   tau_2   tau_1
                                (ns)    (ns)    (ns)    (ns)    (ns)
 ======== =========== ========= ======= ======= ======= ======= =======
-tt       3.375       48.1      3.91    1.44    5.08    6.36    8.47
-ss_cold  3.337       97.8      8.09    7.25    3.10    8.98    24.77
-ff_hot   3.247       32.1      2.21    3.10    3.81    3.75    3.97
-sf       3.361       48.9      4.05    1.37    5.53    6.37    7.32
-fs       3.357       50.1      3.84    1.42    5.20    5.98    10.41
+tt       3.367       47.8      3.81    1.23    5.08    6.49    8.50
+ss_cold  3.333       97.0      7.81    7.31    3.39    8.94    24.80
+ff_hot   3.247       32.1      2.22    3.10    3.80    3.74    3.95
+sf       3.349       47.8      3.82    1.42    4.92    6.26    7.31
+fs       3.363       50.6      3.97    1.37    5.07    6.10    10.44
 ======== =========== ========= ======= ======= ======= ======= =======
 
 A start from the operating point was built and then dropped (design review table, section 7).
@@ -203,23 +204,23 @@ runs). At tt the peak moved by -0.028% and the rise by -0.48 ns (47.85 ns to 47.
 limits of 0.5% and 1 ns. At ss_cold and the crossing both runs started from the ramp, and the
 greatest difference is -0.33% of peak at the crossing.
 
-In that run the pulse bench also ran the 40 fixed-seed mismatch samples at tt, where the peak
-ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise between 45.9 ns and
-49.5 ns. The samples now run in the timing bench (section 7), which reads the peak over its
-300 ns pulse. The rows that the schematic meets are listed below, those of the switching order
-and of the repeat in sections 7 and 8. The same rows on the layout stay open until the layout
-is drawn.
+In the signoff run of 2026-12-24 the pulse bench also ran the 40 fixed-seed mismatch samples at
+tt, where the peak ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise
+between 45.9 ns and 49.5 ns. The samples now run in the timing bench (section 7), which reads
+the peak over its 300 ns pulse. The rows that the schematic meets in the run of 2026-12-25 are
+listed below, those of the switching order and of the repeat in sections 7 and 8. The same rows
+on the layout stay open until the layout is drawn.
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
 ====================== ============== ================================ ==================
 peak_ratio             at least 3.0   3.247                            ff_hot
-rise_ns                at most 100 ns 97.8 ns                          ss_cold
-peak_ratio_mc          at least 3.0   3.352                            tt, sample 26 (section 7)
+rise_ns                at most 100 ns 97.0 ns                          ss_cold
+peak_ratio_mc          at least 3.0   3.349                            tt, sample 4 (section 7)
 hold_ratio             at least 0.9   0.974                            ff_hot, 27 C
-standby_power_nw       at most 50 nW  17.3 nW                          ff_hot, 27 C
+standby_power_nw       at most 50 nW  17.0 nW                          ff_hot, 27 C
 stress_ratio           at most 1.0    0.943                            ss_cold, 1.2 V
-well_forward_v         at most 0.3 V  0.141 V                          fs, 1.2 V
+well_forward_v         at most 0.3 V  0.136 V                          fs, 1.2 V
 peak_ratio_1v2         at least 3.0   3.337                            ff_hot, 1.2 V
 ====================== ============== ================================ ==================
 
@@ -260,8 +261,8 @@ fs       0.983        44.7         3.58
 The rows hold_ratio (at least 0.9) and standby_power_nw (at most 50 nW) are met on the schematic
 at every process corner. At 85 C, the condition of the stretch row hold_hot_ratio, the hold ratio
 is 0.823 at tt and 0.525 at ff_hot in the same runs (0.915 at ss_cold, 0.734 at sf and 0.869 at
-fs in the ramp-started run named in section 4), so the stretch row is not met. The droop at tt is compared with an estimate from the leakage of the chain in
-section 5.1.
+fs in the ``signoff run --only spec`` of 2026-12-24), so the stretch row is not met. The droop
+at tt is compared with an estimate from the leakage of the chain in section 5.1.
 
 5.1 Hold droop estimate
 -----------------------
@@ -342,17 +343,17 @@ not run again against that figure.
 ================
 
 The stress bench (``benches/stress.tcl``, a command bench of ``signoff/pulse_pump.toml``) reads
-every kit device and its terminal nets from the netlist that signoff simulates, by flattening the
-hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` with the node names that
-ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 4 us and
-falling 300 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin 1e-18.
-The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped ngspice at ff_hot, and EN
-rises once the sequencer has woken and released (section 3). The fall takes about 0.75 us at
-ss_cold, so the run ends at 5.3 us, and it uses gear integration with reltol 1e-4, which carries it
-through the floating mid nodes of the switch pairs on the fall. Every device net is saved from
-3.5 us on, because the wake of the sequencer after a start from zero is no operating condition
-of the pump. A device's nets are taken from the netlist
-itself, so a bulk moved in the layout shows as a new d-b pair.
+every kit device and its terminal nets from the netlist that signoff simulates, by flattening
+the hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` with the node names
+that ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 3
+us and falling 300 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin
+1e-18. The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped ngspice at ff_hot,
+and EN rises once the sequencer has woken into rest (section 10). No operating point is taken
+(design review table, section 7). The fall takes about 0.75 us at ss_cold, so the run ends at
+4.3 us, and it uses gear integration with reltol 1e-4, which carries it through the floating mid
+nodes of the switch pairs on the fall. Every device net is saved from 2.5 us on, because the
+wake of the sequencer after a start from zero is no operating condition of the pump. A device's
+nets are taken from the netlist itself, so a bulk moved in the layout shows as a new d-b pair.
 
 For each MOS the largest magnitude of every terminal pair (g-s, g-d, g-b, d-s, d-b, s-b) over
 time is held against the device's rating, and for each MIM capacitor the voltage across its
@@ -394,11 +395,11 @@ below.
 ======== ============ ================ ====== ========= ============= ================ ==========
 Corner   stress_ratio Device           Pair   Volts (V) At (ns)       Junction         Forward (V)
 ======== ============ ================ ====== ========= ============= ================ ==========
-tt       0.901        XMP1 of stage 5  d-s    2.974     4033.0        XPD2 of stage 5  0.138
-ss_cold  0.943        XMP1 of stage 5  d-s    3.112     4033.7        XPD2 of stage 5  0.134
-ff_hot   0.850        XMP1 of stage 5  d-s    2.804     4030.5        XPD2 of stage 5  0.136
-sf       0.899        XMP1 of stage 5  d-s    2.968     4033.0        XPD2 of stage 5  0.135
-fs       0.902        XMP1 of stage 5  d-s    2.976     4032.9        XPD2 of stage 5  0.141
+tt       0.901        XMP1 of stage 5  d-s    2.974     3033.0        XPD2 of stage 5  0.134
+ss_cold  0.943        XMP1 of stage 5  d-s    3.112     3033.7        XPD2 of stage 5  0.131
+ff_hot   0.850        XMP1 of stage 5  d-s    2.804     3030.3        XPD2 of stage 5  0.133
+sf       0.899        XMP1 of stage 5  d-s    2.968     3033.3        XPD2 of stage 5  0.131
+fs       0.902        XMP1 of stage 5  d-s    2.975     3032.9        XPD2 of stage 5  0.136
 ======== ============ ================ ====== ========= ============= ================ ==========
 
 The worst pair at every corner is S_VDD of stage 5 across its channel, from A_5 at the peak to
@@ -412,7 +413,7 @@ and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every co
 ==================
 
 The timing bench (``benches/timing.sp``) runs the two switching sequences of one Enable pulse.
-It starts from zero with the supply ramped over 2 us (uic), EN rising at 4 us, gear integration
+It starts from zero with the supply ramped over 1 us (uic), EN rising at 3 us, gear integration
 and reltol 1e-4, at every corner and sample, and takes no operating point (design review table,
 section 7). EN is high for 300 ns, and its fall is taken once q_1 has risen, about 0.25 us into
 the pulse at ss_cold. The release then takes about 0.75 us. gmin is 1e-15, as in the pulse
@@ -536,7 +537,7 @@ stage in both orders for each figure, a switch that crosses back, a switch that 
 the pump out of rest, a missing vector, a missing or garbled threshold and a raw file that
 cannot be read. Every run of the bench also measures the closing of S_CPL_5 a second time, with
 an ngspice ``meas`` on the same waveform, and the run fails if the two differ by more than 1 ps.
-ngspice prints the measured time to seven digits, 1 ps at 4 us, so the two differ by the
+ngspice prints the measured time to seven digits, 1 ps at 3 us, so the two differ by the
 rounding of that print. They differed by 0.57 ps at most over the runs of this section.
 
 8. Repeat, burst and energy
