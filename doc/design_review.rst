@@ -119,15 +119,14 @@ and its parts are listed in ``signoff/pending``.
        power_up     311 to 461                    10, and 2 of 100 us
        ============ ============================= ==========================
 
-       ``signoff run -j 24 signoff/pulse_pump.toml`` of commit 12cf086's benches on 2026-12-25
-       took 2175 s for the specification and 767 s for the faults on 8 cores, with ``make
-       check`` running beside it for its first 8 minutes. The clean-clone CI run of commit
+       The clean-clone CI run of commit ead56ef on 2026-12-25 (``.ci/run`` with CI set and HOME
+       empty, signoff at 24 jobs on 8 cores) passed in 3101 s, with 2251 s for the specification
+       and 766 s for the faults, and took 22940 s of user CPU. The clean-clone CI run of commit
        732a1a7, whose benches started from the operating point at tt, ff_hot and fs and over the
-       samples, took 2961 s on 8 cores and 21424 s of user CPU. The 45 timing runs cost most,
-       about 100 minutes of one core; with the 2 us ramp of commit 12cf086 they cost about 130.
-       From these figures a whole run takes about 50 minutes on 8 cores and over 180 on 2: the
-       user CPU of the run of 732a1a7 alone makes 178 minutes on 2 cores, and the ramp-started
-       runs cost more. No run was pinned to two cores, which stands in ``signoff/pending``.
+       samples, took 2961 s and 21424 s of user CPU. The 45 timing runs cost most, about 100
+       minutes of one core; with the 2 us ramp of commit 12cf086 they cost about 130. The user
+       CPU of the run of ead56ef makes about 190 minutes on 2 cores, over the target of 60. No
+       run was pinned to two cores, which stands in ``signoff/pending``.
      - open, start from rest not built, 2-core target missed by estimate
    * - 12. Gate drive of MP2 across one VDD
      - MP2's gate is set to the driver's low rail O_(k-2) and held there once O_(k-1) has risen
