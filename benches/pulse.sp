@@ -25,25 +25,26 @@ cload vout 0 100f
 
 .control
 set num_threads=1
-set t_en = 3u
-set t_end = 4u
-tran 0.1n 4u 0 1n uic
+* times from the delay of EN, so that .param t_en alone sets them
+let t_en = @ven[pulse][2]
+let t_end = t_en + 1u
+tran 0.1n $&t_end 0 1n uic
 
 * peak and rise
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * supply
-meas tran peak_v max v(vout) from=$t_en to=$t_end
+meas tran peak_v max v(vout) from=$&t_en to=$&t_end
 let peak_ratio = peak_v / supply
 let rise_level = 0.9 * peak_v
-meas tran rise_s trig v(en) val=$&half td=0 rise=1 targ v(vout) val=$&rise_level td=$t_en rise=1
+meas tran rise_s trig v(en) val=$&half td=0 rise=1 targ v(vout) val=$&rise_level td=$&t_en rise=1
 print peak_ratio
 let rise_ns = rise_s * 1e9
 print rise_ns
 
 * the state when Enable rises, against the rest state of the power-up bench
 * (every A_k within 10 mV of VDD, VOUT under 40 mV)
-meas tran a5_at_en find v(xdut.a5) at=$t_en
-meas tran vout_at_en find v(vout) at=$t_en
+meas tran a5_at_en find v(xdut.a5) at=$&t_en
+meas tran vout_at_en find v(vout) at=$&t_en
 let en_a5_gap_mv = (supply - a5_at_en) * 1e3
 let en_vout_mv = vout_at_en * 1e3
 print en_a5_gap_mv en_vout_mv
@@ -70,11 +71,11 @@ let out0 = 0
 * Each stage's step starts when MP2's gate falls through VDD/2 and ends when
 * the next stage's starts (stage 1: 500 ns later). tau_k_ns is the time to 63%
 * of the step at VOUT.
-meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=$t_en
-meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=$t_en
-meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=$t_en
-meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=$t_en
-meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=$t_en
+meas tran start5 when v(xdut.xs5.g2)=$&half fall=1 td=$&t_en
+meas tran start4 when v(xdut.xs4.g2)=$&half fall=1 td=$&t_en
+meas tran start3 when v(xdut.xs3.g2)=$&half fall=1 td=$&t_en
+meas tran start2 when v(xdut.xs2.g2)=$&half fall=1 td=$&t_en
+meas tran start1 when v(xdut.xs1.g2)=$&half fall=1 td=$&t_en
 let end1 = start1 + 500e-9
 meas tran out5 find v(vout) at=$&start5
 meas tran out4 find v(vout) at=$&start4

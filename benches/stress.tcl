@@ -588,14 +588,16 @@ proc stress::deck_text {header netlist wells nets} {
     lappend lines ".save @n.xrefn.nsg13_hv_nmos\[vth\] @n.xrefp1.nsg13_hv_pmos\[vth\] @n.xrefp2.nsg13_hv_pmos\[vth\]"
 
     lappend lines "" ".control" "set num_threads=1" "set filetype=binary"
-    lappend lines "set t_en = 3u" "tran 0.1n 4.3u 2.5u 1n uic" "write stress.raw"
+    lappend lines "* times from the delay of EN, so that .param t_en alone sets them"
+    lappend lines "let t_en = @ven\[pulse\]\[2\]" "let t_stop = t_en + 1.3u" "let t_keep = t_en - 0.5u"
+    lappend lines "tran 0.1n \$&t_stop \$&t_keep 1n uic" "write stress.raw"
     set last "\[length(v(vdd)) - 1\]"
     lappend lines "let vth_sgnd = @n.xrefn.nsg13_hv_nmos\[vth\]$last"
     lappend lines "let vth_svdd = @n.xrefp1.nsg13_hv_pmos\[vth\]$last"
     lappend lines "let vth_scpl = @n.xrefp2.nsg13_hv_pmos\[vth\]$last"
     lappend lines "print vth_sgnd vth_svdd vth_scpl"
     lappend lines "let sg5 = v(xdut.a5) - v(xdut.xs5.g2)" "let level = vth_scpl"
-    lappend lines "meas tran check_scpl5_close_s when sg5=\$&level rise=1 td=\$t_en"
+    lappend lines "meas tran check_scpl5_close_s when sg5=\$&level rise=1 td=\$&t_en"
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }

@@ -48,8 +48,11 @@ xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
 set num_threads=1
 set filetype=binary
 
-set t_en = 3u
-tran 0.1n 4.3u 2.9u 1n uic
+* times from the delay of EN, so that .param t_en alone sets them
+let t_en = @ven[pulse][2]
+let t_stop = t_en + 1.3u
+let t_keep = t_en - 0.1u
+tran 0.1n $&t_stop $&t_keep 1n uic
 write timing.raw
 let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][length(v(vdd)) - 1]
 let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth][length(v(vdd)) - 1]
@@ -60,6 +63,6 @@ print vth_sgnd vth_svdd vth_scpl
 let source5 = v(xdut.a5)
 let sg5 = source5 - v(xdut.xs5.g2)
 let level = vth_scpl
-meas tran check_scpl5_close_s when sg5=$&level rise=1 td=$t_en
+meas tran check_scpl5_close_s when sg5=$&level rise=1 td=$&t_en
 .endc
 .end
