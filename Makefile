@@ -14,7 +14,7 @@ MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD     = build
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps layout netlist schematics check signoff budget mc clean
+.PHONY: all deps layout netlist schematics check signoff budget mc clean extracted-pump
 
 all: layout netlist
 
@@ -25,6 +25,7 @@ layout: deps
 	rm -rf $(BUILD)/mag
 	mkdir -p $(BUILD)/mag
 	MAG_OUT=$(BUILD)/mag $(MAGIC) magic/build_primitives.tcl </dev/null
+	MAG_OUT=$(BUILD)/mag $(MAGIC) magic/build_stage.tcl </dev/null
 
 # Top schematics, each written from xschem/CELL.tcl, in the order in which
 # they are written (a cell before the cells that use it)
@@ -77,6 +78,33 @@ check: layout
 
 signoff: layout netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The pulse bench on the pump with five extracted stages and estimated
+# pump-level wires, at the slow, fast and weakest corners. A missed row is
+# printed, and only a run that prints no figures fails the target.
+EXTRACTED         = $(BUILD)/extracted_pump
+EXTRACTED_CORNERS = ss_cold ff_hot ss_cold_bcs
+
+extracted-pump: layout
+	signoff extract signoff/pulse_pump.toml pump_stage
+	mkdir -p $(BUILD)/wells
+	WELLS_LAYOUT=$(BUILD)/mag/pump_stage.mag WELLS_OUT=$(BUILD)/wells/pump_stage.spice \
+	    $(MAGIC) checks/well_junctions.tcl </dev/null >$(BUILD)/wells/pump_stage.log 2>&1; \
+	    status=$$?; grep '^well_junctions:' $(BUILD)/wells/pump_stage.log; [ $$status -eq 0 ]
+	tclsh netlist/extracted_pump.tcl $(BUILD)/extracted/pump_stage.spice $(BUILD)/wells/pump_stage.spice \
+	    $(BUILD)/mag/pump_stage.mag $(EXTRACTED)
+	tclsh analysis/node_caps.tcl $(BUILD)/extracted/pump_stage.spice A O OPREV LO
+	@pids=""; for corner in $(EXTRACTED_CORNERS); do \
+	    signoff sim $(EXTRACTED)/pulse_pump.toml pulse --schematic --corner $$corner --samples 0 \
+	        --out $(EXTRACTED)/pulse_$$corner >$(EXTRACTED)/pulse_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid; done; status=0; \
+	for corner in $(EXTRACTED_CORNERS); do \
+	    echo "=== $$corner"; grep -h '^row ' $(EXTRACTED)/pulse_$$corner.log; \
+	    figures=$$(tr ',' '\n' <$(EXTRACTED)/pulse_$$corner.log | \
+	        grep -E '(peak_ratio|rise_ns|tau_[0-9]_ns)=' | tr -d ' ' | paste -sd' '); \
+	    [ -n "$$figures" ] || { echo "no figures, see $(EXTRACTED)/pulse_$$corner.log"; status=1; }; \
+	    echo "$$figures"; \
+	done; exit $$status
 
 # hand analysis of the pump, on the last signoff run of the primitives
 budget:

@@ -325,8 +325,8 @@ proc pumpcells::bus_pin_x {strips} {
 
 # Saves the edit cell with its timestamps zeroed, so that a rebuilt view
 # compares equal to the committed one.
-proc pumpcells::save_cell {cell outdir} {
-    property generator "magic/build_primitives.tcl (pumpcells)"
+proc pumpcells::save_cell {cell outdir {generator "magic/build_primitives.tcl (pumpcells)"}} {
+    property generator $generator
     select top cell
     box values 0 0 0 0
     set path [file join $outdir $cell]
