@@ -14,7 +14,7 @@ MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD     = build
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps layout netlist schematics check signoff budget mc clean extracted-pump
+.PHONY: all deps layout netlist schematics check signoff budget mc clean extracted-pump extracted-sensitivity
 
 all: layout netlist
 
@@ -93,7 +93,7 @@ extracted-pump: layout
 	    status=$$?; grep '^well_junctions:' $(BUILD)/wells/pump_stage.log; [ $$status -eq 0 ]
 	tclsh netlist/extracted_pump.tcl $(BUILD)/extracted/pump_stage.spice $(BUILD)/wells/pump_stage.spice \
 	    $(BUILD)/mag/pump_stage.mag $(EXTRACTED)
-	tclsh analysis/node_caps.tcl $(BUILD)/extracted/pump_stage.spice A O OPREV LO
+	tclsh analysis/node_caps.tcl $(BUILD)/extracted/pump_stage.spice A O OPREV LO G1 G2 X
 	@pids=""; for corner in $(EXTRACTED_CORNERS); do \
 	    signoff sim $(EXTRACTED)/pulse_pump.toml pulse --schematic --corner $$corner --samples 0 \
 	        --out $(EXTRACTED)/pulse_$$corner >$(EXTRACTED)/pulse_$$corner.log 2>&1 & pids="$$pids $$!"; \
@@ -105,6 +105,24 @@ extracted-pump: layout
 	    [ -n "$$figures" ] || { echo "no figures, see $(EXTRACTED)/pulse_$$corner.log"; status=1; }; \
 	    echo "$$figures"; \
 	done; exit $$status
+
+# The same runs with the stage's wiring capacitance on one net group left
+# out at a time, to rank the groups by what they cost (after extracted-pump)
+SENSITIVITY_GROUPS  = a chain gates inner commands
+SENSITIVITY_CORNERS = ss_cold ss_cold_bcs
+
+extracted-sensitivity:
+	@pids=""; for group in $(SENSITIVITY_GROUPS); do for corner in $(SENSITIVITY_CORNERS); do \
+	    run=$(EXTRACTED)/without_$$group/pulse_$$corner; \
+	    signoff sim $(EXTRACTED)/without_$$group/pulse_pump.toml pulse --schematic --corner $$corner \
+	        --samples 0 --out $$run >$$run.log 2>&1 & pids="$$pids $$!"; \
+	done; done; for pid in $$pids; do wait $$pid; done; status=0; \
+	for group in $(SENSITIVITY_GROUPS); do for corner in $(SENSITIVITY_CORNERS); do \
+	    figures=$$(tr ',' '\n' <$(EXTRACTED)/without_$$group/pulse_$$corner.log | \
+	        grep -E '(peak_ratio|rise_ns)=' | tr -d ' ' | paste -sd' '); \
+	    [ -n "$$figures" ] || status=1; \
+	    echo "without $$group at $$corner: $${figures:-no figures}"; \
+	done; done; exit $$status
 
 # hand analysis of the pump, on the last signoff run of the primitives
 budget:

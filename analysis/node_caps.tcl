@@ -6,6 +6,7 @@
 #
 # Sums the capacitors of the extracted netlist on each net and prints, per
 # net, the total, the part to VSS and the largest coupling to another net.
+# Net names are compared without case, as ngspice reads them.
 
 namespace eval nodecaps {
     variable ground VSS
@@ -50,6 +51,8 @@ proc nodecaps::read_caps {path} {
             fail "$path line $number: a capacitor needs two nets and a value: '$line'"
         }
         lassign $words name a b value
+        set a [string toupper $a]
+        set b [string toupper $b]
         set fF [femto $value "$path line $number"]
         if {$a eq $b} continue
         dict set pairs $a $b [expr {[dict exists $pairs $a $b] ? [dict get $pairs $a $b] + $fF : $fF}]
@@ -65,6 +68,7 @@ proc nodecaps::read_caps {path} {
 # {total to_ground partner partner_fF} of a net.
 proc nodecaps::summary {pairs net} {
     variable ground
+    set net [string toupper $net]
     if {![dict exists $pairs $net]} {
         fail "no capacitor on net $net"
     }

@@ -22,6 +22,15 @@ namespace eval xpump {
     variable dut     xdut
     variable ground  0
 
+    # net groups whose wiring capacitance the sensitivity runs leave out
+    variable groups {
+        a        {A}
+        chain    {O OPREV LO}
+        gates    {G1 G2}
+        inner    {X MX M1 M2 MID}
+        commands {CGND CCPL CVDD RST TAP PRE}
+    }
+
     # planned floorplan of the pump row: stages abut left to right, the MN3
     # taps run on Metal4 above the row, the sequencer strip lies below it
     # and its commands come up on Metal2
@@ -248,6 +257,31 @@ proc xpump::run {argv} {
         "" \
         [string trim $block]] \n]
     write_text [file join $outdir pulse_pump.toml] "$toml\n"
+
+    # the same pump with the stage's capacitors on each net group left out
+    variable groups
+    foreach {group nets} $groups {
+        set dir [file join $outdir without_$group]
+        file mkdir $dir
+        set kept {}
+        set dropped 0
+        foreach line [split $extracted_block \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase c* [lindex $words 0]] && [llength $words] == 4 &&
+                    ([string toupper [lindex $words 1]] in $nets || [string toupper [lindex $words 2]] in $nets)} {
+                incr dropped
+                continue
+            }
+            lappend kept $line
+        }
+        if {$dropped == 0} {
+            fail "no capacitor of the extracted stage lies on [join $nets {, }]"
+        }
+        write_text [file join $dir pulse_pump.spice] \
+            "$header* stage capacitors on [join $nets {, }] left out ($dropped)\n$pump_out\n[join $kept \n]\n"
+        write_text [file join $dir pulse_pump.toml] \
+            "[string map [list [file join $outdir pulse_pump.spice] [file join $dir pulse_pump.spice]] $toml]\n"
+    }
 
     set report {}
     foreach row $table {
