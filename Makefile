@@ -94,17 +94,18 @@ extracted-pump: layout
 	tclsh netlist/extracted_pump.tcl $(BUILD)/extracted/pump_stage.spice $(BUILD)/wells/pump_stage.spice \
 	    $(BUILD)/mag/pump_stage.mag $(EXTRACTED)
 	tclsh analysis/node_caps.tcl $(BUILD)/extracted/pump_stage.spice A O OPREV LO G1 G2 X
-	@pids=""; for corner in $(EXTRACTED_CORNERS); do \
-	    signoff sim $(EXTRACTED)/pulse_pump.toml pulse --schematic --corner $$corner --samples 0 \
-	        --out $(EXTRACTED)/pulse_$$corner >$(EXTRACTED)/pulse_$$corner.log 2>&1 & pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid; done; status=0; \
-	for corner in $(EXTRACTED_CORNERS); do \
-	    echo "=== $$corner"; grep -h '^row ' $(EXTRACTED)/pulse_$$corner.log; \
-	    figures=$$(tr ',' '\n' <$(EXTRACTED)/pulse_$$corner.log | \
-	        grep -E '(peak_ratio|rise_ns|tau_[0-9]_ns)=' | tr -d ' ' | paste -sd' '); \
-	    [ -n "$$figures" ] || { echo "no figures, see $(EXTRACTED)/pulse_$$corner.log"; status=1; }; \
+	@pids=""; for corner in $(EXTRACTED_CORNERS); do for netlist in . schematic; do \
+	    run=$(EXTRACTED)/$$netlist/pulse_$$corner; \
+	    signoff sim $(EXTRACTED)/$$netlist/pulse_pump.toml pulse --schematic --corner $$corner --samples 0 \
+	        --out $$run >$$run.log 2>&1 & pids="$$pids $$!"; \
+	done; done; for pid in $$pids; do wait $$pid; done; status=0; \
+	for corner in $(EXTRACTED_CORNERS); do for netlist in . schematic; do \
+	    run=$(EXTRACTED)/$$netlist/pulse_$$corner; \
+	    echo "=== $$corner $$(test $$netlist = . && echo extracted || echo schematic)"; grep -h '^row ' $$run.log; \
+	    figures=$$(tr ',' '\n' <$$run.log | grep -E '(peak_ratio|rise_ns|tau_[0-9]_ns)=' | tr -d ' ' | paste -sd' '); \
+	    [ -n "$$figures" ] || { echo "no figures, see $$run.log"; status=1; }; \
 	    echo "$$figures"; \
-	done; exit $$status
+	done; done; exit $$status
 
 # The same runs with the stage's wiring capacitance on one net group left
 # out at a time, to rank the groups by what they cost (after extracted-pump)
@@ -123,6 +124,11 @@ extracted-sensitivity:
 	    [ -n "$$figures" ] || status=1; \
 	    echo "without $$group at $$corner: $${figures:-no figures}"; \
 	done; done; exit $$status
+
+# projected area of the pump: five stages in a row and the sequencer strip
+.PHONY: area
+area:
+	tclsh analysis/pump_area.tcl netlist/pulse_pump.spice layout pump_stage
 
 # hand analysis of the pump, on the last signoff run of the primitives
 budget:

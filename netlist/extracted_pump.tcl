@@ -239,7 +239,7 @@ proc xpump::run {argv} {
     }
     regsub -line {^deck\s*=.*$} $block "deck     = \"[file join $outdir pulse.sp]\"" block
     set toml [join [list \
-        "# pulse bench of the pump on extracted stages, written by netlist/extracted_pump.tcl" \
+        "# pulse bench at the corners of the extracted-stage runs, written by netlist/extracted_pump.tcl" \
         "include = \"$limits\"" \
         "" \
         "\[\[corner\]\]" \
@@ -257,6 +257,13 @@ proc xpump::run {argv} {
         "" \
         [string trim $block]] \n]
     write_text [file join $outdir pulse_pump.toml] "$toml\n"
+
+    # the schematic on the same bench and corners, for reference
+    set reference [string map [list \
+        "schematic = \"[file join $outdir pulse_pump.spice]\"" "schematic = \"$pump\"" \
+        "deck     = \"[file join $outdir pulse.sp]\"" "deck     = \"$bench\""] $toml]
+    file mkdir [file join $outdir schematic]
+    write_text [file join $outdir schematic pulse_pump.toml] "$reference\n"
 
     # the same pump with the stage's capacitors on each net group left out
     variable groups
