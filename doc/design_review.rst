@@ -232,7 +232,7 @@ yet is held in ``signoff/pending`` under ``unbuilt:fault:``.
      - not built
 
 4. Schematic study of the peak and the rise
-==========================================
+===========================================
 
 The stage and its drivers were sized with ngspice runs of draft netlists outside the repository
 on 2026-12-24, built from the primitives' schematics with the well-junction include of each draft,
@@ -530,3 +530,65 @@ The start from rest is therefore not built: the operating point is not found at 
 on the good netlist, and under faults it stops ngspice. That stands in ``signoff/pending``. The
 comparison of the two starts (``analysis/start_compare.tcl`` on ``analysis/start_ramp.csv`` and
 ``analysis/start_rest.csv``) stays in ``make check`` as the record of the rest-started runs.
+
+8. Stage layout and the margin after extraction
+===============================================
+
+The stage was drawn by a generator that places the primitives of the stage description in rows
+under C_k and routes every pin on Metal3 to Metal4 tracks in channels beside the rows (pump
+datasheet, section 11). The pump was then run on five extracted stages at ss_cold, ff_hot and
+the crossing ss_cold_bcs. The extracted wiring proved to cost the peak and the rise far more than
+the budget of about 40 fF per chain node allowed, and the generator was reworked three times.
+The first two versions below were runs of 2026-12-25 on versions of the generator that were not
+committed; the third is the committed layout of commit a27b321 (``make extracted-pump``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Layout
+     - Wiring and chain nodes
+     - Pulse bench on extracted stages
+   * - rows in the order of the description, every net of a row in a channel of its own, every
+       multi-channel net on a spine in the left margin
+     - 327 fF; A 109, O 57, OPREV 84, G2 65 fF
+     - ss_cold 2.768 and 126.8 ns, ff_hot 3.023, crossing 2.058. Miss
+   * - PMOS in one row with their wells 1 um apart, nets that stay in one device without a
+       track, the chain nets' spines and tracks nearest the devices
+     - 274 fF; A 89, O 39, OPREV 77, G2 50 fF
+     - ss_cold 3.122 and 106.2 ns, ff_hot 3.153, crossing 2.860. Miss
+   * - floorplan with the G1 and G2 pairs under the PMOS, each pin running toward the rows of
+       its net, lines placed clear of each other, C_k where least track length runs under it
+     - 259 fF; A 93, O 43, OPREV 82, G2 39 fF
+     - ss_cold 3.222 and 103.6 ns, ff_hot 3.249, crossing 3.045. rise_ns misses by 3.6 ns
+
+With the committed layout, rise_ns misses its 100 ns at ss_cold by 3.6 ns (schematic 97.0 ns),
+and the peak at the crossing keeps 1.5% over 3.0 (schematic 3.121), under the 3% that this
+review asks for. ff_hot meets both rows. Leaving out the stage's wiring on one net group at a
+time (``make extracted-sensitivity``) ranks what it costs: the chain nets O, OPREV and LO give
+back 10.2 ns of rise and 0.133 of peak, the commands and taps 4.1 ns and 0.095, A 3.6 ns and
+0.087, the gates 3.7 ns and 0.076, and the inner nets 2.5 ns and 0.048. The costliest single
+net is OPREV (82 fF, of which 19 fF is the bottom plate of C_k on the substrate and most of the
+rest the Metal4 tracks under the plate). Along the pump each O_k also carries OPREV of the next
+stage and LO of the one after, 151 fF in all.
+
+Redesign is left to the next issue. The layout-side levers that remain are the chain nets: the
+feedthrough of OPREV and the edge track of O each run the whole stage width, and C_k covers part
+of the channel between the middle and top rows. The circuit-side lever is the settling delay of
+stage 1, whose step lifts the whole chain and slows most (tau_1 from 24.8 ns to 30.8 ns at
+ss_cold).
+
+Cases found while the generator was written:
+
+- Redrawn primitives differ from their views. Case: the stage generator drew each primitive
+  again in its own Magic session, and the checkpaint sections of the switch pairs then differed
+  from ``layout/``, so the rebuilt check would fail. Fix: a primitive already in the folder is
+  used as it is.
+- A narrow MP2 leaves no room for its lines. Case: under the fault mp2_narrow MP2 is one finger
+  of 12.5 um, and the generator found no clear Metal3 column for A in the top row, so ``make
+  layout`` failed and the fault could not build. Fix: the generator shifts the top row and then
+  spreads the PMOS until one placement routes; the good stage routes at the first try.
+- A stage needs no xschem symbol to be drawn. Case: mp2_narrow builds the layout before the
+  symbols, and reading the description against the symbols refused the new size. Fix: the
+  layout reads the description itself and checks each instance's pins against the primitive's
+  own ports.

@@ -7,8 +7,8 @@ pulse_pump is a five-stage, single-pulse charge pump after "A Compact Pulse-Base
 charged to VDD while EN is low. While EN is high the stages are switched into series one by one,
 from stage 5 down to stage 1, so that one EN pulse gives one output pulse of about 3.4 times VDD
 into a capacitive load. No oscillator runs. The pump is built only from the pumpcells primitives
-and exists so far as a schematic (``xschem/pump_stage.sch``, ``xschem/pulse_pump.sch``). Its
-layout is not drawn.
+and exists as a schematic (``xschem/pump_stage.sch``, ``xschem/pulse_pump.sch``). The stage is
+laid out and signed off as a cell of its own (section 11). The pump's layout is not drawn.
 
 1. Ports
 ========
@@ -209,7 +209,8 @@ tt, where the peak ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) a
 between 45.9 ns and 49.5 ns. The samples now run in the timing bench (section 7), which reads
 the peak over its 300 ns pulse. The rows that the schematic meets in the run of 2026-12-25 are
 listed below, those of the switching order and of the repeat in sections 7 and 8. The same rows
-on the layout stay open until the layout is drawn.
+on the layout stay open until the layout is drawn. On five extracted stages rise_ns misses at
+ss_cold (section 11.2).
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
@@ -631,69 +632,158 @@ was raised to 1e-15 (section 4), and the stress figures from the same run.
 ====================== ================================================ ============================== ==========
 Fault                  Patch                                            Figure                         Caught
 ====================== ================================================ ============================== ==========
-mp2_narrow             MP2 of every stage 100 um to 12.5 um              rise_ns 342.4 ns at ss_cold    yes
-stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS        peak_ratio 1.92 at ss_cold     yes
-mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)    peak_ratio 2.62 at ss_cold     yes
-iso_on_top             every pair's isolation well on A_k                peak_ratio 3.112 at ss_cold    no
-stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT       stress_ratio 1.301 at ss_cold  yes
-mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair             stress_ratio 1.272 at ss_cold  yes
-rise_chain_short       S_CPL command of every stage from r_k, not b_k    nonoverlap_ns 3.63 at ff_hot  no
+mp2_narrow             MP2 of every stage 100 um to 12.5 um             rise_ns 342.4 ns at ss_cold    yes
+stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS       peak_ratio 1.92 at ss_cold     yes
+mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)   peak_ratio 2.62 at ss_cold     yes
+iso_on_top             every pair's isolation well on A_k               peak_ratio 3.112 at ss_cold    no
+stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT      stress_ratio 1.301 at ss_cold  yes
+mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair           stress_ratio 1.272 at ss_cold  yes
+rise_chain_short       S_CPL command of every stage from r_k, not b_k   nonoverlap_ns 3.63 at ff_hot   no
 ====================== ================================================ ============================== ==========
 
-rise_chain_short removes the delay cell of b_k from the S_CPL command and takes the figure of the
-timing bench at every corner. In ``signoff sim --schematic`` runs of 2026-12-24 on a copy of the
-faulted netlist, the least non-overlap fell only from 6.83 ns to 6.35 ns at tt, from 17.2 ns to
-16.5 ns at ss_cold and from 3.98 ns to 3.63 ns at ff_hot. The set of MP2's gate, which takes
-several nanoseconds to pull G2 under A_k less a threshold, sets the spacing, not the delay cell.
-The fault stands in ``signoff/pending``.
+11. Stage layout
+================
 
-iso_on_top lowers the peak by 0.11 to 0.22 of VDD and lifts rise_ns to 106.0 ns at ss_cold, but
-its row is the peak, which stays above 3.0, so the fault stands in ``signoff/pending``. Under
-stack_midnode_short MN2 of stage 5 blocks 4.29 V alone, and under mn3_bulk_ground_stress MN3 of
-the stage 5 S_GND takes 4.20 V from drain to bulk, both at ss_cold.
+The stage is drawn in Magic as the cell ``pump_stage`` by ``magic/pump_stage.tcl`` (``make
+layout``, through ``magic/build_stage.tcl``). The procedure reads the instances of
+``xschem/pump_stage.tcl``, takes each one's primitive and size from its cell name, checks its pins
+against the primitive's own ports, and places the primitives in three rows of a floorplan in the
+procedure. A resized stage is therefore drawn again from the same description. No kit cell is
+placed, only pumpcells primitives and wires. The committed view is ``layout/pump_stage.mag``
+with its guard ring ``layout/guard_ring_p_w51p72_h56p88.mag``.
 
-10. Power-up
-============
+========== ==================================== ==============================================
+Row        Instances                            Reason
+========== ==================================== ==============================================
+top        XMP1 XPU2 XPU1 XMP2 XRS XPXO XPX     every PMOS, all wells on A, 1 um apart (NW.b)
+middle     XPD1 XPD2 XHLD2                      the pairs that set G1 and G2, under the PMOS
+bottom     XMN XNX                              S_GND and the reset pair of MP2
+========== ==================================== ==============================================
 
-The command bench ``benches/power_up.tcl`` ramps the supply from zero with EN low, over 1 us
-(bench power_up, VDD 0.8 V and 1.2 V) and over 100 us as a harvester supply rises (bench
-power_up_slow, tt and ss_cold), and runs 5.5 us beyond the ramp. It prints the figures below,
-the stress pairs and well junctions with the code of the stress bench.
+Every pin is brought to Metal3 and runs up or down, toward the rows that share its net, to a
+Metal4 track in the channel beside its row, so G1 and G2 lie in the one channel between the
+middle and top rows. Tracks of one net in different channels meet on a Metal3 spine left of the
+guard ring. Metal3 lines are 0.3 um wide and at least 0.3 um apart, and Metal4 tracks 0.3 um
+wide on a 1 um pitch. Whether every wire of the stage also keeps the wide-line spacing rules and
+LU.b is left to the KLayout check, which is not built yet. One p+ ring on VSS (``guard_ring``) surrounds every thick-oxide device of the stage.
+Every N+ area outside a well is an MN2 of a switch pair, whose substrate tie lies within 20 um by
+the pair's own reach check. C_k lies over the rows on Metal5 and TopMetal1, at the height where
+the fewest Metal4 track lengths run under its bottom plate. A leaves on a TopMetal1 tab and
+OPREV on a Metal5 tab to their spines.
 
-=============== ===============================================================================
-Figure          Meaning
-=============== ===============================================================================
-wake_us         end of the ramp to the time from which every A_k stays within 10 mV of VDD and
-                VOUT under 40 mV
-stress_ratio    largest terminal-pair voltage over its rating through the ramp
-well_forward_v  most forward-biased well junction through the ramp
-power_nw        supply power with EN low over the last 0.5 us of the run
-rest_gap_mv     largest difference of any net between the end of the run and the operating point
-op_split_mv     largest difference of any net between the operating points from the rest nodesets
-                and from the opposite ones (latch set, every A_k low, every O_k high)
-=============== ===============================================================================
+The pins sit on the cell's edges, so that five stages abut in a row. The lv sequencer of each
+stage lies in a strip beside the stage row, under it, so its commands enter at the bottom edge.
 
-The operating points take Newton with source stepping and a transient op of 2 ps that ends the
-search, so at ss and sf, where source stepping does not reach rest, rest_gap_mv and op_split_mv are not printed. The figures
-below come from ``signoff sim --schematic`` runs of 2026-12-24 of commit 58599e3 (power_up_slow
-of commit 536947b, whose figures code is the same). ``.ci/run`` prints every corner.
+====== ========= ======== =======================================================================
+Pin    Edge      Layer    Joined to
+====== ========= ======== =======================================================================
+OPREV  left      Metal4   O of the stage on the left, at the same height
+LO     left      Metal4   OPREV of the stage on the left, at the upper edge track
+O      right     Metal4   OPREV of the stage on the right
+OPREV  right     Metal4   fed through to LO of the stage on the right (plain label)
+A      top       Metal3   TAP of the stage two places on, by a pump-level wire
+TAP    top       Metal3   A_(k-2), or VDD in stages 1 and 2
+PRE    top       Metal3   VDD
+MID    top       Metal3   probe only
+CGND   bottom    Metal3   sequencer strip, likewise CCPL, CVDD, RST
+VSS    bottom    Metal3   ground
+====== ========= ======== =======================================================================
 
-========= ========= ========= ============ ============== ========== ============ ============
-Bench     Corner    VDD (V)   wake_us      stress_ratio   well (V)   power_nw     rest_gap_mv
-========= ========= ========= ============ ============== ========== ============ ============
-power_up  tt        0.8       0.057        0.518          0.022      4.9          295
-power_up  tt        1.2       0.124        0.867          0.096      20.4         331
-power_up  ss_cold   0.8       1.124        0.603          0.097      1.7          n/a
-power_up  ss_cold   1.2       0.179        0.884          0.129      5.3          n/a
-power_up  ff_hot    0.8       0.167        0.572          0.067      137.7        130
-power_up  ff_hot    1.2       0.000        0.727          0.073      289.4        122
-slow      tt        0.8       0.000        0.485          0.014      4.1          271
-========= ========= ========= ============ ============== ========== ============ ============
+11.1 Sign-off of the stage
+--------------------------
 
-The pump wakes into rest within 1.12 us of the ramp (ss_cold, 0.8 V), inside the 5 us of
-wake_us, and the ramp stresses no device beyond 0.88 of its rating at 1.2 V. The end of every run lies 0.12 V to
-0.33 V from the operating point at the mid node of XNX of stage 5 (xs5.mx), the node above the
-lower device of the reset pair, which only leakage holds and which settles over milliseconds, so
-power_up_rest_gap_mv misses its 10 mV and stands in ``signoff/pending``. The two operating points
-agree within 0.001 mV where they are found. At ff_hot the end power is that of 85 C, where the
-row power_up_power_nw does not hold; the row is held at 27 C, as standby_power_nw.
+``pump_stage`` is the second cell of ``signoff/pulse_pump.toml``, with its schematic
+``netlist/pump_stage.spice``, while the rows of the pump are judged on the schematic. In the run
+``signoff run signoff/pulse_pump.toml --only drc,lvs,pex`` of 2026-12-25 on commit a27b321 the
+kit's DRC deck found no violation, LVS matched 37 devices and 12 ports, and extraction gave
+258.7 fF of wiring. The stage is 69.04 um by 63.78 um (pump_stage.area_um2 = 4403.4). The whole
+``signoff run`` in CI judges the same cell.
+
+The wiring capacitance of each net of the extraction is given below (``tclsh
+analysis/node_caps.tcl`` on the netlist of that run). It counts the primitives' own wiring as
+well as the stage's routing. The cmim array alone puts 19 fF from its bottom plate on the
+substrate, and MP2 alone 9 fF between A and O. Along the pump, O_k also carries the OPREV wiring
+of stage k+1 and the LO wiring of stage k+2, 151 fF in all.
+
+====== ========= ========== =============================
+Net    Total     To VSS     Largest coupling
+       (fF)      (fF)       (fF)
+====== ========= ========== =============================
+A      92.9      12.3       G2 16.8
+O      42.8      4.7        A 15.4
+OPREV  82.0      25.9       A 16.6
+LO     26.2      4.6        OPREV 7.6
+G1     20.7      1.9        A 9.6
+G2     38.6      2.9        A 16.8
+X      28.5      3.6        A 6.6
+MID    15.9      3.9        O 2.7
+TAP    17.6      6.3        OPREV 2.7
+CCPL   12.1      3.0        OPREV 3.2
+====== ========= ========== =============================
+
+11.2 Pump on extracted stages
+-----------------------------
+
+``make extracted-pump`` writes the pump netlist with signoff's extraction of ``pump_stage``
+(``signoff extract``) in place of the schematic stage, and the well-junction include with the
+wells of the stage's layout (``checks/well_junctions.tcl`` on ``pump_stage.mag``), since
+extraction does not see the wells. It adds an estimate of the pump-level wires, which five
+extracted stages do not hold. The chain nets between stages join by abutment inside the stage
+cells, so the estimate covers the MN3 taps and the commands. Each wire is its length times the
+substrate capacitance of a 0.3 um line in the kit's Magic extraction tech (area and perimeter
+terms of the layer), with the lengths from the floorplan of section 11.
+
+================ ========= ========= ========== ===================================================
+Wire             Layer     Length    Estimate   Net
+================ ========= ========= ========== ===================================================
+MN3 tap          Metal4    144.1 um  8.77 fF    A_1, A_2, A_3 (to stages 3, 4 and 5), over two stages
+command          Metal2    39.5 um   2.97 fF    each CGND, CCPL, CVDD, RST: 5 um down from the
+                                                strip and half a stage along it
+================ ========= ========= ========== ===================================================
+
+The pulse bench runs through ``signoff sim`` at ss_cold, ff_hot and the crossing ss_cold_bcs (ss,
+-40 C, 0.8 V, small MIM corner), which gave the least peak on the schematic. The figures below
+come from ``make extracted-pump`` of 2026-12-25 on the layout of commit a27b321, which runs the
+schematic at the same corners beside it.
+
+=========== ========== =========== =========== ========= ======= ======= ======= ======= =======
+Corner      Netlist    peak_ratio  rise_ns     Peak loss tau_5   tau_4   tau_3   tau_2   tau_1
+                                               (%)       (ns)    (ns)    (ns)    (ns)    (ns)
+=========== ========== =========== =========== ========= ======= ======= ======= ======= =======
+ss_cold     schematic  3.333       97.0                  7.81    7.31    3.39    8.94    24.80
+ss_cold     extracted  3.222       103.6       3.3       6.97    6.53    3.88    9.11    30.83
+ff_hot      schematic  3.247       32.1                  2.22    3.10    3.80    3.74    3.95
+ff_hot      extracted  3.249       31.6        -0.1      2.11    3.31    3.78    3.85    4.17
+ss_cold_bcs schematic  3.121       94.3                  8.29    6.99    4.57    10.10   23.27
+ss_cold_bcs extracted  3.045       100.1       2.4       7.31    6.74    4.20    9.72    28.15
+=========== ========== =========== =========== ========= ======= ======= ======= ======= =======
+
+On five extracted stages rise_ns misses its 100 ns at ss_cold by 3.6 ns, and the peak at the
+crossing keeps 1.5% of margin over 3.0, under 3%. ff_hot meets both rows, with the extracted
+devices' own junction areas in place of the kit's estimate. The wiring of stage 1 slows its
+step most (tau_1 from 24.8 ns to 30.8 ns at ss_cold), since that step lifts the whole chain.
+
+``make extracted-sensitivity`` runs the same bench with the stage's wiring capacitance on one net
+group left out at a time. The groups that cost most are the chain nets, then the commands, A and
+the gates, as the run of 2026-12-25 on the same layout gave below.
+
+=================================== ==================== ===================== ====================
+Left out                            rise_ns at ss_cold   peak at ss_cold_bcs   Gain in peak
+=================================== ==================== ===================== ====================
+nothing                             103.6                3.045
+O, OPREV, LO                        93.4                 3.178                 0.133
+CGND, CCPL, CVDD, RST, TAP, PRE     99.5                 3.140                 0.095
+A                                   100.0                3.132                 0.087
+G1, G2                              99.9                 3.121                 0.076
+X, MX, M1, M2, MID                  101.1                3.093                 0.048
+=================================== ==================== ===================== ====================
+
+11.3 Area
+---------
+
+``make area`` projects the pump from the stage and the sequencer cells of
+``netlist/pulse_pump.spice``. Five stages in a row are 345.2 um long and 63.78 um high. The 105
+sequencer cells hold 4247 um2 and, at 70% fill, need a strip 17.6 um high under the row, so the
+pump is about 28,100 um2 against the stretch row area_um2 of 10,000 um2, which it misses. The
+five pump capacitors alone take 9,870 um2 of Metal5 sheet, and the stage row takes 2.2 times that
+area, since the devices and their channels spread beyond the capacitor.

@@ -28,7 +28,10 @@ after S_CPL_(k-1) closes at every corner, so handoff_ns and, through the same ov
 burst_order_faults are missed on the schematic. The repeat rows are met, and the energy of one
 pulse at 10 kHz is printed. The hold droop is compared with an estimate from the leakage of every
 chain node (`analysis/hold_estimate.tcl`), which accounts for about half of it, a listed miss.
-The layout of the pump is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
+The stage is drawn in Magic from its description (`magic/pump_stage.tcl`) and passes signoff's DRC,
+LVS and extraction as the second cell of `signoff/pulse_pump.toml`. On five extracted stages the
+pulse bench misses rise_ns at ss_cold (103.6 ns) and keeps 1.5% of peak margin at the weakest
+crossing (pump datasheet, section 11). The layout of the whole pump is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
@@ -64,6 +67,9 @@ Two commands set up and check everything on a fresh machine.
 | `make wells` | writes the well-junction include of every cell into `build/wells/` |
 | `make budget` | runs the hand analysis of the pump (`doc/budget.rst`) on the last primitives run into `build/budget.txt` |
 | `make hold-estimate` | estimates the droop of the hold bench from the leakage of the capacitor chain and compares it with the bench at tt (pump datasheet, section 5.1) |
+| `make extracted-pump` | runs the pulse bench on the pump with five extracted stages and estimated pump-level wires, beside the schematic, at ss_cold, ff_hot and ss_cold_bcs (pump datasheet, section 11.2) |
+| `make extracted-sensitivity` | after `make extracted-pump`, the same runs with the stage's wiring on one net group left out at a time |
+| `make area` | projects the pump's area from the stage layout and the sequencer cells (pump datasheet, section 11.3) |
 
 A primitive is drawn from Magic's Tcl console with the kit's magicrc loaded:
 
@@ -86,12 +92,12 @@ The folders are listed below.
 
 | Path | Contents |
 |---|---|
-| `magic/` | the `pumpcells` package (`pumpcells.tcl` shared, one file for each primitive family), the sizes under test and the script that draws them |
-| `layout/` | committed Magic views of the primitives, equal to a fresh build |
-| `netlist/` | SPICE schematics of the primitives and their generator, netlists that xschem writes of the top schematics, `wells/` the well-junction includes |
+| `magic/` | the `pumpcells` package (`pumpcells.tcl` shared, one file for each primitive family), the sizes under test and the script that draws them, and the stage layout (`pump_stage.tcl`, drawn by `build_stage.tcl`) |
+| `layout/` | committed Magic views of the primitives and of `pump_stage`, equal to a fresh build |
+| `netlist/` | SPICE schematics of the primitives and their generator, netlists that xschem writes of the top schematics, `wells/` the well-junction includes, and the writer of the pump netlist on extracted stages (`extracted_pump.tcl`) |
 | `xschem/` | `xschemrc` on the kit's own, the schematic writer and netlister, descriptions and schematics of the top cells, `symbols/` of the primitives |
 | `checks/` | own checks (`well_junctions.tcl`, `schematic_wells.tcl` for the schematic's wells) |
-| `analysis/` | hand analysis of the pump (`pump_budget.tcl`), the hold droop estimate (`hold_estimate.tcl`) and its bias table (`hold_bias.tcl`, `hold_bias.csv`) |
+| `analysis/` | hand analysis of the pump (`pump_budget.tcl`), the hold droop estimate (`hold_estimate.tcl`) and its bias table (`hold_bias.tcl`, `hold_bias.csv`), the wiring capacitance per net of an extraction (`node_caps.tcl`) and the pump's projected area (`pump_area.tcl`) |
 | `benches/` | ngspice decks, the stress and power-up command benches (`stress.tcl`, `power_up.tcl`), the switch-event reader of the timing and burst benches (`switch_events.tcl`) and the kit's `.spiceinit` |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the own tests, `cases/` (inputs written here), `faults/` (planted faults) |
