@@ -21,21 +21,18 @@ proc pumparea::fail {message} {
 
 proc pumparea::cell_size {dir cell} {
     set path [file join $dir $cell.mag]
-    if {![file isfile $path]} {
-        fail "no layout $path"
+    if {[catch {pumpstage::read_mag $path} geo]} {
+        fail "no layout $path: $geo"
     }
-    lassign [dict get [pumpstage::read_mag $path] bbox] x1 y1 x2 y2
+    lassign [dict get $geo bbox] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # Instances of the netlist's first subcircuit, as cell -> count.
 proc pumparea::instances {path} {
-    if {![file isfile $path]} {
-        fail "cannot read $path"
+    if {[catch {pumpstage::read_text $path $path} text]} {
+        fail $text
     }
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
     set counts {}
     set inside 0
     foreach line [split $text \n] {

@@ -82,16 +82,22 @@ proc pumpstage::primitive_of {cell} {
     return [list $family $params]
 }
 
-# Reads a stage description, whose instances must be primitives, and checks
-# each instance's pins against the primitive's own ports. No xschem symbol
-# is needed, so a resized stage can be drawn before its symbols exist.
-proc pumpstage::read_description {path} {
+# The text of a file, or an error that names it as what.
+proc pumpstage::read_text {path what} {
     if {![file isfile $path]} {
-        error "pump_stage: cannot read description $path"
+        error "cannot read $what"
     }
     set fd [open $path r]
     set text [read $fd]
     close $fd
+    return $text
+}
+
+# Reads a stage description, whose instances must be primitives, and checks
+# each instance's pins against the primitive's own ports. No xschem symbol
+# is needed, so a resized stage can be drawn before its symbols exist.
+proc pumpstage::read_description {path} {
+    set text [read_text $path "description $path"]
     set interp [interp create -safe]
     set ::pumpstage::reading [dict create cell "" ports {} instances {}]
     interp alias $interp cell {} apply {{name} {dict set ::pumpstage::reading cell $name}}
@@ -119,9 +125,7 @@ proc pumpstage::read_description {path} {
 
 # Rects by layer, labels and subcell boxes of a saved cell, in um.
 proc pumpstage::read_mag {path} {
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
+    set text [read_text $path "layout $path"]
     set unit 0.01
     set layer ""
     set rects {}
@@ -782,7 +786,7 @@ proc pumpstage::draw_once {description outdir shift} {
         set net [dict get $a net]
         set r [dict get $a row]
         set ay [dict get $a y]
-        if {[dict exists $track_y "$r $net"] && ($r == 0 || $net in [dict get $below $r])} {
+        if {$r == 0 || ([dict exists $below $r] && $net in [dict get $below $r])} {
             set c $r
         } else {
             set c [expr {$r - 1}]

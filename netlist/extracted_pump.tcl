@@ -49,12 +49,9 @@ proc xpump::fail {message} {
 }
 
 proc xpump::read_text {path} {
-    if {![file isfile $path]} {
-        fail "cannot read $path"
+    if {[catch {pumpstage::read_text $path $path} text]} {
+        fail $text
     }
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
     return $text
 }
 

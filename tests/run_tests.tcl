@@ -73,6 +73,16 @@ proc run_magic {script out env_pairs} {
     return [list $code $output]
 }
 
+# Runs a Tcl script as a command; returns its exit code and output.
+proc script_run {script args} {
+    set code 0
+    if {[catch {exec tclsh $script {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    return [list $code $output]
+}
+
 proc read_file {path} {
     set fd [open $path r]
     set text [read $fd]

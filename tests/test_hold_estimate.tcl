@@ -10,12 +10,7 @@ set hold_bias analysis/hold_bias.csv
 
 # Runs the estimate as make hold-estimate does; returns exit code and output.
 proc hold_cli {args} {
-    set code 0
-    if {[catch {exec tclsh analysis/hold_estimate.tcl {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [script_run analysis/hold_estimate.tcl {*}$args]
 }
 
 proc hold_close {what value hand tolerance} {

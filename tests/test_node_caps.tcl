@@ -5,12 +5,7 @@
 source [file join $top analysis node_caps.tcl]
 
 proc node_caps_cli {args} {
-    set code 0
-    if {[catch {exec tclsh analysis/node_caps.tcl {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [script_run analysis/node_caps.tcl {*}$args]
 }
 
 proc near {a b} {

@@ -173,12 +173,7 @@ set power_up_netlist tests/cases/power_up_pump.spice
 
 # exit code and output
 proc power_up_command {args} {
-    set code 0
-    if {[catch {exec tclsh benches/power_up.tcl {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [script_run benches/power_up.tcl {*}$args]
 }
 
 # Every net the bench reads: the PMOS of power_up_pump.spice on vout, en,

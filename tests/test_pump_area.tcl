@@ -5,12 +5,7 @@
 source [file join $top analysis pump_area.tcl]
 
 proc pump_area_cli {args} {
-    set code 0
-    if {[catch {exec tclsh analysis/pump_area.tcl {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [script_run analysis/pump_area.tcl {*}$args]
 }
 
 # Two stages of 10 um x 20 um in a row 20 um long; three cells of 2 um x

@@ -12,12 +12,7 @@ set budget_limits signoff/pulse_pump.limits.toml
 
 # Runs the analysis as make budget does; returns the exit code and output.
 proc budget_cli {args} {
-    set code 0
-    if {[catch {exec tclsh analysis/pump_budget.tcl {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [script_run analysis/pump_budget.tcl {*}$args]
 }
 
 proc budget_uniform {a o} {

@@ -8,12 +8,7 @@ set start_ramp tests/cases/start_compare_ramp.csv
 
 # exit code and output of the command line
 proc start_compare_cli {args} {
-    set code 0
-    if {[catch {exec tclsh analysis/start_compare.tcl {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [script_run analysis/start_compare.tcl {*}$args]
 }
 
 # corner and figure of each FAIL line
