@@ -590,5 +590,5 @@ Cases found while the generator was written:
   spreads the PMOS until one placement routes; the good stage routes at the first try.
 - A stage needs no xschem symbol to be drawn. Case: mp2_narrow builds the layout before the
   symbols, and reading the description against the symbols refused the new size. Fix: the
-  layout reads the description itself and checks each instance's pins against the primitive's
-  own ports.
+  layout reads the description with the schematic writer's reader, which takes each cell's pins
+  from the primitive's own ports in place of a symbol.

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here pumpcells]
 package require pumpcells
+source [file join $here .. xschem schematics.tcl]
 source [file join $here pump_stage.tcl]
 
 set kit    [expr {[info exists env(PDK)] ? $env(PDK) : "ihp-sg13g2"}]

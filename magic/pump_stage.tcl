@@ -93,32 +93,19 @@ proc pumpstage::read_text {path what} {
     return $text
 }
 
-# Reads a stage description, whose instances must be primitives, and checks
-# each instance's pins against the primitive's own ports. No xschem symbol
-# is needed, so a resized stage can be drawn before its symbols exist.
+# Ports of the primitive that a cell name gives.
+proc pumpstage::primitive_pins {cell} {
+    lassign [primitive_of $cell] family params
+    return [dict get [pumpcells::netlist $family $params] ports]
+}
+
+# Reads a stage description with the checks of the schematic writer, each
+# instance's pins checked against the primitive's own ports. No xschem
+# symbol is needed, so a resized stage can be drawn before its symbols
+# exist.
 proc pumpstage::read_description {path} {
-    set text [read_text $path "description $path"]
-    set interp [interp create -safe]
-    set ::pumpstage::reading [dict create cell "" ports {} instances {}]
-    interp alias $interp cell {} apply {{name} {dict set ::pumpstage::reading cell $name}}
-    interp alias $interp ports {} apply {{list} {dict set ::pumpstage::reading ports $list}}
-    interp alias $interp instance {} apply {{name cell pins} {dict lappend ::pumpstage::reading instances [list $name $cell $pins]}}
-    set code [catch {$interp eval $text} message]
-    interp delete $interp
-    if {$code} {
-        error "pump_stage: $path: $message"
-    }
-    set design $::pumpstage::reading
-    if {[dict get $design cell] eq "" || [llength [dict get $design instances]] == 0} {
-        error "pump_stage: $path names no cell or no instance"
-    }
-    foreach instance [dict get $design instances] {
-        lassign $instance name cell pins
-        lassign [primitive_of $cell] family params
-        set wanted [lsort [dict get [pumpcells::netlist $family $params] ports]]
-        if {[catch {lsort [dict keys $pins]} given] || $given ne $wanted} {
-            error "pump_stage: $path: instance $name gives pins '[dict keys $pins]', $cell has '$wanted'"
-        }
+    if {[catch {schematics::read_description $path {} pumpstage::primitive_pins} design]} {
+        error "pump_stage: $design"
     }
     return $design
 }

@@ -2,6 +2,7 @@
 # test_pump_stage.tcl   stage layout drawn from its description
 # ------------------------------------------------------------------------------
 
+source [file join $top xschem schematics.tcl]
 source [file join $top magic pump_stage.tcl]
 
 # ==============================================================================
@@ -128,6 +129,13 @@ set fd [open $description w]
 puts $fd [string map {{TOP O MID MID BOT VSS} {TOP O MID MID BOTTOM VSS}} [read_file xschem/pump_stage.tcl]]
 close $fd
 result pump_stage:refuse_pin [expr {[catch {pumpstage::read_description $description} message] && \
-    [string match {*instance XMN gives pins*} $message]}] "$message"
+    [string match {*instance XMN: * has no pin BOTTOM*} $message]}] "$message"
 result pump_stage:refuse_missing [expr {[catch {pumpstage::read_description $work/absent.tcl} message] && \
-    [string match {*cannot read description*} $message]}] "$message"
+    [string match {*description * does not exist*} $message]}] "$message"
+
+set description [file join $work stage_twice.tcl]
+set fd [open $description w]
+puts $fd "[read_file xschem/pump_stage.tcl]\ninstance XMN hv_switch_pair_w10_l0p6_f2 {TOP O MID MID BOT VSS G2 CGND G3 TAP ISO MID VSS VSS}"
+close $fd
+result pump_stage:refuse_twice [expr {[catch {pumpstage::read_description $description} message] && \
+    [string match {*instance XMN is used twice*} $message]}] "$message"

@@ -360,14 +360,16 @@ proc schematics::write_symbol {path pins note {definition ""}} {
 
 # Reads a description and checks it against the symbols found in the given
 # directories. Returns a dict with the keys cell, ports (name and direction),
-# instances ({NAME CELL PINS} each) and symbols (cell -> path).
-proc schematics::read_description {path directories} {
+# instances ({NAME CELL PINS} each) and symbols (cell -> path). With a pins
+# command, each cell's pins come from {*}$pins CELL in place of a symbol, so
+# that a layout can be read before its symbols exist.
+proc schematics::read_description {path directories {pins ""}} {
     variable reading
     if {![file exists $path]} {
         error "description $path does not exist"
     }
     set reading [dict create cell "" ports {} instances {} symbols {} directories $directories \
-        names {} seen_cell 0 seen_ports 0]
+        names {} seen_cell 0 seen_ports 0 pins $pins]
 
     set interp [interp create -safe]
     foreach command {cell ports instance} {
@@ -419,7 +421,7 @@ proc schematics::read_description {path directories} {
             error "$path: port $port is used by no instance"
         }
     }
-    return [dict remove $reading names seen_cell seen_ports directories]
+    return [dict remove $reading names seen_cell seen_ports directories pins]
 }
 
 proc schematics::plain_name {name} {
@@ -493,7 +495,12 @@ proc schematics::description_instance {args} {
         error "instance $name: pins must be pairs of pin and net, not '$pins'"
     }
 
-    if {[dict exists $reading symbols $cell]} {
+    if {[dict get $reading pins] ne ""} {
+        if {![plain_name $cell]} {
+            error "instance $name: unknown cell '$cell'"
+        }
+        set symbol_pins [{*}[dict get $reading pins] $cell]
+    } elseif {[dict exists $reading symbols $cell]} {
         set symbol [dict get $reading symbols $cell]
     } else {
         if {![plain_name $cell]} {
@@ -506,7 +513,9 @@ proc schematics::description_instance {args} {
         }
         dict set reading symbols $cell $symbol
     }
-    set symbol_pins [dict keys [symbol_pins $symbol]]
+    if {[dict get $reading pins] eq ""} {
+        set symbol_pins [dict keys [symbol_pins $symbol]]
+    }
 
     set given {}
     foreach {pin net} $pins {
