@@ -21,8 +21,9 @@ namespace eval events {
     # a node lifted above VDD by more than this share of VDD is pumped
     variable lifted_share 0.5
 
-    # own and meas times of one crossing must agree to this (s)
+    # own and meas figures must agree to these (s, V)
     variable check_tolerance 1e-12
+    variable check_voltage   1e-6
 }
 
 proc events::fail {message} {
@@ -63,14 +64,14 @@ proc events::thresholds {log} {
     return $found
 }
 
-# A time printed by a meas line of the log.
-proc events::logged_time {log name} {
+# A figure printed by a meas line of the log.
+proc events::logged_figure {log name} {
     set fd [open $log r]
     set text [read $fd]
     close $fd
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]
             || ![number $value]} {
-        fail "$log holds no line '$name = time'"
+        fail "$log holds no line '$name = value'"
     }
     return [expr {double($value)}]
 }
@@ -311,6 +312,68 @@ proc events::report_timing {result} {
 }
 
 # ==============================================================================
+# Enable low
+# ==============================================================================
+
+# From the start of the supply ramp to the first rise of EN: the largest
+# VOUT, its time and the supply then, and every closing of an S_CPL as
+# {time stage}. The waveforms must start at the foot of the ramp, within 1%
+# of VDD, or the window would be cut short.
+proc events::enable_low {waves thresholds} {
+    variable stages
+    set time [wave $waves time]
+    if {[llength $time] < 2} {
+        fail "the waveforms hold fewer than two points"
+    }
+    set supply [wave $waves vdd]
+    set vdd [lindex $supply end]
+    if {[lindex $supply 0] > 0.01 * $vdd} {
+        fail "the waveforms start at [format %.4g [expr {[lindex $time 0] * 1e6}]] us with VDD at\
+            [format %.4g [lindex $supply 0]] V, not at the foot of the supply ramp"
+    }
+    set rise [edge $time [wave $waves en] [expr {0.5 * $vdd}] rise [lindex $time 0] "EN"]
+
+    set peak [list -1e9 0.0 0.0]
+    foreach t $time v [wave $waves vout] s $supply {
+        if {$t > $rise} {
+            break
+        }
+        if {$v > [lindex $peak 0]} {
+            set peak [list $v $t $s]
+        }
+    }
+
+    set closings {}
+    foreach k $stages {
+        set drive [overdrive $waves $thresholds S_CPL $k]
+        if {[lindex $drive 0] > 0} {
+            lappend closings [list [lindex $time 0] $k]
+        }
+        foreach crossing [crossings $time $drive] {
+            lassign $crossing at direction
+            if {$direction eq "on" && $at < $rise} {
+                lappend closings [list $at $k]
+            }
+        }
+    }
+    lassign $peak vout at supply_then
+    return [dict create rise $rise vout $vout vout_at $at vout_vdd $supply_then \
+        closings [lsort -real -index 0 $closings]]
+}
+
+proc events::report_enable_low {result} {
+    dict with result {}
+    puts "enlow_vout_mv = [format %.4f [expr {$vout * 1e3}]]"
+    puts "enlow_vout_us = [format %.4f [expr {$vout_at * 1e6}]]"
+    puts "enlow_vout_vdd = [format %.4f $vout_vdd]"
+    puts "enlow_closings = [llength $closings]"
+    foreach closing $closings {
+        lassign $closing at k
+        puts "# [format %9.4f [expr {$at * 1e6}]] us  S_CPL_$k closes with EN low"
+    }
+}
+
+# ==============================================================================
 # Order faults
 # ==============================================================================
 
@@ -440,40 +503,56 @@ proc events::report_faults {faults pulses sequences} {
 proc events::main {argv} {
     global env
     variable check_tolerance
-    if {[llength $argv] == 3} {
-        lassign $argv mode raw log
-    } elseif {[llength $argv] == 1} {
-        set mode [lindex $argv 0]
+    variable check_voltage
+    set modes {}
+    while {[llength $argv] > 0 && [lindex $argv 0] in {timing burst enable_low}} {
+        lappend modes [lindex $argv 0]
+        set argv [lrange $argv 1 end]
+    }
+    if {[llength $modes] == 0 || [llength $argv] ni {0 2}} {
+        fail "usage: switch_events.tcl timing|burst|enable_low ... \[RAW LOG\]"
+    }
+    if {[llength $argv] == 2} {
+        lassign $argv raw log
+    } else {
         if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
             fail "SIGNOFF_DIR is not set; run through signoff or give MODE RAW LOG"
         }
-        set raw [file join $env(SIGNOFF_DIR) $mode.raw]
+        set raw [file join $env(SIGNOFF_DIR) [lindex $modes 0].raw]
         set log [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        fail "usage: switch_events.tcl timing|burst \[RAW LOG\]"
     }
     set thresholds [thresholds $log]
     set waves [stress::read_raw $raw]
 
-    switch -- $mode {
-        timing {
-            set result [timing $waves $thresholds]
-            report_timing $result
-            set own [dict get $result events cpl_close_5]
-            set meas [logged_time $log check_scpl5_close_s]
-            set difference [expr {abs($own - $meas)}]
-            puts "check_scpl5_close_ps = [format %.4f [expr {$difference * 1e12}]]"
-            if {$difference > $check_tolerance} {
-                fail "S_CPL_5 closes at [format %.6f [expr {$own * 1e9}]] ns here and at\
-                    [format %.6f [expr {$meas * 1e9}]] ns by meas"
+    foreach mode $modes {
+        switch -- $mode {
+            timing {
+                set result [timing $waves $thresholds]
+                report_timing $result
+                set own [dict get $result events cpl_close_5]
+                set meas [logged_figure $log check_scpl5_close_s]
+                set difference [expr {abs($own - $meas)}]
+                puts "check_scpl5_close_ps = [format %.4f [expr {$difference * 1e12}]]"
+                if {$difference > $check_tolerance} {
+                    fail "S_CPL_5 closes at [format %.6f [expr {$own * 1e9}]] ns here and at\
+                        [format %.6f [expr {$meas * 1e9}]] ns by meas"
+                }
             }
-        }
-        burst {
-            set faults [order_faults $waves $thresholds]
-            report_faults $faults {*}[pulse_counts $waves $thresholds]
-        }
-        default {
-            fail "unknown mode '$mode', not timing or burst"
+            burst {
+                set faults [order_faults $waves $thresholds]
+                report_faults $faults {*}[pulse_counts $waves $thresholds]
+            }
+            enable_low {
+                set result [enable_low $waves $thresholds]
+                report_enable_low $result
+                set meas [logged_figure $log check_enlow_vout_v]
+                set difference [expr {abs([dict get $result vout] - $meas)}]
+                puts "check_enlow_vout_uv = [format %.4f [expr {$difference * 1e6}]]"
+                if {$difference > $check_voltage} {
+                    fail "VOUT peaks at [format %.6f [dict get $result vout]] V here and at\
+                        [format %.6f $meas] V by meas"
+                }
+            }
         }
     }
 }

@@ -13,7 +13,8 @@
 * with an error (design review, section 7). Gear integration at reltol 1e-4.
 * Enable is high for 300 ns, and its fall is taken once q_1 has risen, about
 * 0.25 us into the pulse at ss_cold. The release then takes about 0.75 us, so
-* the run ends at 4.3 us and keeps both sequences from 2.9 us on.
+* the run ends at 4.3 us. The whole run is kept, because the wake before EN
+* rises is judged too: the largest VOUT and every closing of an S_CPL.
 .option gmin=1e-15 method=gear reltol=1e-4
 .include netlist/pulse_pump_wells.spice
 
@@ -51,18 +52,20 @@ set filetype=binary
 * times from the delay of EN, so that .param t_en alone sets them
 let t_en = @ven[pulse][2]
 let t_stop = t_en + 1.3u
-let t_keep = t_en - 0.1u
-tran 0.1n $&t_stop $&t_keep 1n uic
+tran 0.1n $&t_stop 0 1n uic
 write timing.raw
 let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][length(v(vdd)) - 1]
 let vth_svdd = @n.xrefp1.nsg13_hv_pmos[vth][length(v(vdd)) - 1]
 let vth_scpl = @n.xrefp2.nsg13_hv_pmos[vth][length(v(vdd)) - 1]
 print vth_sgnd vth_svdd vth_scpl
 
-* S_CPL_5 closing a second time, by meas on the same waveform
+* S_CPL_5 closing, a second time by meas on the same waveform
 let source5 = v(xdut.a5)
 let sg5 = source5 - v(xdut.xs5.g2)
 let level = vth_scpl
 meas tran check_scpl5_close_s when sg5=$&level rise=1 td=$&t_en
+
+* the largest VOUT before EN rises, by meas on the same waveform
+meas tran check_enlow_vout_v max v(vout) from=0 to=$&t_en
 .endc
 .end

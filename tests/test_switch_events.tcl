@@ -292,6 +292,94 @@ events_case order_not_at_rest {
 }
 
 # ==============================================================================
+# Enable low
+# ==============================================================================
+
+# Waves of events_build with the supply ramped from zero over the first
+# 50 ns and VOUT given as a list of {t_ns volts} corners.
+proc events_ramped {changes en_rise corners {initial {}}} {
+    global events_vdd
+    set waves [events_build $changes $en_rise 600 1500 $initial]
+    set times [lmap t [dict get $waves time] {expr {$t * 1e9}}]
+    dict set waves vdd [lmap t $times {expr {$events_vdd * min(1.0, $t / 50.0)}}]
+    set vout {}
+    foreach t $times {
+        set v 0.0
+        set previous {0 0.0}
+        foreach corner [concat $corners [list [list 1e9 0.0]]] {
+            lassign $previous t0 v0
+            lassign $corner t1 v1
+            if {$t >= $t0 && $t <= $t1} {
+                set v [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+            set previous $corner
+        }
+        lappend vout $v
+    }
+    dict set waves vout $vout
+    return $waves
+}
+
+events_case enlow_quiet {
+    set result [events::enable_low [events_ramped $events_in_order 100 {}] $events_th]
+    if {[llength [dict get $result closings]] != 0 || [dict get $result vout] != 0.0} {
+        error "closings [dict get $result closings], VOUT [dict get $result vout] V in a quiet wake"
+    }
+}
+
+# Two bumps of VOUT before EN rises, the larger first and last, and a larger
+# one after the rise that lies outside the window
+foreach {name corners peak at} {
+    larger_first {{15 0} {20 0.045} {25 0} {65 0} {70 0.030} {75 0} {300 0} {310 0.5} {320 0}} 0.045 20
+    larger_last  {{15 0} {20 0.030} {25 0} {65 0} {70 0.045} {75 0} {300 0} {310 0.5} {320 0}} 0.045 70
+} {
+    events_case enlow_vout_$name {
+        set result [events::enable_low [events_ramped {} 100 $corners] $events_th]
+        events_near vout [dict get $result vout] $peak
+        events_near vout_at [expr {[dict get $result vout_at] * 1e9}] $at
+        events_near vout_vdd [dict get $result vout_vdd] [expr {0.8 * min(1.0, $at / 50.0)}]
+    }
+}
+
+# S_CPL_4 closing 1 ns before and 1 ns after EN crosses VDD/2 at 100 ns,
+# and S_CPL_2 closed from the first point
+foreach {name changes initial expected} {
+    inside  {S_CPL_4 {{99 on} {99.8 off}}}   {}          {4}
+    outside {S_CPL_4 {{101 on} {102 off}}}   {}          {}
+    first   {S_CPL_2 {{30 off}}}             {S_CPL_2 on} {2}
+    two     {S_CPL_5 {{40 on} {45 off}} S_CPL_3 {{20 on} {25 off}}} {} {3 5}
+} {
+    events_case enlow_closing_$name {
+        set result [events::enable_low [events_ramped $changes 100 {} $initial] $events_th]
+        set stages [lmap closing [dict get $result closings] {lindex $closing 1}]
+        if {$stages ne $expected} {
+            error "closings at stages {$stages} in place of {$expected}"
+        }
+    }
+}
+
+events_refused enlow_no_ramp "not at the foot of the supply ramp" {
+    events::enable_low [events_build $events_in_order 100 600 1500] $events_th
+}
+
+events_refused enlow_late_start "not at the foot of the supply ramp" {
+    set waves [events_ramped $events_in_order 100 {}]
+    foreach name [dict keys $waves] {
+        dict set waves $name [lrange [dict get $waves $name] 3 end]
+    }
+    events::enable_low $waves $events_th
+}
+
+events_refused enlow_no_vout "v(vout)" {
+    events::enable_low [dict remove [events_ramped $events_in_order 100 {}] vout] $events_th
+}
+
+events_refused enlow_no_rise "EN never rises" {
+    events::enable_low [events_ramped {} 2000 {}] $events_th
+}
+
+# ==============================================================================
 # Files
 # ==============================================================================
 
@@ -332,6 +420,38 @@ events_case main_check_off {
         "check_scpl5_close_s         =  1.190050e-07"]] raw log
     if {![catch {events_main timing $raw $log} output] || ![string match "*by meas*" $output]} {
         error "accepted a meas time 5 ps off: $output"
+    }
+}
+
+set events_enlow_waves [events_ramped $events_in_order 100 {{20 0} {30 0.012} {40 0}}]
+
+events_case main_timing_enable_low {
+    lassign [events_files main_enable_low $events_enlow_waves \
+        [concat $events_log {"check_enlow_vout_v = 1.200000e-02"}]] raw log
+    set output [events_main timing enable_low $raw $log]
+    if {![regexp -line {^nonoverlap_ns = 4\.0000$} $output] || ![regexp -line {^enlow_closings = 0$} $output]
+            || ![regexp -line {^enlow_vout_mv = 12\.0000$} $output]} {
+        error "unexpected output: [string range $output 0 300]"
+    }
+}
+
+# The meas peak 2 uV off the own one, and no meas line
+foreach {name line text} {
+    off     {"check_enlow_vout_v = 1.200200e-02"} "by meas"
+    missing {}                                    "check_enlow_vout_v"
+} {
+    events_case main_enlow_check_$name {
+        lassign [events_files enlow_check_$name $events_enlow_waves [concat $events_log $line]] raw log
+        if {![catch {events_main enable_low $raw $log} output] || ![string match "*$text*" $output]} {
+            error "accepted the VOUT check '$line': $output"
+        }
+    }
+}
+
+events_case main_bad_mode {
+    lassign [events_files bad_mode $events_waves $events_log] raw log
+    if {![catch {events_main timing wake $raw $log} output] || ![string match "*usage:*" $output]} {
+        error "accepted the unknown mode 'wake': $output"
     }
 }
 
