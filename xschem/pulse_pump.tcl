@@ -35,6 +35,19 @@ set settle {
 }
 
 # ==============================================================================
+# Power-on reset
+# ==============================================================================
+
+# vok follows VDD once XPORS, an hv PMOS with its gate on VSS, outruns the
+# two off NMOS of XPORL. Until then por holds r_5 low, and through it the
+# Enable latch in reset and every r_k low. XPORL is a NOR cell with its
+# supply pin on vok: its PMOS carry nothing, and its n-well holds vok down
+# against the coupling of XPORS on a fast ramp.
+instance XPORS hv_pmos_welltied_w4_l0p5_f1 {D vok G VSS S VDD W VDD}
+instance XPORL lv_nor2_d1 {A VSS B VSS Y vok VDD vok VSS VSS}
+inverter XPOR  vok por
+
+# ==============================================================================
 # Enable latch
 # ==============================================================================
 
@@ -60,9 +73,12 @@ nor      XLQB  set_req enl enlb
 # Stages and their timing
 # ==============================================================================
 
-# r_k is high while stage k is active: it rises after stage k+1 has opened
-# S_VDD and falls once stage k-1 has released (p_(k-1) low). Stage 5
-# follows nf_5 alone, which falls with the latched Enable.
+# r_k is high while stage k is active: it rises with enl after stage k+1 has
+# opened S_VDD and falls once stage k-1 has released (p_(k-1) low). Stage 5
+# has no stage above it and follows nf_5, and por holds it low through the
+# supply ramp. A release delay p_(k-1) holds r_k only while r_(k+1) is high
+# (r_5 for stage 5 itself), so with enl and r_5 low no state of the delay
+# chains raises a stage.
 #
 # On Enable's fall stage k releases in the order S_VDD, S_CPL, S_GND:
 #   r_k falls       S_VDD closes and returns A_k to VDD, S_CPL's set ends
@@ -81,10 +97,14 @@ for {set k 5} {$k >= 1} {incr k -1} {
     if {$k == 1} {
         inverter XNF$k enl nf$k
     } else {
-        nor XNF$k enl p[expr {$k - 1}] nf$k
+        set below [expr {$k - 1}]
+        set above [expr {min($k + 1, 5)}]
+        inverter XNP$below p$below np$below
+        nor      XPG$below np$below nr$above pg$below
+        nor      XNF$k enl pg$below nf$k
     }
     if {$k == 5} {
-        inverter XR$k nf$k r$k
+        nor XR$k nf$k por r$k
     } else {
         nor XR$k nh[expr {$k + 1}] nf$k r$k
     }
