@@ -4,15 +4,15 @@
 * -----------------------------------------------------------------------------
 
 * The run starts from zero with the supply ramped over 1 us (uic) and EN low,
-* which holds the sequencer in reset. The power-up bench has the pump at rest
-* 1.12 us after the ramp at the latest (ss_cold), so Enable rises at 3 us. No
-* operating point is taken: where ngspice finds none it stops with an error,
-* which voids the run, as it did at every corner under the fault iso_on_top
-* (design review, section 7). The run stops 1 us into the pulse, well after
-* the peak. The fall of Enable is left to the stress, timing and energy
-* benches. ngspice puts gmin across every junction of the kit's well diodes,
-* and the default 1 pS would tie the isolation wells to their neighbours far
-* harder than their leakage, so gmin is 1e-15.
+* and the power-on reset holds the sequencer in reset. The power-up bench has
+* the pump at rest 0.39 us after the ramp at the latest (ss_cold), so Enable
+* rises at 3 us. No operating point is taken: where ngspice finds none it
+* stops with an error, which voids the run, as it did at every corner under
+* the fault iso_on_top (design review, section 7). The run stops 1 us into
+* the pulse, well after the peak. The fall of Enable is left to the stress,
+* timing and energy benches. ngspice puts gmin across every junction of the
+* kit's well diodes, and the default 1 pS would tie the isolation wells to
+* their neighbours far harder than their leakage, so gmin is 1e-15.
 .option gmin=1e-15
 .include netlist/pulse_pump_wells.spice
 

@@ -507,13 +507,17 @@ same run folders, which are not kept.
        each, which voids the run, and the ramp after it takes its supply from the failed op. The
        faults check of that run failed on them (3 of 7 passed)
      - no
+   * - power-on reset on r_5, release holds gated by r_(k+1) (rows enlow_*)
+     - no S_CPL closes with EN low at any corner or sample; VOUT still floats to 103 mV inside
+       the ramp
+     - yes
 
 A start that takes an operating point can stop with an error wherever Newton, source stepping
 and the transient op all fail, and a faulted netlist is the case where that is most likely, so
 the pulse, timing and stress benches take none. Each starts from zero with the supply ramped
-(uic) and EN low, and the Enable latch holds the sequencer in reset through the ramp. Each ramps
-over 1 us and raises EN at 3 us, 0.88 us after the latest wake of the power-up bench (1.124 us
-after the ramp at ss_cold, section 10 of the pump datasheet). The pulse bench prints how far A_5
+(uic) and EN low, and the power-on reset holds the sequencer in reset through the ramp. Each ramps
+over 1 us and raises EN at 3 us, 1.61 us after the latest wake of the power-up bench (0.394 us
+after the ramp at ss_cold, section 3 of the pump datasheet). The pulse bench prints how far A_5
 lies from VDD and VOUT from zero when EN rises: within 0.003 mV at every corner. The timing bench
 ramped over 2 us and raised EN at 4 us before the latch change, since with a 1 us ramp ngspice
 then stopped in the wake of 1 of the 40 mismatch samples. With the latch as it is, ``signoff sim
@@ -562,12 +566,12 @@ committed; the third is the committed layout of commit a27b321 (``make extracted
      - 259 fF; A 93, O 43, OPREV 82, G2 39 fF
      - ss_cold 3.222 and 103.6 ns, ff_hot 3.249, crossing 3.045. rise_ns misses by 3.6 ns
 
-With the committed layout, rise_ns misses its 100 ns at ss_cold by 3.6 ns (schematic 97.0 ns),
-and the peak at the crossing keeps 1.5% over 3.0 (schematic 3.121), under the 3% that this
-review asks for. ff_hot meets both rows. Leaving out the stage's wiring on one net group at a
+With the committed layout and the sequencer of commit b99502e, rise_ns misses its 100 ns at
+ss_cold by 3.8 ns (schematic 96.9 ns), and the peak at the crossing keeps 1.5% over 3.0
+(schematic 3.121), under the 3% that this review asks for. ff_hot meets both rows. Leaving out the stage's wiring on one net group at a
 time (``make extracted-sensitivity``) ranks what it costs: the chain nets O, OPREV and LO give
-back 10.2 ns of rise and 0.133 of peak, the commands and taps 4.1 ns and 0.095, A 3.6 ns and
-0.087, the gates 3.7 ns and 0.076, and the inner nets 2.5 ns and 0.048. The costliest single
+back 10.3 ns of rise and 0.134 of peak, the commands and taps 4.1 ns and 0.096, A 3.7 ns and
+0.088, the gates 3.8 ns and 0.077, and the inner nets 2.6 ns and 0.049. The costliest single
 net is OPREV (82 fF, of which 19 fF is the bottom plate of C_k on the substrate and most of the
 rest the Metal4 tracks under the plate). Along the pump each O_k also carries OPREV of the next
 stage and LO of the one after, 151 fF in all.
@@ -575,7 +579,7 @@ stage and LO of the one after, 151 fF in all.
 Redesign is left to the next issue. The layout-side levers that remain are the chain nets: the
 feedthrough of OPREV and the edge track of O each run the whole stage width, and C_k covers part
 of the channel between the middle and top rows. The circuit-side lever is the settling delay of
-stage 1, whose step lifts the whole chain and slows most (tau_1 from 24.8 ns to 30.8 ns at
+stage 1, whose step lifts the whole chain and slows most (tau_1 from 24.9 ns to 30.8 ns at
 ss_cold).
 
 Cases found while the generator was written:

@@ -19,7 +19,8 @@ The ports of pulse_pump are listed below.
 Port   Direction Domain    Function
 ====== ========= ========= ==================================================================
 EN     input     VDD       Enable. One pulse of any width gives one ordered output pulse.
-VOUT   output    pumped    output, held at VSS by S_GND of stage 5 while EN is low
+VOUT   output    pumped    output, held at VSS by S_GND of stage 5 while EN is low, once VDD has
+                           passed the hv threshold (section 3)
 VDD    supply    0.8 V     supply of the stages and of the lv timing (rated 0.8 V to 1.2 V)
 VSS    ground    0 V       ground and substrate
 ====== ========= ========= ==================================================================
@@ -154,22 +155,66 @@ has risen. Taken earlier, a fall would find a stage whose p_k had not yet risen,
 above it would release at once, out of order.
 
 The latch is busy while r_5 is high and q_1 is low (gate XBUSY). At every other time a low EN
-holds it in reset, so with EN low its state is set by level and the rest state is the only
-consistent state of the sequencer. No power-on reset is drawn. After a supply ramp of 1 us with
-EN low the pump is at rest 0.057 us after the ramp at tt and 0.167 us at ff_hot (section 10).
+holds it in reset. A release delay holds a stage only while the stage above it is active: on the
+fall r_k follows p_(k-1) only while r_(k+1) is high, and r_5 follows p_4 only while r_5 itself is
+high. With the latch reset and r_5 low, no state of the delay chains can therefore start a stage,
+and only the latch, set by EN, starts a sequence. ``make check`` runs the pump at tt from an
+operating point with EN, enl, every r_k and por low and every output of the delay chains high,
+and fails if any S_CPL closes (``tests/test_wake_chains.tcl``).
+
+While the supply ramps, a power-on reset holds r_5 low, and through it the latch and every r_k.
+XPORS, a 4 um hv PMOS with its gate on VSS, pulls the node vok to VDD against the two off NMOS of
+XPORL, an lv_nor2_d1 whose supply pin and n-well lie on vok, and XPOR inverts vok into por, the
+second input of the NOR that forms r_5. The PMOS conducts only as VDD nears its threshold, so
+por ends at a supply level rather than after a time, between 0.40 V and 0.80 V over the ramps and
+corners below. The n-well of XPORL holds vok down against the drain junction of XPORS on a fast
+ramp. The release of the power-on reset and the wake with EN low over three ramp times are listed
+below.
+
+======== ======== ===================== =================== ==============
+Ramp     Corner   VDD as vok passes     largest             largest VOUT
+                  0.4 V (V)             source-to-gate of   (mV)
+                                        any S_CPL (V)
+======== ======== ===================== =================== ==============
+20 ns    tt       0.738                 0.273               116.8
+         ss_cold  0.800 (2 ns after)    0.176               99.7
+         ff_hot   0.624                 0.105               128.3
+1 us     tt       0.547                 0.180               92.4
+         ss_cold  0.692                 0.157               92.2
+         ff_hot   0.410                 0.096               87.9
+         sf       0.517                 0.133               103.5
+         fs       0.576                 0.187               81.0
+100 us   tt       0.401                 0.148               77.2
+         ss_cold  0.557                 0.109               81.0
+======== ======== ===================== =================== ==============
+
+The figures come from ``signoff sim`` runs of 2026-12-25 on the schematic of commit b99502e, with a
+deck that ramps the supply from zero with EN held at VSS and runs on for at least 1.5 us after the
+ramp. The deck was written for this table and is not kept. The largest source-to-gate voltage of any
+S_CPL, 0.273 V, lies 0.355 V under the threshold of S_CPL at tt (section 7).
+
+With EN low from the foot of a 1 us supply ramp, no S_CPL closes at any corner or mismatch sample
+(rows enlow_closings and enlow_closings_mc, section 7). In the ``signoff run
+signoff/pulse_pump.toml`` of 2026-12-25 on the schematic of commit b99502e the power-up bench finds
+the pump at rest by the end of the ramp at ff_hot and sf, and 0.029 us, 0.057 us and 0.394 us after
+it at fs, tt and ss_cold. VOUT is held at VSS by S_GND of stage 5 only once the supply has passed
+the threshold of the hv NMOS. Below it S_GND cannot conduct, and VOUT is pulled up from A_5, which
+rises with the supply, through the drain junction and the leakage of S_CPL_5. VOUT therefore peaks
+at 81 mV to 103 mV inside the ramp, at VDD 0.52 V to 0.76 V, and returns to VSS as S_GND turns on,
+and the rows enlow_vout_mv and enlow_vout_mc_mv are missed (``signoff/pending``).
 
 4. Schematic figures
 ====================
 
-The testbench ``benches/pulse.sp`` drives EN with one pulse of 2 us and 1 ns edges and loads
-VOUT with 100 fF. It includes ``netlist/pulse_pump_wells.spice``, the kit diodes of the wells of
-every primitive instance on the nets that its pins are tied to (primitives datasheet, section
-5.1). The run starts from zero with the supply ramped over 1 us (uic) and EN low, which holds
-the sequencer in reset, and EN rises at 3 us, 1.9 us after the ramp, where the power-up bench
-has the pump at rest 1.12 us after the ramp at the latest (section 10). It takes no operating
-point, since ngspice stops with an error where it finds none (design review table, section 7).
-The run stops 1 us into the pulse, well after the peak. The bench prints the figures below, and
-en_a5_gap_mv and en_vout_mv, how far A_5 lies from VDD and VOUT from zero when EN rises.
+The testbench ``benches/pulse.sp`` drives EN with one pulse of 2 us and 1 ns edges and loads VOUT
+with 100 fF. It includes ``netlist/pulse_pump_wells.spice``, the kit diodes of the wells of every
+primitive instance on the nets that its pins are tied to (primitives datasheet, section 5.1). The
+run starts from zero with the supply ramped over 1 us (uic) and EN low, and EN rises at 3 us, 1.9 us
+after the ramp, where the power-up bench has the pump at rest 0.394 us after the ramp at the latest
+(section 3). It takes no operating point, since ngspice stops with an error where it finds none
+(design review table, section 7). The run stops 1 us into the pulse, well after the peak. The bench
+prints the figures below, and en_a5_gap_mv and en_vout_mv, how far A_5 lies from VDD and VOUT from
+zero when EN rises.
 
 ============ =====================================================================================
 Figure       Meaning
@@ -180,20 +225,20 @@ tau_k_ns     time from G2 of stage k falling through VDD/2 to 63% of the stage's
              step ending where the next stage's starts (stage 1: 500 ns later)
 ============ =====================================================================================
 
-Every figure of this section comes from ``signoff run signoff/pulse_pump.toml`` of 2026-12-25
-with the benches of commit 12cf086, on the schematic netlist ``netlist/pulse_pump.spice``. The
-figures at each corner are given below. When EN rose, A_5 lay within 0.003 mV of VDD and VOUT
-within 0.003 mV of zero at every corner.
+Every figure of this section comes from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-25 on
+the schematic of commit b99502e, on the schematic netlist ``netlist/pulse_pump.spice``. The figures
+at each corner are given below. When EN rose, A_5 lay within 0.003 mV of VDD and VOUT within 0.003
+mV of zero at every corner.
 
 ======== =========== ========= ======= ======= ======= ======= =======
 Corner   peak_ratio  rise_ns   tau_5   tau_4   tau_3   tau_2   tau_1
                                (ns)    (ns)    (ns)    (ns)    (ns)
 ======== =========== ========= ======= ======= ======= ======= =======
-tt       3.367       47.8      3.81    1.23    5.08    6.49    8.50
-ss_cold  3.333       97.0      7.81    7.31    3.39    8.94    24.80
-ff_hot   3.247       32.1      2.22    3.10    3.80    3.74    3.95
-sf       3.349       47.8      3.82    1.42    4.92    6.26    7.31
-fs       3.363       50.6      3.97    1.37    5.07    6.10    10.44
+tt       3.375       48.4      3.75    1.32    4.82    6.53    8.49
+ss_cold  3.329       96.9      7.82    6.77    3.81    9.00    24.92
+ff_hot   3.250       32.1      2.22    3.12    3.82    3.75    3.96
+sf       3.351       47.9      3.72    1.54    5.06    6.26    7.31
+fs       3.355       50.0      3.96    1.27    5.31    5.95    10.43
 ======== =========== ========= ======= ======= ======= ======= =======
 
 A start from the operating point was built and then dropped (design review table, section 7).
@@ -204,25 +249,24 @@ runs). At tt the peak moved by -0.028% and the rise by -0.48 ns (47.85 ns to 47.
 limits of 0.5% and 1 ns. At ss_cold and the crossing both runs started from the ramp, and the
 greatest difference is -0.33% of peak at the crossing.
 
-In the signoff run of 2026-12-24 the pulse bench also ran the 40 fixed-seed mismatch samples at
-tt, where the peak ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise
-between 45.9 ns and 49.5 ns. The samples now run in the timing bench (section 7), which reads
-the peak over its 300 ns pulse. The rows that the schematic meets in the run of 2026-12-25 are
-listed below, those of the switching order and of the repeat in sections 7 and 8. The same rows
-on the layout stay open until the layout is drawn. On five extracted stages rise_ns misses at
-ss_cold (section 11.2).
+In the signoff run of 2026-12-24 the pulse bench also ran the 40 fixed-seed mismatch samples at tt,
+where the peak ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise between 45.9
+ns and 49.5 ns. The samples now run in the timing bench (section 7), which reads the peak over its
+300 ns pulse. The rows that the schematic meets in the run of commit b99502e are listed below, those
+of the switching order and of the repeat in sections 7 and 8. The same rows on the layout stay open
+until the layout is drawn. On five extracted stages rise_ns misses at ss_cold (section 11.2).
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
 ====================== ============== ================================ ==================
-peak_ratio             at least 3.0   3.247                            ff_hot
-rise_ns                at most 100 ns 97.0 ns                          ss_cold
-peak_ratio_mc          at least 3.0   3.349                            tt, sample 4 (section 7)
+peak_ratio             at least 3.0   3.250                            ff_hot
+rise_ns                at most 100 ns 96.9 ns                          ss_cold
+peak_ratio_mc          at least 3.0   3.355                            tt, sample 39 (section 7)
 hold_ratio             at least 0.9   0.974                            ff_hot, 27 C
-standby_power_nw       at most 50 nW  17.0 nW                          ff_hot, 27 C
+standby_power_nw       at most 50 nW  17.6 nW                          ff_hot, 27 C
 stress_ratio           at most 1.0    0.943                            ss_cold, 1.2 V
-well_forward_v         at most 0.3 V  0.136 V                          fs, 1.2 V
-peak_ratio_1v2         at least 3.0   3.337                            ff_hot, 1.2 V
+well_forward_v         at most 0.3 V  0.131 V                          fs, 1.2 V
+peak_ratio_1v2         at least 3.0   3.336                            ff_hot, 1.2 V
 ====================== ============== ================================ ==================
 
 The stage steps at ss_cold overlap, because each settling delay ends before the previous step is
@@ -246,23 +290,23 @@ At tt its droop, 0.015877 of the peak, lies 0.5% from that of the same deck with
 (0.015797). The hold bench runs at gmin 1e-14, 10 fS across each junction against picoamperes
 of leakage, and the standby bench at 1e-18.
 
-The figures of this section come from ``signoff sim --schematic`` runs of 2026-12-24 of the
-benches of commit 9f06ac1. The figures at 27 C are given below.
+The figures of this section come from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-25 on
+the schematic of commit b99502e. The figures at 27 C are given below.
 
 ======== ============ ============ =============
 Corner   hold_ratio   droop (mV)   power_nw
 ======== ============ ============ =============
-tt       0.984        42.6         3.37
-ss_cold  0.987        35.9         0.77
-ff_hot   0.974        66.8         17.03
-sf       0.984        42.9         5.32
-fs       0.983        44.7         3.58
+tt       0.984        42.6         3.46
+ss_cold  0.987        36.3         0.78
+ff_hot   0.974        67.0         17.61
+sf       0.984        42.4         5.46
+fs       0.983        44.8         3.71
 ======== ============ ============ =============
 
 The rows hold_ratio (at least 0.9) and standby_power_nw (at most 50 nW) are met on the schematic
 at every process corner. At 85 C, the condition of the stretch row hold_hot_ratio, the hold ratio
-is 0.823 at tt and 0.525 at ff_hot in the same runs (0.915 at ss_cold, 0.734 at sf and 0.869 at
-fs in the ``signoff run --only spec`` of 2026-12-24), so the stretch row is not met. The droop
+is 0.823 at tt, 0.525 at ff_hot, 0.915 at ss_cold, 0.734 at sf and 0.869 at fs in the same run,
+so the stretch row is not met. The droop
 at tt is compared with an estimate from the leakage of the chain in section 5.1.
 
 5.1 Hold droop estimate
@@ -396,18 +440,18 @@ below.
 ======== ============ ================ ====== ========= ============= ================ ==========
 Corner   stress_ratio Device           Pair   Volts (V) At (ns)       Junction         Forward (V)
 ======== ============ ================ ====== ========= ============= ================ ==========
-tt       0.901        XMP1 of stage 5  d-s    2.974     3033.0        XPD2 of stage 5  0.134
-ss_cold  0.943        XMP1 of stage 5  d-s    3.112     3033.7        XPD2 of stage 5  0.131
-ff_hot   0.850        XMP1 of stage 5  d-s    2.804     3030.3        XPD2 of stage 5  0.133
-sf       0.899        XMP1 of stage 5  d-s    2.968     3033.3        XPD2 of stage 5  0.131
-fs       0.902        XMP1 of stage 5  d-s    2.975     3032.9        XPD2 of stage 5  0.136
+tt       0.901        XMP1 of stage 5  d-s    2.974     3033.0        XPD2 of stage 5  0.129
+ss_cold  0.943        XMP1 of stage 5  d-s    3.112     3033.7        XPD2 of stage 5  0.126
+ff_hot   0.850        XMP1 of stage 5  d-s    2.804     3030.3        XPD2 of stage 5  0.130
+sf       0.899        XMP1 of stage 5  d-s    2.967     3033.3        XPD2 of stage 5  0.128
+fs       0.902        XMP1 of stage 5  d-s    2.975     3032.8        XPD2 of stage 5  0.131
 ======== ============ ================ ====== ========= ============= ================ ==========
 
 The worst pair at every corner is S_VDD of stage 5 across its channel, from A_5 at the peak to
 the precharge source VDD, just after the last stage has switched. The most forward-biased
 junction is the substrate over the isolation n-well of the set pair of stage 5, whose mid node
-is pulled a little below VSS on the fall. peak_ratio of the same runs lies between 3.337
-(ff_hot) and 3.594 (ss_cold). The rows stress_ratio (at most 1.0), well_forward_v (at most 0.3 V)
+is pulled a little below VSS on the fall. peak_ratio of the same runs lies between 3.336
+(ff_hot) and 3.593 (ss_cold). The rows stress_ratio (at most 1.0), well_forward_v (at most 0.3 V)
 and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every corner.
 
 7. Switching order
@@ -455,47 +499,71 @@ release_order_ns  S_CPL_k opens to S_GND_k closes                fall, stages 1 
 reclose_ns        S_GND_(k-1) closes to S_VDD_k closes           fall, stages 2 to 5
 ================= ============================================== ===============================
 
+The bench keeps its whole run, and ``switch_events.tcl enable_low`` also judges the wake from
+the foot of the supply ramp to the first rise of EN through VDD/2. It prints enlow_vout_mv, the
+largest VOUT in that window, with its time (enlow_vout_us) and the supply then (enlow_vout_vdd),
+and enlow_closings, the count of S_CPL closings in the window, each listed with its stage and
+time. The rows enlow_vout_mv and enlow_closings hold them at every corner, and enlow_vout_mc_mv
+and enlow_closings_mc over the 40 samples. The figures at each corner are given below.
+
+======== ============= ============= ============== ==============
+Corner   enlow_vout_mv enlow_vout_us enlow_vout_vdd enlow_closings
+                                     (V)
+======== ============= ============= ============== ==============
+tt       92.4          0.808         0.646          0
+ss_cold  92.2          0.953         0.762          0
+ff_hot   87.9          0.649         0.520          0
+sf       103.5         0.838         0.671          0
+fs       81.1          0.778         0.623          0
+======== ============= ============= ============== ==============
+
+Over the 40 samples no S_CPL closes, and enlow_vout_mv lies between 90.9 mV (sample 30) and
+94.1 mV (sample 27). No stage is switched into series with EN low, but VOUT peaks inside the
+ramp, before S_GND of stage 5 conducts (section 3), so enlow_closings and enlow_closings_mc are
+met and enlow_vout_mv and enlow_vout_mc_mv are missed.
+
 The bench fails with no figure when the pump is not at rest as EN rises or at the end of the run,
-when a switch never changes state within its window, or when a vector is missing. It also prints
+when a switch never changes state within its window, when a vector is missing, or when its
+waveforms do not start at the foot of the ramp (VDD within 1% of zero). It also prints
 peak_ratio, the largest VOUT over VDD while EN is high, which holds the row peak_ratio_mc over
 the 40 mismatch samples that the bench runs for nonoverlap_ns. At VDD 1.2 V the stress bench
 (section 6) places the same reference devices and prints the same figures from its own run,
 which has the same Enable pulse.
 
 Every figure of this section and of section 8 comes from the ``signoff run
-signoff/pulse_pump.toml`` of ``.ci/run`` on a clean clone of commit 4861f5b on 2026-12-24. The
-event times at VDD 0.8 V are given below in ns, the first three from EN rising through VDD/2 and
-the last three from EN falling through VDD/2.
+signoff/pulse_pump.toml`` of 2026-12-25 on the schematic of commit b99502e, but where named
+otherwise. The event times at VDD 0.8 V are given below in ns, the first three from EN rising
+through VDD/2 and the last three from EN falling through VDD/2.
 
 ======== ====== ======== ======== ======== ======== ======== ========
 Corner   Stage  S_GND    S_CPL    S_VDD    S_CPL    S_GND    S_VDD
                 opens    closes   opens    opens    closes   closes
 ======== ====== ======== ======== ======== ======== ======== ========
-tt       5      3.1      11.6     20.7     642.7    671.2    643.2
-         4      7.4      15.9     27.0     484.0    513.7    483.1
-         3      12.9     21.7     34.6     326.4    356.3    325.6
-         2      24.8     31.9     44.4     168.9    198.8    168.4
-         1      36.7     43.5     78.8     10.3     41.4     12.8
-ss_cold  5      4.2      30.3     47.0     727.3    745.1    735.3
-         4      10.4     34.3     53.0     472.4    570.5    553.2
-         3      18.4     43.3     61.3     304.7    395.9    376.9
-         2      33.1     50.8     69.7     146.6    221.4    202.5
-         1      47.8     65.0     109.9    20.7     46.8     25.8
-ff_hot   5      2.3      6.9      13.5     512.1    537.4    511.4
-         4      5.4      10.0     17.7     385.4    411.3    384.1
-         3      9.3      14.1     23.7     259.2    285.2    258.2
-         2      18.4     22.5     31.1     133.0    159.1    132.2
+tt       5      3.1      11.7     20.7     644.7    673.2    645.4
+         4      7.4      15.9     27.0     485.5    515.2    484.7
+         3      12.9     21.8     34.7     327.4    357.3    326.7
+         2      24.8     31.9     44.4     169.4    199.4    168.9
+         1      36.8     43.6     78.9     10.3     41.4     12.8
+ss_cold  5      4.2      30.5     47.2     730.0    748.0    738.4
+         4      10.4     34.4     53.0     473.7    572.6    555.4
+         3      18.3     43.2     61.3     305.2    397.4    378.5
+         2      33.0     50.8     69.7     146.6    222.1    203.2
+         1      47.7     65.0     109.8    20.7     46.8     25.7
+ff_hot   5      2.3      6.9      13.5     513.5    538.7    512.9
+         4      5.4      10.0     17.7     386.4    412.3    385.2
+         3      9.3      14.1     23.7     259.9    285.8    258.9
+         2      18.5     22.5     31.1     133.4    159.4    132.6
          1      27.6     31.5     60.5     6.6      33.0     7.0
-sf       5      3.0      12.8     22.0     607.6    632.4    610.7
-         4      7.3      17.1     27.8     458.1    484.1    458.9
-         3      12.8     22.9     35.1     309.3    335.8    310.8
-         2      24.3     32.2     43.4     160.9    187.5    162.9
+sf       5      3.0      12.8     22.0     609.5    634.4    612.8
+         4      7.3      17.0     27.8     459.6    485.6    460.5
+         3      12.8     22.8     35.0     310.3    336.8    311.8
+         2      24.3     32.2     43.4     161.4    188.0    163.4
          1      35.8     43.5     73.0     11.7     39.3     16.7
-fs       5      3.1      11.0     20.5     682.9    715.0    681.8
-         4      7.5      15.4     27.4     513.4    547.2    512.2
-         3      13.1     21.3     34.9     345.9    379.5    344.2
-         2      25.7     32.2     46.3     178.2    211.7    176.5
-         1      38.2     44.4     84.0     9.5      44.0     10.2
+fs       5      3.1      11.0     20.5     685.0    716.9    684.0
+         4      7.5      15.4     27.4     514.9    548.6    513.7
+         3      13.2     21.4     34.9     347.0    380.4    345.2
+         2      25.7     32.3     46.3     178.7    212.2    177.0
+         1      38.2     44.5     84.1     9.5      44.0     10.2
 ======== ====== ======== ======== ======== ======== ======== ========
 
 The four spacings at each corner are given below in ns, with the stage that sets each in
@@ -504,21 +572,21 @@ parentheses. The rows at VDD 1.2 V come from the stress runs.
 ======== ======= ============= ============= ============= =============
 Corner   VDD (V) nonoverlap    handoff       release_order reclose
 ======== ======= ============= ============= ============= =============
-tt       0.8     6.81 (1)      -5.24 (4)     28.44 (5)     126.76 (3)
-         1.2     1.43 (1)      -1.53 (5)     14.82 (5)     52.81 (4)
-ss_cold  0.8     17.18 (1)     -12.68 (5)    17.82 (5)     155.55 (3)
-         1.2     1.60 (1)      -1.59 (5)     14.46 (5)     52.81 (3)
-ff_hot   0.8     3.96 (1)      -3.62 (4)     25.24 (5)     98.97 (4)
-         1.2     1.22 (1)      -1.59 (5)     13.35 (5)     47.36 (4)
-sf       0.8     7.72 (1)      -4.98 (4)     24.85 (5)     123.08 (4)
-         1.2     1.43 (1)      -1.48 (5)     14.90 (5)     53.22 (3)
-fs       0.8     6.26 (1)      -6.08 (4)     32.05 (5)     132.47 (3)
-         1.2     1.43 (1)      -1.61 (5)     14.80 (5)     52.61 (3)
+tt       0.8     6.81 (1)      -5.22 (4)     28.45 (5)     127.31 (3)
+         1.2     1.43 (1)      -1.53 (5)     14.80 (5)     53.00 (2)
+ss_cold  0.8     17.26 (1)     -12.80 (5)    17.95 (5)     156.36 (3)
+         1.2     1.60 (1)      -1.59 (5)     14.43 (5)     53.03 (3)
+ff_hot   0.8     3.96 (1)      -3.62 (4)     25.23 (5)     99.36 (4)
+         1.2     1.22 (1)      -1.60 (5)     13.33 (5)     47.55 (4)
+sf       0.8     7.71 (1)      -4.99 (4)     24.86 (5)     123.63 (4)
+         1.2     1.43 (1)      -1.48 (5)     14.90 (5)     53.41 (4)
+fs       0.8     6.25 (1)      -6.07 (4)     31.96 (5)     133.03 (2)
+         1.2     1.43 (1)      -1.61 (5)     14.77 (5)     52.80 (2)
 ======== ======= ============= ============= ============= =============
 
-Over the 40 mismatch samples at tt the least non-overlap lies between 6.66 ns (sample 32) and
-7.02 ns (mean 6.84 ns, sigma 0.09 ns), and the peak ratio between 3.352 (sample 26) and 3.379
-(mean 3.363, sigma 0.005). The
+Over the 40 mismatch samples at tt the least non-overlap lies between 6.64 ns (sample 6) and
+7.03 ns (mean 6.82 ns, sigma 0.09 ns), and the peak ratio between 3.355 (sample 39) and 3.376
+(mean 3.364, sigma 0.005). The
 non-overlap, the release order and the re-close hold at every corner and at both supplies. The
 hand-off is missed everywhere: S_VDD_k opens after S_CPL_(k-1) has closed. At ss_cold and
 VDD 0.8 V the pull-up of MP1's gate, XPU1, has A_k at VDD on its source and VSS on its gate, 64 mV
@@ -528,7 +596,7 @@ the design review table, section 6, and the rows stand in ``signoff/pending``.
 
 On the fall the events of a stage follow in the order S_VDD, S_CPL and S_GND, so the release
 order is set by the release delay d_k and the re-close by the three cells of p_k, at least
-17.8 ns and 99.0 ns at VDD 0.8 V and 13.3 ns and 47.4 ns at 1.2 V.
+17.9 ns and 99.4 ns at VDD 0.8 V and 13.3 ns and 47.6 ns at 1.2 V.
 
 7.1 Event check
 ---------------
@@ -536,10 +604,16 @@ order is set by the release delay d_k and the re-close by the three cells of p_k
 ``make check`` runs the event code on waveforms that its tests build, with the least
 stage in both orders for each figure, a switch that crosses back, a switch that never changes,
 the pump out of rest, a missing vector, a missing or garbled threshold and a raw file that
-cannot be read. Every run of the bench also measures the closing of S_CPL_5 a second time, with
-an ngspice ``meas`` on the same waveform, and the run fails if the two differ by more than 1 ps.
+cannot be read. For the wake it checks a closing 1 ns before and 1 ns after EN's rise, a switch
+closed at the first point, two closings, two VOUT bumps with the larger first and last and a larger
+one after the rise, a run that starts above the foot of the ramp and a run in which EN never rises.
+Every run of the bench also measures the closing of S_CPL_5 a second time, with an ngspice
+``meas`` on the same waveform, and the run fails if the two differ by more than 1 ps. The largest
+VOUT before EN rises is measured a second time in the same way, and the run fails if the two
+differ by more than 1 uV.
 ngspice prints the measured time to seven digits, 1 ps at 3 us, so the two differ by the
-rounding of that print. They differed by 0.57 ps at most over the runs of this section.
+rounding of that print. They differed by 0.49 ps at most over the runs of this section, and
+the two VOUT peaks by 0.005 uV.
 
 8. Repeat, burst and energy
 ===========================
@@ -548,7 +622,8 @@ The energy bench (``benches/energy.sp``) drives two Enable pulses of 50 us at 10
 rising at 20 ns and 100.02 us. It starts from the operating point with EN low, found by source
 stepping or by ngspice's transient op with its own 1 us supply ramp, and keeps gmin 1e-14,
 gear integration and reltol 1e-4, because at 1e-3 ngspice stopped in a release at some corner
-for every largest step tried. Its largest step is 100 ns. It prints the figures below.
+for every largest step tried. Its largest step is 50 ns, because at 100 ns ngspice stopped in
+the release of stage 5 at sf. It prints the figures below.
 
 ============ ========================================================================
 Figure       Meaning
@@ -561,25 +636,25 @@ energy_pj    supply energy from the first rise to the second, one pulse at 10 kH
 standby_pj   supply energy of the last 10 us before the second rise
 ============ ========================================================================
 
-The figures at each corner, from ``signoff sim --schematic`` runs of 2026-12-24 of commit
-a7c87df, are given below. They lie within 0.3% of those of the ramp-started bench.
+The figures at each corner, from ``signoff sim --schematic`` runs of 2026-12-25 of commit
+b99502e, are given below.
 
 ======== =========== ========== =========== ========== ===========
 Corner   peak1       rest_mv    peak2       energy_pj  standby_pj
 ======== =========== ========== =========== ========== ===========
-tt       3.367       1.8e-05    3.367       8.19       0.0355
-ss_cold  3.306       7.4e-08    3.301       5.70       0.0063
-ff_hot   3.263       0.0027     3.262       23.89      1.360
-sf       3.340       4.4e-05    3.338       8.29       0.0551
-fs       3.365       7.8e-06    3.366       7.86       0.0375
+tt       3.367       1.8e-05    3.367       8.24       0.0364
+ss_cold  3.304       7.9e-08    3.300       5.74       0.0064
+ff_hot   3.263       0.0027     3.262       24.51      1.412
+sf       3.339       4.4e-05    3.338       8.34       0.0564
+fs       3.365       7.8e-06    3.366       7.91       0.0388
 ======== =========== ========== =========== ========== ===========
 
 Both repeat rows are met at every corner, so the pump is back at rest 50 us after a pulse and
 pulses again as high. The standby energy of the last 10 us agrees with the standby bench
-(section 5), whose power over 10 us gives 0.0337 pJ at tt, 0.0532 pJ at sf and 0.0358 pJ at fs,
-against 0.0355, 0.0551 and 0.0375 pJ here. At ss_cold (-40 C) and ff_hot (85 C) the two run at
-other temperatures. The energy of a pulse is largest at ff_hot, 23.8 pJ, where 135 nW of
-leakage over the period add 13.6 pJ.
+(section 5), whose power over 10 us gives 0.0346 pJ at tt, 0.0546 pJ at sf and 0.0371 pJ at fs,
+against 0.0364, 0.0564 and 0.0388 pJ here. At ss_cold (-40 C) and ff_hot (85 C) the two run at
+other temperatures. The energy of a pulse is largest at ff_hot, 24.5 pJ, where 141 nW of
+leakage over the period add 14.1 pJ.
 
 The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest. The run
 starts from the operating point with EN low (source stepping, else the transient op) with
@@ -625,20 +700,19 @@ before this one gave the same four overlaps in each sequence and no other fault.
 
 Each fault is a patch of the schematic descriptions or of the primitives' netlists in
 ``tests/faults/``, applied by signoff to a copy of the project, whose netlists are written again.
-The faults and their figures are listed below. The figures of the pulse bench come from
-``signoff run signoff/pulse_pump.toml`` of 2026-12-24 with that bench at gmin 1e-18, before it
-was raised to 1e-15 (section 4), and the stress figures from the same run.
+The faults and their figures are listed below, from the ``signoff run signoff/pulse_pump.toml`` of
+2026-12-25 on commit b99502e.
 
 ====================== ================================================ ============================== ==========
 Fault                  Patch                                            Figure                         Caught
 ====================== ================================================ ============================== ==========
-mp2_narrow             MP2 of every stage 100 um to 12.5 um             rise_ns 342.4 ns at ss_cold    yes
-stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS       peak_ratio 1.92 at ss_cold     yes
-mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)   peak_ratio 2.62 at ss_cold     yes
-iso_on_top             every pair's isolation well on A_k               peak_ratio 3.112 at ss_cold    no
+mp2_narrow             MP2 of every stage 100 um to 12.5 um             rise_ns 342.5 ns at ss_cold    yes
+stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS       peak_ratio 1.90 at ss_cold     yes
+mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)   peak_ratio 2.61 at ss_cold     yes
+iso_on_top             every pair's isolation well on A_k               peak_ratio 3.099 at ss_cold    no
 stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT      stress_ratio 1.301 at ss_cold  yes
-mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair           stress_ratio 1.272 at ss_cold  yes
-rise_chain_short       S_CPL command of every stage from r_k, not b_k   nonoverlap_ns 3.63 at ff_hot   no
+mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair           stress_ratio 1.271 at ss_cold  yes
+rise_chain_short       S_CPL command of every stage from r_k, not b_k   nonoverlap_ns 3.62 at ff_hot   no
 ====================== ================================================ ============================== ==========
 
 11. Stage layout
@@ -743,47 +817,47 @@ command          Metal2    39.5 um   2.97 fF    each CGND, CCPL, CVDD, RST: 5 um
 
 The pulse bench runs through ``signoff sim`` at ss_cold, ff_hot and the crossing ss_cold_bcs (ss,
 -40 C, 0.8 V, small MIM corner), which gave the least peak on the schematic. The figures below
-come from ``make extracted-pump`` of 2026-12-25 on the layout of commit a27b321, which runs the
-schematic at the same corners beside it.
+come from ``make extracted-pump`` of 2026-12-25 on commit b99502e, whose stage layout is that of
+commit a27b321, and which runs the schematic at the same corners beside it.
 
 =========== ========== =========== =========== ========= ======= ======= ======= ======= =======
 Corner      Netlist    peak_ratio  rise_ns     Peak loss tau_5   tau_4   tau_3   tau_2   tau_1
                                                (%)       (ns)    (ns)    (ns)    (ns)    (ns)
 =========== ========== =========== =========== ========= ======= ======= ======= ======= =======
-ss_cold     schematic  3.333       97.0                  7.81    7.31    3.39    8.94    24.80
-ss_cold     extracted  3.222       103.6       3.3       6.97    6.53    3.88    9.11    30.83
-ff_hot      schematic  3.247       32.1                  2.22    3.10    3.80    3.74    3.95
-ff_hot      extracted  3.249       31.6        -0.1      2.11    3.31    3.78    3.85    4.17
-ss_cold_bcs schematic  3.121       94.3                  8.29    6.99    4.57    10.10   23.27
-ss_cold_bcs extracted  3.045       100.1       2.4       7.31    6.74    4.20    9.72    28.15
+ss_cold     schematic  3.329       96.9                  7.82    6.77    3.81    9.00    24.92
+ss_cold     extracted  3.222       103.8       3.2       6.96    6.64    3.87    9.13    30.82
+ff_hot      schematic  3.250       32.1                  2.22    3.12    3.82    3.75    3.96
+ff_hot      extracted  3.223       30.4        0.8       2.10    2.31    3.33    3.84    4.17
+ss_cold_bcs schematic  3.121       94.6                  8.33    7.01    4.55    10.26   23.30
+ss_cold_bcs extracted  3.044       100.3       2.5       7.28    6.79    4.18    9.79    28.16
 =========== ========== =========== =========== ========= ======= ======= ======= ======= =======
 
-On five extracted stages rise_ns misses its 100 ns at ss_cold by 3.6 ns, and the peak at the
-crossing keeps 1.5% of margin over 3.0, under 3%. ff_hot meets both rows, with the extracted
-devices' own junction areas in place of the kit's estimate. The wiring of stage 1 slows its
-step most (tau_1 from 24.8 ns to 30.8 ns at ss_cold), since that step lifts the whole chain.
+On five extracted stages rise_ns misses its 100 ns at ss_cold by 3.8 ns and at the crossing by
+0.3 ns, and the peak at the crossing keeps 1.5% of margin over 3.0, under 3%. ff_hot meets both
+rows. The wiring of stage 1 slows its step most (tau_1 from 24.9 ns to 30.8 ns at ss_cold), since
+that step lifts the whole chain.
 
 ``make extracted-sensitivity`` runs the same bench with the stage's wiring capacitance on one net
 group left out at a time. The groups that cost most are the chain nets, then the commands, A and
-the gates, as the run of 2026-12-25 on the same layout gave below.
+the gates, as the run of 2026-12-25 on commit b99502e gave below.
 
 =================================== ==================== ===================== ====================
 Left out                            rise_ns at ss_cold   peak at ss_cold_bcs   Gain in peak
 =================================== ==================== ===================== ====================
-nothing                             103.6                3.045
-O, OPREV, LO                        93.4                 3.178                 0.133
-CGND, CCPL, CVDD, RST, TAP, PRE     99.5                 3.140                 0.095
-A                                   100.0                3.132                 0.087
-G1, G2                              99.9                 3.121                 0.076
-X, MX, M1, M2, MID                  101.1                3.093                 0.048
+nothing                             103.8                3.044
+O, OPREV, LO                        93.5                 3.178                 0.134
+CGND, CCPL, CVDD, RST, TAP, PRE     99.6                 3.139                 0.096
+A                                   100.1                3.132                 0.088
+G1, G2                              100.0                3.121                 0.077
+X, MX, M1, M2, MID                  101.2                3.093                 0.049
 =================================== ==================== ===================== ====================
 
 11.3 Area
 ---------
 
 ``make area`` projects the pump from the stage and the sequencer cells of
-``netlist/pulse_pump.spice``. Five stages in a row are 345.2 um long and 63.78 um high. The 105
-sequencer cells hold 4247 um2 and, at 70% fill, need a strip 17.6 um high under the row, so the
-pump is about 28,100 um2 against the stretch row area_um2 of 10,000 um2, which it misses. The
+``netlist/pulse_pump.spice``. Five stages in a row are 345.2 um long and 63.78 um high. The 116
+sequencer cells hold 4391 um2 and, at 70% fill, need a strip 18.2 um high under the row, so the
+pump is about 28,300 um2 against the stretch row area_um2 of 10,000 um2, which it misses. The
 five pump capacitors alone take 9,870 um2 of Metal5 sheet, and the stage row takes 2.2 times that
 area, since the devices and their channels spread beyond the capacitor.

@@ -26,11 +26,13 @@ bench reads every switch event against the threshold of a reference device and m
 non-overlap, release order and re-close rows at every corner and at VDD 1.2 V, but S_VDD_k opens
 after S_CPL_(k-1) closes at every corner, so handoff_ns and, through the same overlaps,
 burst_order_faults are missed on the schematic. The repeat rows are met, and the energy of one
-pulse at 10 kHz is printed. The hold droop is compared with an estimate from the leakage of every
+pulse at 10 kHz is printed. A power-on reset and release holds gated by the stage above keep every
+S_CPL open with EN low through a supply ramp (enlow_closings), but VOUT floats to about 0.1 V
+before the hv switches conduct, which misses enlow_vout_mv. The hold droop is compared with an estimate from the leakage of every
 chain node (`analysis/hold_estimate.tcl`), which accounts for about half of it, a listed miss.
 The stage is drawn in Magic from its description (`magic/pump_stage.tcl`) and passes signoff's DRC,
 LVS and extraction as the second cell of `signoff/pulse_pump.toml`. On five extracted stages the
-pulse bench misses rise_ns at ss_cold (103.6 ns) and keeps 1.5% of peak margin at the weakest
+pulse bench misses rise_ns at ss_cold (103.8 ns) and keeps 1.5% of peak margin at the weakest
 crossing (pump datasheet, section 11). The layout of the whole pump is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
