@@ -4,23 +4,36 @@
 
 set chains_work [file join $work wake_chains]
 
-# Output nets of every delay cell of stage k, from the pump's description
-proc chains_nodes {k} {
-    set settle {5 {s5_1 e5} 4 {s4_1 s4_2 s4_3 e4} 3 e3 2 e2 1 e1}
-    set nodes [list b$k d$k p${k}_1 p${k}_2 p$k q$k {*}[dict get $settle $k]]
-    if {$k > 1} {
-        lappend nodes h$k
+# Output net of every delay cell in the pump's top cell, read from its
+# netlist: OUT is the second pin of lv_delay_* and the third of
+# lv_delay_nor_*.
+proc chains_nodes {netlist} {
+    set nodes {}
+    set inside 0
+    foreach line [split [read_file $netlist] \n] {
+        if {[regexp {^\.subckt\s+pulse_pump\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp {^X\S+\s} $line]} {
+            set cell [lindex $line end]
+            if {[string match lv_delay_nor_* $cell]} {
+                lappend nodes [lindex $line 3]
+            } elseif {[string match lv_delay_* $cell]} {
+                lappend nodes [lindex $line 2]
+            }
+        }
+    }
+    if {[llength $nodes] == 0} {
+        error "no delay cell in the top cell of $netlist"
     }
     return $nodes
 }
 
 proc chains_ic_cards {} {
-    set values {enl 0 enlb 0.8 vok 0.8 por 0}
-    foreach k {1 2 3 4 5} {
-        lappend values r$k 0
-        foreach node [chains_nodes $k] {
-            lappend values $node 0.8
-        }
+    set values {enl 0 enlb 0.8 vok 0.8 por 0 r1 0 r2 0 r3 0 r4 0 r5 0}
+    foreach node [chains_nodes netlist/pulse_pump.spice] {
+        lappend values $node 0.8
     }
     set cards {}
     set line ".ic"
@@ -83,3 +96,8 @@ if {[catch {chains_run} output]} {
         }
     }
 }
+
+# A netlist whose top cell holds no delay cell must be refused
+set code [catch {chains_nodes tests/cases/stress_single.spice} message]
+result wake_chains:no_delay_cell [expr {$code == 1 && [string match "no delay cell*" $message]}] \
+    "accepted a netlist without delay cells: $message"
