@@ -10,8 +10,8 @@
 * 1e-3: at 1e-3 the release stopped at one corner or another for each
 * largest step tried from 10 ns to 100 ns (time step too small on the well of
 * MP1 of stage 5), and the energy read 0.7% low at ff_hot. At 1e-4 a largest
-* step of 100 ns stopped in the same way at sf, and 50 ns carries ngspice
-* through the release at every corner.
+* step of 100 ns stopped in the same way at sf, and 50 ns at tt on a draft
+* of the present sequencer, so the largest step is 20 ns.
 *
 * Enable is high for half of each 100 us period. The rest level is the output
 * 1 ns before the second rise, printed as its magnitude because it may sit a
@@ -30,7 +30,7 @@ cload vout 0 100f
 .control
 set num_threads=1
 optran 1 0 1 1n 3u 1u
-tran 1n 101.02u 0 50n
+tran 1n 101.02u 0 20n
 
 let supply = v(vdd)[length(v(vdd)) - 1]
 meas tran peak1_v max v(vout) from=20n to=1.02u

@@ -27,6 +27,9 @@
 .include netlist/wells/lv_delay_nor_n4_d1_l0p5_c0.spice
 .include netlist/wells/lv_delay_nor_n4_d2_l2_c1.spice
 .include netlist/wells/lv_delay_nor_n6_d4_l2_c1p5.spice
+.include netlist/wells/lv_delay_n6_d4_l2_c1p5_fall.spice
+.include netlist/wells/lv_delay_n6_d4_l2_c1p5_rise.spice
+.include netlist/wells/lv_delay_nor_n6_d4_l2_c1p5_fall.spice
 
 vin    in 0 pulse(0 {vdd} 10n 100p 100p 199.9n 1u)
 
@@ -46,6 +49,16 @@ xwd3   sd3 0 lv_delay_n6_d4_l2_c1p5_wells
 cod1   od1 0 {cload}
 cod2   od2 0 {cload}
 cod3   od3 0 {cload}
+
+* the same cell with the loads of one edge only
+vsd4   sd4 0 {vdd}
+vsd5   sd5 0 {vdd}
+xd4    in od4 sd4 0 lv_delay_n6_d4_l2_c1p5_fall
+xd5    in od5 sd5 0 lv_delay_n6_d4_l2_c1p5_rise
+xwd4   sd4 0 lv_delay_n6_d4_l2_c1p5_fall_wells
+xwd5   sd5 0 lv_delay_n6_d4_l2_c1p5_rise_wells
+cod4   od4 0 {cload}
+cod5   od5 0 {cload}
 
 * -----------------------------------------------------------------------------
 * lv_nor2, A switched (B on VSS) and B switched (A on VSS)
@@ -94,10 +107,16 @@ cyc1   yc1 0 {cload}
 cyc2   yc2 0 {cload}
 cyc3   yc3 0 {cload}
 
+vsc4   sc4 0 {vdd}
+xc4    in 0 oc4 yc4 sc4 0 lv_delay_nor_n6_d4_l2_c1p5_fall
+xwc4   sc4 0 lv_delay_nor_n6_d4_l2_c1p5_fall_wells
+coc4   oc4 0 {cload}
+cyc4   yc4 0 {cload}
+
 .control
 set num_threads=1
-save in od1 od2 od3 yn1a yn2a yn4a yn1b yn2b yn4b yc1 yc2 yc3
-save i(vsd1) i(vsd2) i(vsd3) i(vsn1) i(vsn2) i(vsn4) i(vsc1) i(vsc2) i(vsc3)
+save in od1 od2 od3 od4 od5 yn1a yn2a yn4a yn1b yn2b yn4b yc1 yc2 yc3 yc4
+save i(vsd1) i(vsd2) i(vsd3) i(vsd4) i(vsd5) i(vsn1) i(vsn2) i(vsn4) i(vsc1) i(vsc2) i(vsc3) i(vsc4)
 tran 10p 420n 0 0.5n
 
 * meas prints each result in seconds on a line of its own, which goes to
@@ -110,6 +129,10 @@ meas tran r_n4_d2_l2_c1 trig v(in) val=$&half rise=1 targ v(od2) val=$&half rise
 meas tran f_n4_d2_l2_c1 trig v(in) val=$&half fall=1 targ v(od2) val=$&half fall=1 > /dev/null
 meas tran r_n6_d4_l2_c1p5 trig v(in) val=$&half rise=1 targ v(od3) val=$&half rise=1 > /dev/null
 meas tran f_n6_d4_l2_c1p5 trig v(in) val=$&half fall=1 targ v(od3) val=$&half fall=1 > /dev/null
+meas tran r_n6_d4_l2_c1p5_fall trig v(in) val=$&half rise=1 targ v(od4) val=$&half rise=1 > /dev/null
+meas tran f_n6_d4_l2_c1p5_fall trig v(in) val=$&half fall=1 targ v(od4) val=$&half fall=1 > /dev/null
+meas tran r_n6_d4_l2_c1p5_rise trig v(in) val=$&half rise=1 targ v(od5) val=$&half rise=1 > /dev/null
+meas tran f_n6_d4_l2_c1p5_rise trig v(in) val=$&half fall=1 targ v(od5) val=$&half fall=1 > /dev/null
 
 * NORs, A and then B to Y
 meas tran r_nor2_d1_a trig v(in) val=$&half fall=1 targ v(yn1a) val=$&half rise=1 > /dev/null
@@ -132,6 +155,8 @@ meas tran r_nor_n4_d2_l2_c1 trig v(in) val=$&half fall=1 targ v(yc2) val=$&half 
 meas tran f_nor_n4_d2_l2_c1 trig v(in) val=$&half rise=1 targ v(yc2) val=$&half fall=1 > /dev/null
 meas tran r_nor_n6_d4_l2_c1p5 trig v(in) val=$&half fall=1 targ v(yc3) val=$&half rise=1 > /dev/null
 meas tran f_nor_n6_d4_l2_c1p5 trig v(in) val=$&half rise=1 targ v(yc3) val=$&half fall=1 > /dev/null
+meas tran r_nor_n6_d4_l2_c1p5_fall trig v(in) val=$&half fall=1 targ v(yc4) val=$&half rise=1 > /dev/null
+meas tran f_nor_n6_d4_l2_c1p5_fall trig v(in) val=$&half rise=1 targ v(yc4) val=$&half fall=1 > /dev/null
 
 * delays in ns
 let delay_rise_n4_d1_l0p5_c0_ns        = r_n4_d1_l0p5_c0 * 1e9
@@ -158,6 +183,12 @@ let delay_rise_nor_n4_d2_l2_c1_ns      = r_nor_n4_d2_l2_c1 * 1e9
 let delay_fall_nor_n4_d2_l2_c1_ns      = f_nor_n4_d2_l2_c1 * 1e9
 let delay_rise_nor_n6_d4_l2_c1p5_ns    = r_nor_n6_d4_l2_c1p5 * 1e9
 let delay_fall_nor_n6_d4_l2_c1p5_ns    = f_nor_n6_d4_l2_c1p5 * 1e9
+let delay_rise_n6_d4_l2_c1p5_fall_ns   = r_n6_d4_l2_c1p5_fall * 1e9
+let delay_fall_n6_d4_l2_c1p5_fall_ns   = f_n6_d4_l2_c1p5_fall * 1e9
+let delay_rise_n6_d4_l2_c1p5_rise_ns   = r_n6_d4_l2_c1p5_rise * 1e9
+let delay_fall_n6_d4_l2_c1p5_rise_ns   = f_n6_d4_l2_c1p5_rise * 1e9
+let delay_rise_nor_n6_d4_l2_c1p5_fall_ns = r_nor_n6_d4_l2_c1p5_fall * 1e9
+let delay_fall_nor_n6_d4_l2_c1p5_fall_ns = f_nor_n6_d4_l2_c1p5_fall * 1e9
 * signoff sim lists only the first 30 figures of a corner on its line, and
 * tests/test_lv_delay.tcl reads the n4_d2 delays from there, so they stay
 * near the top.
@@ -173,6 +204,9 @@ print delay_rise_nor2_d4_b_ns delay_fall_nor2_d4_b_ns
 print delay_rise_nor_n4_d1_l0p5_c0_ns delay_fall_nor_n4_d1_l0p5_c0_ns
 print delay_rise_nor_n4_d2_l2_c1_ns delay_fall_nor_n4_d2_l2_c1_ns
 print delay_rise_nor_n6_d4_l2_c1p5_ns delay_fall_nor_n6_d4_l2_c1p5_ns
+print delay_rise_n6_d4_l2_c1p5_fall_ns delay_fall_n6_d4_l2_c1p5_fall_ns
+print delay_rise_n6_d4_l2_c1p5_rise_ns delay_fall_n6_d4_l2_c1p5_rise_ns
+print delay_rise_nor_n6_d4_l2_c1p5_fall_ns delay_fall_nor_n6_d4_l2_c1p5_fall_ns
 
 * With A high, the node between the two PMOS of a NOR discharges only
 * through the off upper PMOS. Averaged from 0.7 us to 1 us after the edge,
@@ -191,6 +225,10 @@ let leak_low_nor_n6_d4_l2_c1p5_na      = -i(vsc3) * 1e9
 print leak_low_n4_d1_l0p5_c0_na leak_low_n4_d2_l2_c1_na leak_low_n6_d4_l2_c1p5_na
 print leak_low_nor2_d1_na leak_low_nor2_d2_na leak_low_nor2_d4_na
 print leak_low_nor_n4_d1_l0p5_c0_na leak_low_nor_n4_d2_l2_c1_na leak_low_nor_n6_d4_l2_c1p5_na
+let leak_low_n6_d4_l2_c1p5_fall_na     = -i(vsd4) * 1e9
+let leak_low_n6_d4_l2_c1p5_rise_na     = -i(vsd5) * 1e9
+let leak_low_nor_n6_d4_l2_c1p5_fall_na = -i(vsc4) * 1e9
+print leak_low_n6_d4_l2_c1p5_fall_na leak_low_n6_d4_l2_c1p5_rise_na leak_low_nor_n6_d4_l2_c1p5_fall_na
 
 alter vin dc=$&high
 op
@@ -206,5 +244,9 @@ let leak_high_nor_n6_d4_l2_c1p5_na     = -i(vsc3) * 1e9
 print leak_high_n4_d1_l0p5_c0_na leak_high_n4_d2_l2_c1_na leak_high_n6_d4_l2_c1p5_na
 print leak_high_nor2_d1_na leak_high_nor2_d2_na leak_high_nor2_d4_na
 print leak_high_nor_n4_d1_l0p5_c0_na leak_high_nor_n4_d2_l2_c1_na leak_high_nor_n6_d4_l2_c1p5_na
+let leak_high_n6_d4_l2_c1p5_fall_na     = -i(vsd4) * 1e9
+let leak_high_n6_d4_l2_c1p5_rise_na     = -i(vsd5) * 1e9
+let leak_high_nor_n6_d4_l2_c1p5_fall_na = -i(vsc4) * 1e9
+print leak_high_n6_d4_l2_c1p5_fall_na leak_high_n6_d4_l2_c1p5_rise_na leak_high_nor_n6_d4_l2_c1p5_fall_na
 .endc
 .end

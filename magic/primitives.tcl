@@ -2,7 +2,8 @@
 # primitives.tcl   sizes of the primitives under test and in use
 # ------------------------------------------------------------------------------
 
-# The last four are the sizes that the pump stage adds.
+# The last seven are the sizes that the pump adds, four for its stage and
+# three lv delays that hold back one edge for its sequencer.
 set primitive_sizes {
     hv_switch_pair   {w 2.0   l 0.6 nf 1}
     hv_switch_pair   {w 5.0   l 0.6 nf 1}
@@ -29,4 +30,7 @@ set primitive_sizes {
     hv_pmos_welltied {w 60.0  l 0.5 nf 6}
     hv_pmos_welltied {w 1.1   l 2.0 nf 1}
     cmim_array       {w 9.2   l 9.2 rows 4 cols 5}
+    lv_delay         {stages 6 drive 4 lp 2.0 load 1.5 edge fall}
+    lv_delay         {stages 6 drive 4 lp 2.0 load 1.5 edge rise}
+    lv_delay_nor     {stages 6 drive 4 lp 2.0 load 1.5 edge fall}
 }

@@ -63,7 +63,7 @@ refused lv_missing_stages "*missing parameter 'stages'*" \
     {pumpcells::lv_delay_nor {drive 2 lp 2.0 load 1.0} $outdir}
 refused lv_nor_missing_drive "*missing parameter 'drive'*" \
     {pumpcells::lv_nor2 {} $outdir}
-refused lv_unknown_key "*unknown parameter 'wp' (known: stages, drive, lp, load)*" \
+refused lv_unknown_key "*unknown parameter 'wp' (known: stages, drive, lp, load, edge)*" \
     {pumpcells::lv_delay {stages 4 drive 2 lp 2.0 load 1.0 wp 0.3} $outdir}
 refused lv_nor_unknown_key "*unknown parameter 'stages' (known: drive)*" \
     {pumpcells::lv_nor2 {drive 2 stages 4} $outdir}
@@ -122,6 +122,18 @@ refused lv_load_unsplit "*load of 1.535 um cannot be split into fingers of at mo
     {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 1.535}}
 accepted lv_load_split {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 1.505}}
 
+# a cell that holds back one edge needs a load, and edge is one of three words
+refused lv_edge_no_load "*'edge' = fall needs a load*" \
+    {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 0.0 edge fall}}
+refused lv_edge_no_load_combined "*'edge' = rise needs a load*" \
+    {pumpcells::lv_delay_nor {stages 4 drive 1 lp 0.5 load 0.0 edge rise} $outdir}
+refused lv_edge_word "*'edge' = 'up' is not one of: both, rise, fall*" \
+    {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 0.5 edge up}}
+refused lv_edge_empty "*'edge' = '' is not one of: both, rise, fall*" \
+    {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 0.5 edge {}}}
+accepted lv_edge_least_load {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 0.5 edge rise}}
+accepted lv_edge_both_no_load {pumpcells::lv_delay_name {stages 4 drive 1 lp 0.5 load 0.0 edge both}}
+
 # ==============================================================================
 # Names and fingers
 # ==============================================================================
@@ -130,6 +142,10 @@ equal lv_name_delay [pumpcells::cell_name lv_delay $delay] lv_delay_n4_d2_l2_c1
 equal lv_name_combined [pumpcells::cell_name lv_delay_nor {stages 6 drive 4 lp 2.0 load 1.5}] \
     lv_delay_nor_n6_d4_l2_c1p5
 equal lv_name_nor [pumpcells::cell_name lv_nor2 {drive 4}] lv_nor2_d4
+equal lv_name_both [pumpcells::cell_name lv_delay [dict merge $delay {edge both}]] lv_delay_n4_d2_l2_c1
+equal lv_name_fall [pumpcells::cell_name lv_delay [dict merge $delay {edge fall}]] lv_delay_n4_d2_l2_c1_fall
+equal lv_name_combined_rise [pumpcells::cell_name lv_delay_nor {stages 6 drive 4 lp 2.0 load 1.5 edge rise}] \
+    lv_delay_nor_n6_d4_l2_c1p5_rise
 
 equal lv_fingers_nmos_0p6 [pumpcells::lv_fingers lv_delay width sg13_lv_nmos 0.6] 1
 equal lv_fingers_nmos_0p61 [pumpcells::lv_fingers lv_delay width sg13_lv_nmos 0.61] 2
@@ -145,6 +161,37 @@ equal lv_fingers_out_pmos [fingers_of $schematic XP6] 2
 equal lv_fingers_load [fingers_of $schematic XC1] 1
 set schematic [pumpcells::netlist lv_delay {stages 4 drive 1 lp 0.5 load 2.0}]
 equal lv_fingers_load_wide [fingers_of $schematic XC2] 2
+# loads of one edge: on the odd nodes for a falling output, which rise as it
+# falls, and on the even nodes for a rising output
+proc loaded_nodes {params} {
+    set nodes {}
+    foreach line [split [dict get [pumpcells::netlist lv_delay $params] body] \n] {
+        if {[regexp {^XC\d+ VDD (\S+) VDD VDD sg13_lv_pmos } $line -> node]} {
+            lappend nodes $node
+        }
+    }
+    return $nodes
+}
+equal lv_loads_both [loaded_nodes {stages 6 drive 4 lp 2.0 load 1.5}] {n1 n2 n3 n4}
+equal lv_loads_fall [loaded_nodes {stages 6 drive 4 lp 2.0 load 1.5 edge fall}] {n1 n3}
+equal lv_loads_rise [loaded_nodes {stages 6 drive 4 lp 2.0 load 1.5 edge rise}] {n2 n4}
+equal lv_loads_fall_n4 [loaded_nodes {stages 4 drive 2 lp 2.0 load 1.0 edge fall}] {n1}
+equal lv_loads_rise_n4 [loaded_nodes {stages 4 drive 2 lp 2.0 load 1.0 edge rise}] {n2}
+
+# the first slow PMOS takes the buffer's length where n1 carries no load
+proc first_pmos_length {params} {
+    if {![regexp -line {^XP1 n1 IN VDD VDD sg13_lv_pmos w=\S+ l=(\S+) } \
+            [dict get [pumpcells::netlist lv_delay $params] body] -> l]} {
+        error "no XP1"
+    }
+    return $l
+}
+equal lv_first_pmos_rise [first_pmos_length {stages 6 drive 4 lp 2.0 load 1.5 edge rise}] 0.2u
+equal lv_first_pmos_rise_n4 [first_pmos_length {stages 4 drive 2 lp 1.0 load 1.0 edge rise}] 0.2u
+equal lv_first_pmos_fall [first_pmos_length {stages 6 drive 4 lp 2.0 load 1.5 edge fall}] 2u
+equal lv_first_pmos_both [first_pmos_length {stages 6 drive 4 lp 2.0 load 1.5}] 2u
+equal lv_first_pmos_no_load [first_pmos_length {stages 4 drive 1 lp 0.5 load 0.0}] 0.5u
+
 set schematic [pumpcells::netlist lv_nor2 {drive 4}]
 equal lv_fingers_nor_pmos [fingers_of $schematic XPB] 3
 equal lv_fingers_nor_nmos [fingers_of $schematic XNA] 2
@@ -180,12 +227,15 @@ drawn_labelled lv_draw_nor_d3 lv_nor2 {drive 3}
 drawn_labelled lv_draw_nor_d8 lv_nor2 {drive 8}
 drawn_labelled lv_draw_combined_d8 lv_delay_nor {stages 2 drive 8 lp 0.13 load 4.0}
 drawn_labelled lv_draw_combined_d3 lv_delay_nor {stages 8 drive 3 lp 1.5 load 0.5}
+drawn_labelled lv_draw_fall lv_delay {stages 6 drive 2 lp 1.0 load 1.0 edge fall}
+drawn_labelled lv_draw_combined_rise lv_delay_nor {stages 4 drive 1 lp 0.5 load 2.0 edge rise}
 
 # Every lv cell is one row, so that the combined cell abuts its children.
 set heights {}
 foreach cell [list [pumpcells::cell_name lv_nor2 {drive 8}] \
         [pumpcells::cell_name lv_delay {stages 2 drive 1 lp 0.13 load 0.0}] \
-        [pumpcells::cell_name lv_delay {stages 4 drive 3 lp 1.0 load 2.0}]] {
+        [pumpcells::cell_name lv_delay {stages 4 drive 3 lp 1.0 load 2.0}] \
+        [pumpcells::cell_name lv_delay {stages 6 drive 2 lp 1.0 load 1.0 edge fall}]] {
     load [file join $outdir $cell]
     select top cell
     lappend heights [lindex [box values] 3]

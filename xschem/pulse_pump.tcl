@@ -59,9 +59,10 @@ inverter XPOR  vok por
 #
 # The latch is busy while r_5 is high and q_1 is low. Otherwise a low EN
 # holds it in reset, so the rest state is set by level and the operating
-# point with EN low is unique.
+# point with EN low is unique. ready holds back only its rise, which comes
+# as nq_5 returns high.
 inverter XIEN  EN nen
-delay    XRDY  n6_d4_l2_c1p5 nq5 ready
+delay    XRDY  n6_d4_l2_c1p5_rise nq5 ready
 inverter XIRDY ready nready
 nor      XSET  nen nready set_req
 nor      XBUSY q1 nr5 busy
@@ -111,13 +112,19 @@ for {set k 5} {$k >= 1} {incr k -1} {
 
     # S_GND opens with r_k and closes a release delay after it falls
     delay    XDB$k n4_d1_l0p5_c0 r$k b$k
-    instance XDN$k lv_delay_nor_n6_d4_l2_c1p5 [list IN r$k B r$k OUT d$k Y cgnd$k VDD VDD VSS VSS]
+    instance XDN$k lv_delay_nor_n6_d4_l2_c1p5_fall [list IN r$k B r$k OUT d$k Y cgnd$k VDD VDD VSS VSS]
 
-    # RST_k is high from the fall of r_k to the fall of q_k, never on the rise
-    delay    XDP${k}_1 n6_d4_l2_c1p5 d$k p${k}_1
-    delay    XDP${k}_2 n6_d4_l2_c1p5 p${k}_1 p${k}_2
-    delay    XDP${k}_3 n6_d4_l2_c1p5 p${k}_2 p$k
-    delay    XDQ$k n4_d2_l2_c1 p$k q$k
+    # RST_k is high from the fall of r_k to the fall of q_k, never on the rise.
+    # d_k and p_k time only their fall, by which they return to rest, so
+    # their cells carry gate loads only on the nodes that are high at rest.
+    # A load on a low node draws current through its oxide, 0.6 nW at ff,
+    # 27 C and VDD 1.2 V. Their rise takes about a quarter of their fall.
+    delay    XDP${k}_1 n6_d4_l2_c1p5_fall d$k p${k}_1
+    delay    XDP${k}_2 n6_d4_l2_c1p5_fall p${k}_1 p${k}_2
+    delay    XDP${k}_3 n6_d4_l2_c1p5_fall p${k}_2 p$k
+    # q_1 holds back its rise as well, so that a fall of EN is taken only
+    # after S_VDD_1 has opened (Enable latch)
+    delay    XDQ$k [expr {$k == 1 ? "n6_d4_l2_c1p5_rise" : "n4_d2_l2_c1"}] p$k q$k
     inverter XNQ$k q$k nq$k
     nor      XRC$k r$k nq$k rst$k
 

@@ -6,7 +6,7 @@ namespace eval pumpcells {
     # The lv NMOS leaks more as it gets longer (1.3 nA/um at 0.13 um, about
     # 10 nA/um at 0.5 um, ff and 85 C), so every NMOS stays at the least
     # length and width and the delay is set by long, narrow PMOS, which leak
-    # less the longer they are, and by a PMOS gate load on each slow node.
+    # less the longer they are, and by PMOS gate loads on the slow nodes.
     variable lv_size
     array set lv_size {
         slow_wn   0.15
@@ -44,15 +44,35 @@ namespace eval pumpcells {
 # stages counts every inverter: stages - 2 slow ones, then a small buffer and
 # the output inverter of the chosen drive. An even count of slow stages puts
 # one slow rise in each path per pair, so both edges see the same delay.
+#
+# edge names the output edges that the gate loads hold back: both, or only
+# rise or fall. Only a node that rises on a held edge carries a load, an odd
+# node for a falling output and an even one for a rising output. Such a node
+# is high once the edge has passed, and a load on a high node draws no gate
+# current, where a load on a low node is an inverted PMOS that draws current
+# through its oxide. A cell that holds back only the edge by which its chain
+# returns to rest draws no load current at rest. Optional; both when left out.
+proc pumpcells::lv_delay_params {params} {
+    if {![catch {dict size $params}] && ![dict exists $params edge]} {
+        dict set params edge both
+    }
+    return $params
+}
+
 proc pumpcells::check_lv_delay {params} {
     variable lv_size
-    check_params lv_delay {{stages count 2 12} {drive count 1 8} {lp um 0.13 4.0} {load um 0.0 4.0}} $params
+    set params [lv_delay_params $params]
+    check_params lv_delay {{stages count 2 12} {drive count 1 8} {lp um 0.13 4.0} {load um 0.0 4.0}
+        {edge word {both rise fall}}} $params
     dict with params {}
     if {$stages % 2 != 0} {
         error "lv_delay: parameter 'stages' = $stages is odd; the cell must not invert"
     }
     if {$load > 0 && $load < $lv_size(load_min) - 1e-9} {
         error "lv_delay: parameter 'load' = $load um is neither 0 nor at least $lv_size(load_min) um"
+    }
+    if {$edge ne "both" && $load == 0} {
+        error "lv_delay: parameter 'edge' = $edge needs a load; without one both edges are alike"
     }
     if {$load > 0} {
         lv_fingers lv_delay "load" sg13_lv_pmos $load
@@ -80,8 +100,13 @@ proc pumpcells::check_lv_nor2 {params} {
 }
 
 proc pumpcells::lv_delay_tag {params} {
+    set params [lv_delay_params $params]
     dict with params {}
-    return "n${stages}_d${drive}_l[size_word $lp]_c[size_word $load]"
+    set tag "n${stages}_d${drive}_l[size_word $lp]_c[size_word $load]"
+    if {$edge ne "both"} {
+        append tag _$edge
+    }
+    return $tag
 }
 
 proc pumpcells::lv_delay_name {params} {
@@ -111,6 +136,7 @@ proc pumpcells::lv_device {name d g s b device w l} {
 proc pumpcells::lv_delay_netlist {params} {
     variable lv_size
     check_lv_delay $params
+    set params [lv_delay_params $params]
     dict with params {}
     set lines {}
     set slow [expr {$stages - 2}]
@@ -120,13 +146,20 @@ proc pumpcells::lv_delay_netlist {params} {
     }
     lappend nodes OUT
 
-    # slow stages, each with its gate load to VDD
+    # slow stages, each with its gate load to VDD on the nodes that rise on
+    # a slowed edge: odd nodes rise as the output falls, even ones as it rises.
+    # The first stage's PMOS switches on the cell's input edge, which is fast,
+    # and a long one would push its channel charge into n1. Where n1 carries
+    # no load (edge rise) that moved n1 0.33 V above VDD and 0.17 V below VSS
+    # (sf, VDD 1.2 V), so that PMOS has the buffer's length there.
     for {set i 1} {$i <= $slow} {incr i} {
         set a [lindex $nodes [expr {$i - 1}]]
         set y [lindex $nodes $i]
+        set loaded [expr {$edge eq "both" || ($edge eq "fall") == ($i % 2 == 1)}]
+        set l [expr {$i == 1 && $load > 0 && !$loaded ? $lv_size(buf_lp) : $lp}]
         lappend lines [lv_device XN$i $y $a VSS VSS sg13_lv_nmos $lv_size(slow_wn) $lv_size(slow_ln)]
-        lappend lines [lv_device XP$i $y $a VDD VDD sg13_lv_pmos $lv_size(slow_wp) $lp]
-        if {$load > 0} {
+        lappend lines [lv_device XP$i $y $a VDD VDD sg13_lv_pmos $lv_size(slow_wp) $l]
+        if {$load > 0 && $loaded} {
             lappend lines [lv_device XC$i VDD $y VDD VDD sg13_lv_pmos $load $load]
         }
     }
