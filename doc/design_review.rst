@@ -92,9 +92,11 @@ and its parts are listed in ``signoff/pending``.
    * - 10. Standby at the fast, hot crossing
      - The lv cells keep every NMOS at the least length and size, and set their delay with long,
        narrow PMOS and PMOS gate loads, because the kit's lv NMOS leaks more when drawn longer.
-       Rows lv_leak_* hold each combined delay and NOR cell to 2 nA at 27 C, and the worst is 0.86
-       nA (lv_delay_nor_n6_d4_l2_c1p5 at ff) in ``signoff run signoff/primitives.toml`` of
-       2026-12-24. At ff and 85 C the same cells draw 2.2 nA to 6.4 nA (primitives datasheet,
+       At ff, 27 C and VDD 1.2 V the pump drew 67.4 nW, about 28 nW of it through the oxide of
+       loads on nodes low at rest; the release delays now load only nodes high at rest (pump
+       datasheet, section 5). Rows lv_leak_* hold each combined delay and NOR cell
+       to 2 nA at 27 C, and the worst is 0.86 nA (lv_delay_nor_n6_d4_l2_c1p5 at ff) in ``signoff
+       run signoff/primitives.toml`` of 2026-12-26. At ff and 85 C the same cells draw 2.2 nA to 6.4 nA (primitives datasheet,
        section 4.5), so fifteen of the smallest would take 35 nA of the 62 nA. The crossing run
        of the pump is not built.
      - lv cells closed at 27 C, crossing open
@@ -105,8 +107,9 @@ and its parts are listed in ``signoff/pending``.
        below on this machine, each with close to one core: pulse and timing from scratch copies
        of their decks run 7 to 10 at a time on 8 cores, stress from a ``signoff sim
        --schematic`` run beside two others, all of 2026-12-25 with the ramps of the benches as
-       they stand; hold, standby and power_up from the table of commit 9f06ac1, whose benches are
-       unchanged, read while the machine carried 13 to 30 jobs on 8 cores.
+       they stand; hold and power_up from the table of commit 9f06ac1, whose benches are
+       unchanged, read while the machine carried 13 to 30 jobs on 8 cores; standby from the file
+       times of the signoff run of 2026-12-26 on commit 171591a, at 24 jobs on 8 cores.
 
        ============ ============================= ==========================
        Bench        Seconds per run               Runs in a whole CI run
@@ -115,7 +118,7 @@ and its parts are listed in ``signoff/pending``.
        timing       136 (tt)                      45, and 5 under faults
        stress 1.2 V 230 (tt)                      5, and 10 under faults
        hold         34 to 135                     10
-       standby      12 to 97                      5
+       standby      35 to 187                     10
        power_up     311 to 461                    10, and 2 of 100 us
        ============ ============================= ==========================
 
@@ -492,9 +495,10 @@ same run folders, which are not kept.
        After a failed source stepping it starts from an unusable state and stops at sf
      - no
    * - the transient op with its own 1 us supply ramp, or with ``.ic`` on the labelled nets
-     - stops at ss_cold and sf at VDD 1.2 V (ramp), and at ff_hot and fs (``.ic``). The hold and
-       standby benches, whose transient holds no release, run from the ramped transient op at
-       every corner
+     - stops at ss_cold and sf at VDD 1.2 V (ramp, 10 ns steps), and at ff_hot and fs (``.ic``).
+       The hold and standby benches, whose transient holds no release, run from the ramped
+       transient op at every corner, standby in steps of at most 1 ns, which carry it through
+       ss_cold and sf at VDD 1.2 V
      - hold and standby only
    * - a trial op first (source stepping and a 2 ps transient op), the run from the operating
        point where the trial ends at rest (A_5 above 0.9 VDD), from the former supply ramp
@@ -566,12 +570,12 @@ committed; the third is the committed layout of commit a27b321 (``make extracted
      - 259 fF; A 93, O 43, OPREV 82, G2 39 fF
      - ss_cold 3.222 and 103.6 ns, ff_hot 3.249, crossing 3.045. rise_ns misses by 3.6 ns
 
-With the committed layout and the sequencer of commit b99502e, rise_ns misses its 100 ns at
-ss_cold by 3.8 ns (schematic 96.9 ns), and the peak at the crossing keeps 1.5% over 3.0
-(schematic 3.121), under the 3% that this review asks for. ff_hot meets both rows. Leaving out the stage's wiring on one net group at a
+With the committed layout and the sequencer of commit 171591a, rise_ns misses its 100 ns at
+ss_cold by 3.3 ns (schematic 96.6 ns), and the peak at the crossing keeps 1.2% over 3.0
+(schematic 3.110), under the 3% that this review asks for. ff_hot meets both rows. Leaving out the stage's wiring on one net group at a
 time (``make extracted-sensitivity``) ranks what it costs: the chain nets O, OPREV and LO give
-back 10.3 ns of rise and 0.134 of peak, the commands and taps 4.1 ns and 0.096, A 3.7 ns and
-0.088, the gates 3.8 ns and 0.077, and the inner nets 2.6 ns and 0.049. The costliest single
+back 10.5 ns of rise and 0.136 of peak, the commands and taps 3.9 ns and 0.100, A 3.9 ns and
+0.090, the gates 4.0 ns and 0.080, and the inner nets 2.6 ns and 0.050. The costliest single
 net is OPREV (82 fF, of which 19 fF is the bottom plate of C_k on the substrate and most of the
 rest the Metal4 tracks under the plate). Along the pump each O_k also carries OPREV of the next
 stage and LO of the one after, 151 fF in all.
@@ -579,7 +583,7 @@ stage and LO of the one after, 151 fF in all.
 Redesign is left to the next issue. The layout-side levers that remain are the chain nets: the
 feedthrough of OPREV and the edge track of O each run the whole stage width, and C_k covers part
 of the channel between the middle and top rows. The circuit-side lever is the settling delay of
-stage 1, whose step lifts the whole chain and slows most (tau_1 from 24.9 ns to 30.8 ns at
+stage 1, whose step lifts the whole chain and slows most (tau_1 from 25.0 ns to 30.9 ns at
 ss_cold).
 
 Cases found while the generator was written:

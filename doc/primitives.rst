@@ -9,7 +9,9 @@ does not see. Every cell passes the kit's DRC deck and LVS against its own schem
 ``signoff run signoff/primitives.toml``, with the exception given in section 3.4. Besides the
 sizes under test, the library holds the four sizes that the pump stage adds
 (hv_switch_pair_w20_l0p6_f4, hv_pmos_welltied_w60_l0p5_f6, hv_pmos_welltied_w1p1_l2_f1 and
-cmim_array_w9p2_l9p2_r4_c5), which pass the same checks in the same run.
+cmim_array_w9p2_l9p2_r4_c5) and the three lv delay sizes that hold back one edge for the pump's
+sequencer (lv_delay_n6_d4_l2_c1p5_fall, lv_delay_n6_d4_l2_c1p5_rise and
+lv_delay_nor_n6_d4_l2_c1p5_fall), which pass the same checks in the same run.
 
 1. hv switches
 ==============
@@ -427,13 +429,26 @@ In the kit's models the lv NMOS leaks more when it is drawn longer, while the lv
 Every NMOS therefore stays at the least length, and the delay is set by the length of the slow
 PMOS and by the gate loads. The slow stages pull up through the long PMOS and discharge through
 the short NMOS, so their count is kept even: each pair of slow stages then has one slow rise in
-the path of either input edge. The devices of the schematics are listed below.
+the path of either input edge.
+
+A gate load on a node that is low is an inverted PMOS, and its gate draws current through the
+oxide: 0.50 nA for one 1.5 um load at ff, 27 C and VDD 1.2 V, against 0.04 nA for an off
+0.15 um NMOS (single devices, operating point). A cell may therefore hold back one output edge
+only. It then carries loads only on the nodes that rise on that edge, the odd nodes for a falling
+output and the even ones for a rising output, and its other edge takes a fifth to a third of the
+time (section 4.5). Those nodes are high once the held edge has passed, so a cell that holds back
+the edge by which its chain returns to rest draws no load current at rest. The first PMOS switches
+on the cell's input edge, which is fast, and a long one pushes its channel charge into n1. Where
+n1 carries no load (edge rise), that moved n1 0.33 V above VDD and 0.17 V below VSS in the pump at
+sf and VDD 1.2 V (a scratch copy of the stress deck, 2026-12-26, not kept), so that PMOS then has
+the buffer's length. The devices of the schematics are listed below.
 
 ============ =========================== ======================= =======================
 Instances    Function                    NMOS W / L (um)         PMOS W / L (um)
 ============ =========================== ======================= =======================
 XN1, XP1 ... slow inverters, stages - 2  0.15 / 0.13             0.15 / lp
-XC1 ...      gate load on each slow node none                    load / load
+XP1          first, n1 with no load                              0.15 / 0.20
+XC1 ...      gate load on a slow node    none                    load / load
 next pair    buffer                      0.15 / 0.13             0.30 / 0.20
 last pair    output inverter             drive x 0.30 / 0.13     drive x 0.45 / 0.20
 XNA, XNB     NOR pull-down, in parallel  drive x 0.30 / 0.13     none
@@ -483,8 +498,9 @@ VSS    Metal1    ground rail, substrate ties
 ------------------------
 
 lv_delay and lv_delay_nor take a dict with the keys stages (2 to 12), drive (1 to 8), lp
-(0.13 um to 4.0 um) and load (0 or 0.5 um to 4.0 um). stages must be even, because an odd count
-would invert. A load under 0.5 um other than none is refused. lv_nor2 takes drive alone, and
+(0.13 um to 4.0 um), load (0 or 0.5 um to 4.0 um) and edge (both, rise or fall), which may be
+left out and is then both. stages must be even, because an odd count would invert. A load under
+0.5 um other than none is refused, and so is edge rise or fall without a load. lv_nor2 takes drive alone, and
 lv_delay_nor gives its NOR the drive of its delay cell. A value off the 0.005 um grid, a value out
 of range, and a missing, unknown or garbled key are refused with a message that names the
 parameter.
@@ -493,7 +509,8 @@ A device wider than a finger of the row (0.6 um for an NMOS, 1.5 um for a PMOS) 
 fewest equal fingers whose width lies on the grid, and its schematic carries that ng. A load that
 cannot be split that way is refused. For example, 1.535 um is 307 grid steps, a prime, while
 1.505 um becomes seven fingers of 0.215 um. The cell names carry the parameters, for example
-``lv_delay_n6_d4_l2_c1p5``, ``lv_nor2_d4`` and ``lv_delay_nor_n6_d4_l2_c1p5``.
+``lv_delay_n6_d4_l2_c1p5``, ``lv_nor2_d4`` and ``lv_delay_nor_n6_d4_l2_c1p5``, and a held edge
+other than both ends the name, as in ``lv_delay_n6_d4_l2_c1p5_fall``.
 
 The sizes under test are given below. The width is that of the drawn rails, and every cell is
 4.77 um high (section 4.4). The area is the one that signoff measured in the run of section 4.5,
@@ -512,7 +529,13 @@ lv_nor2_d4                             4                  4.91       23.57      
 lv_delay_nor_n4_d1_l0p5_c0      4      1     0.5   0      8.08       38.78      none
 lv_delay_nor_n4_d2_l2_c1        4      2     2.0   1.0    16.02      76.90      NOR PMOS, 2 each
 lv_delay_nor_n6_d4_l2_c1p5      6      4     2.0   1.5    29.44      141.3      as its children
+lv_delay_n6_d4_l2_c1p5_fall     6      4     2.0   1.5    19.75      94.80      output NMOS and PMOS, 2 each
+lv_delay_n6_d4_l2_c1p5_rise     6      4     2.0   1.5    17.95      86.16      output NMOS and PMOS, 2 each
+lv_delay_nor_n6_d4_l2_c1p5_fall 6      4     2.0   1.5    24.66      118.4      as its children
 =============================== ====== ===== ===== ====== ========== ========== ===================
+
+The last three hold back one edge: loads on n1 and n3 for a falling output, on n2 and n4 for a
+rising one.
 
 4.4 Layout
 ----------
@@ -569,7 +592,7 @@ each of its labels.
 4.5 Characterisation
 --------------------
 
-The bench ``benches/lv_char.sp`` runs the nine lv cells, each from a supply source of its own and
+The bench ``benches/lv_char.sp`` runs the twelve lv cells, each from a supply source of its own and
 with the kit diodes of its wells from its well-junction include. One input drives every cell. It
 rises at 10 ns and falls at 210 ns, each edge a 100 ps ramp from rail to rail, and every output
 port carries 10 fF to ground. Delays run from 50% of VDD at the input to 50% of VDD at the output,
@@ -594,8 +617,9 @@ diodes, 3.2 pA for one ddnwpsub at 0.8 V, which is more than a whole cell draws 
 bench lowers gmin to 1e-18. No delay moves.
 
 Every figure of this section comes from the extracted cells in the run ``signoff run
-signoff/primitives.toml`` of 2026-12-24, at each corner's own temperature unless a table says
-27 C. The delays of the delay cells from IN to OUT are given below in ns.
+signoff/primitives.toml`` of 2026-12-26 on the tree of commit 171591a, at each corner's own
+temperature unless a table says 27 C. The nine cells that the run of 2026-12-24 held give the
+same figures in both runs. The delays of the delay cells from IN to OUT are given below in ns.
 
 =============================== ======= ======= ======= ======= =======
 Cell, edge                      tt      ss_cold ff_hot  sf      fs
@@ -606,7 +630,15 @@ lv_delay_n4_d2_l2_c1 rise       10.3    12.3    7.86    9.73    10.9
 lv_delay_n4_d2_l2_c1 fall       12.7    14.9    9.85    12.0    13.6
 lv_delay_n6_d4_l2_c1p5 rise     40.2    46.2    31.4    37.9    42.8
 lv_delay_n6_d4_l2_c1p5 fall     43.3    49.3    34.1    40.7    46.3
+..._c1p5_fall rise              10.2    13.5    7.74    10.2    10.4
+..._c1p5_fall fall              38.9    44.5    27.9    36.3    41.4
+..._c1p5_rise rise              37.5    42.8    28.0    35.0    40.1
+..._c1p5_rise fall              7.98    10.7    6.09    7.99    8.18
 =============================== ======= ======= ======= ======= =======
+
+The rows marked ``..._c1p5_fall`` and ``..._c1p5_rise`` are lv_delay_n6_d4_l2_c1p5_fall and
+lv_delay_n6_d4_l2_c1p5_rise. Their held edge is 6% to 18% faster than the same edge of
+lv_delay_n6_d4_l2_c1p5, because the nodes that fall on it no longer carry a load of their own.
 
 The wiring of the layout makes the extracted cells slower than their schematics, by 47% for
 lv_delay_n4_d1_l0p5_c0 (1.26 ns against 0.856 ns at tt) and by 15% for lv_delay_n4_d2_l2_c1
@@ -646,7 +678,12 @@ lv_delay_nor_n4_d2_l2_c1 rise   13.1    15.6    10.2    12.4    14.0
 lv_delay_nor_n4_d2_l2_c1 fall   10.8    13.1    8.26    10.3    11.4
 lv_delay_nor_n6_d4_l2_c1p5 rise 43.7    49.9    34.4    41.1    46.7
 lv_delay_nor_n6_d4_l2_c1p5 fall 40.8    46.8    31.9    38.5    43.4
+..._c1p5_fall rise              39.2    45.0    28.2    36.7    41.8
+..._c1p5_fall fall              10.6    14.1    8.03    10.6    10.7
 =============================== ======= ======= ======= ======= =======
+
+The row marked ``..._c1p5_fall`` is lv_delay_nor_n6_d4_l2_c1p5_fall, whose rise at Y follows the
+held fall of its delay cell.
 
 The supply leakage with the input low is given below in pA, at each corner's own temperature.
 The bench prints it in nA.
@@ -663,6 +700,9 @@ lv_nor2_d4                      69.6    6.59    3141    62.8    124
 lv_delay_nor_n4_d1_l0p5_c0      30.5    2.04    2304    40.2    52.7
 lv_delay_nor_n4_d2_l2_c1        71.8    8.45    3331    94.1    99.4
 lv_delay_nor_n6_d4_l2_c1p5      180     26.7    6391    253     211
+lv_delay_n6_d4_l2_c1p5_fall     40.4    2.66    2986    72.2    46.9
+lv_delay_n6_d4_l2_c1p5_rise     107     19.1    3241    186     85.0
+lv_delay_nor_n6_d4_l2_c1p5_fall 110     9.25    6127    135     171
 =============================== ======= ======= ======= ======= =======
 
 The supply leakage with the input high is given below in pA, at each corner's own temperature.
@@ -679,7 +719,16 @@ lv_nor2_d4                      38.6    0.0344  2962    98.6    14.4
 lv_delay_nor_n4_d1_l0p5_c0      25.7    0.622   2168    50.5    30.0
 lv_delay_nor_n4_d2_l2_c1        62.4    5.92    3323    111     61.6
 lv_delay_nor_n6_d4_l2_c1p5      156     21.5    6116    264     143
+lv_delay_n6_d4_l2_c1p5_fall     114     21.1    3138    163     124
+lv_delay_n6_d4_l2_c1p5_rise     47.2    3.64    3235    55.0    84.3
+lv_delay_nor_n6_d4_l2_c1p5_fall 156     21.5    6116    264     143
 =============================== ======= ======= ======= ======= =======
+
+With its loads on the nodes that are high while its input is low, lv_delay_n6_d4_l2_c1p5_fall
+draws 37% of the leakage of lv_delay_n6_d4_l2_c1p5 at tt with the input low, and
+lv_delay_n6_d4_l2_c1p5_rise 41% with the input high. With the other input level the loads that
+they keep are inverted and they draw about as much as lv_delay_n6_d4_l2_c1p5. At ff and 85 C the NMOS
+leakage outweighs the gate current.
 
 The supply leakage of the combined cells at 27 C, the condition of the pump's standby row, is
 given below in pA, first with the input low and then with it high.
@@ -690,6 +739,7 @@ Cell, input low                 tt      ss_cold ff_hot  sf      fs
 lv_delay_nor_n4_d1_l0p5_c0      30.5    4.12    232     40.2    52.7
 lv_delay_nor_n4_d2_l2_c1        71.8    13.8    392     94.1    99.4
 lv_delay_nor_n6_d4_l2_c1p5      180     40.3    860     253     211
+lv_delay_nor_n6_d4_l2_c1p5_fall 110     17.4    661     135     171
 =============================== ======= ======= ======= ======= =======
 
 =============================== ======= ======= ======= ======= =======
@@ -698,6 +748,7 @@ Cell, input high                tt      ss_cold ff_hot  sf      fs
 lv_delay_nor_n4_d1_l0p5_c0      25.7    3.02    202     50.5    30.0
 lv_delay_nor_n4_d2_l2_c1        62.4    11.6    357     111     61.6
 lv_delay_nor_n6_d4_l2_c1p5      156     35.1    753     264     143
+lv_delay_nor_n6_d4_l2_c1p5_fall 156     35.1    753     264     143
 =============================== ======= ======= ======= ======= =======
 
 At ff and 85 C the NMOS at the least length carry most of the leakage, and the 0.20 um PMOS of
@@ -712,18 +763,20 @@ specification, and the pump's crossings study will judge it.
 The rows of ``signoff/primitives.toml`` for the lv cells are listed below. Every row holds in the
 run named in section 4.5.
 
-==================== ======================================== ============== ================== ================
-Row                  Figure                                   Limit          Worst, where       Condition
-==================== ======================================== ============== ================== ================
-lv_delay_rise_n4_d1  lv.delay_rise_n4_d1_l0p5_c0_ns           at least 0.5   0.895, ff_hot      every corner
-lv_delay_fall_n4_d1  lv.delay_fall_n4_d1_l0p5_c0_ns           at least 0.5   0.911, ff_hot      every corner
-lv_leak_low_n4_d1    lv.leak_low_nor_n4_d1_l0p5_c0_na         at most 2 nA   0.232, ff_hot      27 C
-lv_leak_high_n4_d1   lv.leak_high_nor_n4_d1_l0p5_c0_na        at most 2 nA   0.202, ff_hot      27 C
-lv_leak_low_n4_d2    lv.leak_low_nor_n4_d2_l2_c1_na           at most 2 nA   0.392, ff_hot      27 C
-lv_leak_high_n4_d2   lv.leak_high_nor_n4_d2_l2_c1_na          at most 2 nA   0.357, ff_hot      27 C
-lv_leak_low_n6_d4    lv.leak_low_nor_n6_d4_l2_c1p5_na         at most 2 nA   0.860, ff_hot      27 C
-lv_leak_high_n6_d4   lv.leak_high_nor_n6_d4_l2_c1p5_na        at most 2 nA   0.753, ff_hot      27 C
-==================== ======================================== ============== ================== ================
+======================= ======================================== ============== ================== ================
+Row                     Figure                                   Limit          Worst, where       Condition
+======================= ======================================== ============== ================== ================
+lv_delay_rise_n4_d1     lv.delay_rise_n4_d1_l0p5_c0_ns           at least 0.5   0.895, ff_hot      every corner
+lv_delay_fall_n4_d1     lv.delay_fall_n4_d1_l0p5_c0_ns           at least 0.5   0.911, ff_hot      every corner
+lv_leak_low_n4_d1       lv.leak_low_nor_n4_d1_l0p5_c0_na         at most 2 nA   0.232, ff_hot      27 C
+lv_leak_high_n4_d1      lv.leak_high_nor_n4_d1_l0p5_c0_na        at most 2 nA   0.202, ff_hot      27 C
+lv_leak_low_n4_d2       lv.leak_low_nor_n4_d2_l2_c1_na           at most 2 nA   0.392, ff_hot      27 C
+lv_leak_high_n4_d2      lv.leak_high_nor_n4_d2_l2_c1_na          at most 2 nA   0.357, ff_hot      27 C
+lv_leak_low_n6_d4       lv.leak_low_nor_n6_d4_l2_c1p5_na         at most 2 nA   0.860, ff_hot      27 C
+lv_leak_high_n6_d4      lv.leak_high_nor_n6_d4_l2_c1p5_na        at most 2 nA   0.753, ff_hot      27 C
+lv_leak_low_n6_d4_fall  lv.leak_low_nor_n6_d4_l2_c1p5_fall_na    at most 2 nA   0.661, ff_hot      27 C
+lv_leak_high_n6_d4_fall lv.leak_high_nor_n6_d4_l2_c1p5_fall_na   at most 2 nA   0.753, ff_hot      27 C
+======================= ======================================== ============== ================== ================
 
 The non-overlap of a stage is one lv_delay_n4_d1_l0p5_c0 of the rising-edge chain, a NOR and the
 stage's drivers, and the hand analysis gives it 1 ns. The cell alone must give half of that at
@@ -749,17 +802,22 @@ are not characterised.
 4.7 Checks
 ----------
 
-All nine cells pass the kit's DRC deck and LVS in the run ``signoff run signoff/primitives.toml``
-of 2026-12-24. signoff's LVS flattens lv_delay_nor and compares the gate loads like any other
+All twelve cells pass the kit's DRC deck and LVS in the run ``signoff run
+signoff/primitives.toml`` of 2026-12-26 named in section 4.5. signoff's LVS flattens lv_delay_nor and compares the gate loads like any other
 device, for example four 1.5 um by 1.5 um PMOS on each side in lv_delay_n6_d4_l2_c1p5.
 
 ``make check`` runs ``tests/magic_params_lv.tcl`` in Magic. It refuses an odd stages, a load of
 0.005 um, 0.25 um and 0.495 um, a load that cannot be split into fingers, missing, unknown and
-garbled keys, and every key just past its range, including a drive of 0 and 9. It checks the
+garbled keys, every key just past its range, including a drive of 0 and 9, an edge that is not
+both, rise or fall, and an edge rise or fall without a load, and it accepts edge rise at the least
+load. It checks the names of cells that hold back one edge, the nodes that carry their loads
+(n1 and n3 for fall, n2 and n4 for rise in six stages, n1 or n2 in four) and the length of the
+first PMOS (0.2 um for rise, lp for fall, both and no load). It checks the
 finger counts on either side of each limit, the clearance of the gate contacts with the pad on
 either side of the contacts and just inside and outside 0.18 um, and a garbled schematic line.
-It draws eight more sizes (two stages, twelve stages, the least load, a load split into fingers,
-drives of 3 and 8) and requires every port as a label on metal and the same row height in each.
+It draws ten more sizes (two stages, twelve stages, the least load, a load split into fingers,
+drives of 3 and 8, a held fall and a combined cell with a held rise) and requires every port as a
+label on metal and the same row height in each.
 
 The well-junction includes (section 5) give each cell one ddnwpsub, its n-well on VDD. Their
 areas and perimeters are given below.
@@ -776,6 +834,9 @@ lv_nor2_d4                      15.02          15.94
 lv_delay_nor_n4_d1_l0p5_c0      24.72          22.28
 lv_delay_nor_n4_d2_l2_c1        49.02          38.16
 lv_delay_nor_n6_d4_l2_c1p5      90.09          65.00
+lv_delay_n6_d4_l2_c1p5_fall     60.44          45.62
+lv_delay_n6_d4_l2_c1p5_rise     54.93          42.02
+lv_delay_nor_n6_d4_l2_c1p5_fall 75.46          55.44
 =============================== ============== ==============
 
 Each is the cell's width times the 3.06 um of the n-well (lv_nor2_d1: 2.59 um x 3.06 um). The

@@ -109,11 +109,18 @@ four commands. The delayed copies are listed below.
 Signal   Cells from r_k                          Use
 ======== ======================================= ===============================================
 b_k      lv_delay_n4_d1_l0p5_c0                  non-overlap of S_GND and S_CPL on the rise
-d_k      lv_delay_nor_n6_d4_l2_c1p5 (OUT)        release delay on the fall, S_CPL open to S_GND
-p_k      d_k and 3 x lv_delay_n6_d4_l2_c1p5      settling of O_k on the fall, start of stage k+1
-q_k      p_k and lv_delay_n4_d2_l2_c1            end of MP2's reset
+d_k      lv_delay_nor_n6_d4_l2_c1p5_fall (OUT)   release delay on the fall, S_CPL open to S_GND
+p_k      d_k and 3 x lv_delay_n6_d4_l2_c1p5_fall settling of O_k on the fall, start of stage k+1
+q_k      p_k and lv_delay_n4_d2_l2_c1            end of MP2's reset, stages 2 to 5
+q_1      p_1 and lv_delay_n6_d4_l2_c1p5_rise     end of MP2's reset, rise held for the latch
 e_k      b_k and the settling cells below        settling of the step on the rise
 ======== ======================================= ===============================================
+
+The cells of d_k and p_k hold back only the fall, by which they return to rest, and carry their
+gate loads only on the nodes that are high at rest (primitives datasheet, section 4.1). A load on
+a node that is low at rest would draw current through its oxide. Their rise takes a quarter to
+a third of their fall. The cell of q_1 holds back its rise instead, for the Enable latch below,
+and that of ready its rise, which comes as q_5 falls.
 
 The commands are listed below.
 
@@ -128,11 +135,11 @@ rst_k     NOR(r_k, not q_k)        stays low                     high from r_k u
 
 On the fall, stage k therefore closes S_VDD, releases the set of G2 and starts the reset of G2
 at once. S_CPL opens as XRS pulls G2 up, S_GND closes a release delay later, and stage k+1 starts
-when p_k falls. The release delay of one lv_delay_n6_d4_l2_c1p5 leaves XRS time to turn MP2 off
+when p_k falls. The release delay of one lv_delay_n6_d4_l2_c1p5_fall leaves XRS time to turn MP2 off
 at ss_cold. The three cells of p_k leave S_GND time to pull O_k near VSS, because S_VDD of stage
 k+1 closes when it starts, and with O_k still high A_(k+1) would sit above VDD and C_(k+1) would
 be dumped into the supply. rst_k rises only on the fall, because r_k is high through the rise.
-The whole fall takes about 1 us at ss_cold.
+The whole fall takes about 0.9 us at ss_cold.
 
 The settling delays of the rise are listed below with the delays of the lv_delay cells in the run
 of ``signoff/primitives.toml`` (primitives datasheet, section 4.5).
@@ -149,10 +156,13 @@ Stage   Settling cells                     tt (ns)          ss_cold (ns)
 
 Stage 1 hands off to no stage, so S_VDD of stage 1 stays closed through its whole step. EN is
 latched by a NOR latch. A rise is taken only once q_5 has been low for an
-lv_delay_n6_d4_l2_c1p5 (stage 5 released, recharged and its reset ended). A fall is taken only
+lv_delay_n6_d4_l2_c1p5_rise (stage 5 released, recharged and its reset ended), which holds back
+only that rise. A fall is taken only
 once q_1 has risen, which comes after S_VDD of stage 1 has opened and after every p_k and q_k
-has risen. Taken earlier, a fall would find a stage whose p_k had not yet risen, and the stage
-above it would release at once, out of order.
+has risen: q_1 rises 17.0 ns (ff_hot), 22.6 ns (tt) and 29.3 ns (ss_cold) after svo_1, the
+command that opens S_VDD_1 (scratch copies of the timing decks of the run of section 4 with the
+two nets measured, not kept). Taken earlier, a fall would find a stage whose p_k had not yet
+risen, and the stage above it would release at once, out of order.
 
 The latch is busy while r_5 is high and q_1 is low (gate XBUSY). At every other time a low EN
 holds it in reset. A release delay holds a stage only while the stage above it is active: on the
@@ -191,12 +201,14 @@ Ramp     Corner   VDD as vok passes     largest             largest VOUT
 The figures come from ``signoff sim`` runs of 2026-12-25 on the schematic of commit b99502e, with a
 deck that ramps the supply from zero with EN held at VSS and runs on for at least 1.5 us after the
 ramp. The deck was written for this table and is not kept. The largest source-to-gate voltage of any
-S_CPL, 0.273 V, lies 0.355 V under the threshold of S_CPL at tt (section 7).
+S_CPL, 0.273 V, lies 0.355 V under the threshold of S_CPL at tt (section 7). The sequencer of commit
+171591a differs only in its delay cells, and the largest VOUT of its timing bench over the same
+1 us ramp lies within 0.1 mV of the rows above at every corner (section 7).
 
 With EN low from the foot of a 1 us supply ramp, no S_CPL closes at any corner or mismatch sample
 (rows enlow_closings and enlow_closings_mc, section 7). In the ``signoff run
-signoff/pulse_pump.toml`` of 2026-12-25 on the schematic of commit b99502e the power-up bench finds
-the pump at rest by the end of the ramp at ff_hot and sf, and 0.029 us, 0.057 us and 0.394 us after
+signoff/pulse_pump.toml`` of 2026-12-26 on the schematic of commit 171591a the power-up bench finds
+the pump at rest by the end of the ramp at ff_hot and sf, and 0.028 us, 0.057 us and 0.394 us after
 it at fs, tt and ss_cold. VOUT is held at VSS by S_GND of stage 5 only once the supply has passed
 the threshold of the hv NMOS. Below it S_GND cannot conduct, and VOUT is pulled up from A_5, which
 rises with the supply, through the drain junction and the leakage of S_CPL_5. VOUT therefore peaks
@@ -225,8 +237,8 @@ tau_k_ns     time from G2 of stage k falling through VDD/2 to 63% of the stage's
              step ending where the next stage's starts (stage 1: 500 ns later)
 ============ =====================================================================================
 
-Every figure of this section comes from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-25 on
-the schematic of commit b99502e, on the schematic netlist ``netlist/pulse_pump.spice``. The figures
+Every figure of this section comes from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-26 on
+the schematic of commit 171591a, on the schematic netlist ``netlist/pulse_pump.spice``. The figures
 at each corner are given below. When EN rose, A_5 lay within 0.003 mV of VDD and VOUT within 0.003
 mV of zero at every corner.
 
@@ -234,11 +246,11 @@ mV of zero at every corner.
 Corner   peak_ratio  rise_ns   tau_5   tau_4   tau_3   tau_2   tau_1
                                (ns)    (ns)    (ns)    (ns)    (ns)
 ======== =========== ========= ======= ======= ======= ======= =======
-tt       3.375       48.4      3.75    1.32    4.82    6.53    8.49
-ss_cold  3.329       96.9      7.82    6.77    3.81    9.00    24.92
-ff_hot   3.250       32.1      2.22    3.12    3.82    3.75    3.96
-sf       3.351       47.9      3.72    1.54    5.06    6.26    7.31
-fs       3.355       50.0      3.96    1.27    5.31    5.95    10.43
+tt       3.382       49.5      3.78    1.36    5.65    6.84    8.51
+ss_cold  3.324       96.6      7.88    6.56    3.96    9.43    24.95
+ff_hot   3.263       34.3      2.22    3.34    3.98    3.67    3.93
+sf       3.351       48.4      3.79    1.42    5.38    6.37    7.33
+fs       3.371       51.6      3.97    1.34    5.17    6.81    10.55
 ======== =========== ========= ======= ======= ======= ======= =======
 
 A start from the operating point was built and then dropped (design review table, section 7).
@@ -252,18 +264,19 @@ greatest difference is -0.33% of peak at the crossing.
 In the signoff run of 2026-12-24 the pulse bench also ran the 40 fixed-seed mismatch samples at tt,
 where the peak ratio lay between 3.348 and 3.389 (mean 3.367, sigma 0.009) and the rise between 45.9
 ns and 49.5 ns. The samples now run in the timing bench (section 7), which reads the peak over its
-300 ns pulse. The rows that the schematic meets in the run of commit b99502e are listed below, those
+300 ns pulse. The rows that the schematic meets in the run of commit 171591a are listed below, those
 of the switching order and of the repeat in sections 7 and 8. The same rows on the layout stay open
 until the layout is drawn. On five extracted stages rise_ns misses at ss_cold (section 11.2).
 
 ====================== ============== ================================ ==================
 Row                    Limit          Worst on the schematic           Where
 ====================== ============== ================================ ==================
-peak_ratio             at least 3.0   3.250                            ff_hot
-rise_ns                at most 100 ns 96.9 ns                          ss_cold
-peak_ratio_mc          at least 3.0   3.355                            tt, sample 39 (section 7)
+peak_ratio             at least 3.0   3.263                            ff_hot
+rise_ns                at most 100 ns 96.6 ns                          ss_cold
+peak_ratio_mc          at least 3.0   3.352                            tt, sample 1 (section 7)
 hold_ratio             at least 0.9   0.974                            ff_hot, 27 C
-standby_power_nw       at most 50 nW  17.6 nW                          ff_hot, 27 C
+standby_power_nw       at most 50 nW  14.4 nW                          ff_hot, 27 C
+standby_power_1v2_nw   at most 50 nW  43.3 nW                          ff_hot, 27 C, 1.2 V
 stress_ratio           at most 1.0    0.943                            ss_cold, 1.2 V
 well_forward_v         at most 0.3 V  0.131 V                          fs, 1.2 V
 peak_ratio_1v2         at least 3.0   3.336                            ff_hot, 1.2 V
@@ -282,32 +295,60 @@ prints power_nw, VDD times the supply current averaged over the last 10 us of 5 
 from the operating point with EN low and a DC supply. Where source stepping fails (ss, sf),
 ngspice's transient operating point with its own 1 us supply ramp gives the start, and it leaves
 the mid nodes of the switch pairs about 0.3 V short of rest, which they reach only over
-milliseconds. The hold droop at ss and sf is therefore a little pessimistic (0.98666 against
-0.98824 at ss with EN held low for 1 ms first), and the standby current falls from 5.8 nA to
-0.96 nA at ss within the first millisecond, which is why standby averages after 5 ms. The hold
+milliseconds. The standby bench takes that transient in steps of at most 1 ns: in 10 ns steps it
+stopped at ss_cold and sf at VDD 1.2 V (time step too small). The hold droop at ss and sf is
+therefore a little pessimistic (0.98666 against 0.98824 at ss with EN held low for 1 ms first, on
+an earlier sequencer), and the standby current at ss falls for about the first millisecond, which
+is why standby averages after 5 ms. The hold
 bench takes a largest step of 10 us and lets the truncation error set the steps of the rise.
 At tt its droop, 0.015877 of the peak, lies 0.5% from that of the same deck with a 100 ns step
 (0.015797). The hold bench runs at gmin 1e-14, 10 fS across each junction against picoamperes
 of leakage, and the standby bench at 1e-18.
 
-The figures of this section come from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-25 on
-the schematic of commit b99502e. The figures at 27 C are given below.
+The figures of this section come from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-26 on
+the schematic of commit 171591a. The figures at 27 C are given below, the supply power at each
+corner's VDD of 0.8 V and at 1.2 V, the top of the supply range.
 
-======== ============ ============ =============
-Corner   hold_ratio   droop (mV)   power_nw
-======== ============ ============ =============
-tt       0.984        42.6         3.46
-ss_cold  0.987        36.3         0.78
-ff_hot   0.974        67.0         17.61
-sf       0.984        42.4         5.46
-fs       0.983        44.8         3.71
-======== ============ ============ =============
+======== ============ ============ ============= =============
+Corner   hold_ratio   droop (mV)   power_nw      power_nw
+                                   0.8 V         1.2 V
+======== ============ ============ ============= =============
+tt       0.984        43.9         2.32          10.00
+ss_cold  0.987        37.0         0.40          2.57
+ff_hot   0.974        67.8         14.40         43.29
+sf       0.984        43.3         3.51          14.27
+fs       0.983        46.0         3.06          10.92
+======== ============ ============ ============= =============
 
-The rows hold_ratio (at least 0.9) and standby_power_nw (at most 50 nW) are met on the schematic
-at every process corner. At 85 C, the condition of the stretch row hold_hot_ratio, the hold ratio
-is 0.823 at tt, 0.525 at ff_hot, 0.915 at ss_cold, 0.734 at sf and 0.869 at fs in the same run,
-so the stretch row is not met. The droop
-at tt is compared with an estimate from the leakage of the chain in section 5.1.
+The rows hold_ratio (at least 0.9), standby_power_nw and standby_power_1v2_nw (each at most
+50 nW) are met on the schematic at every process corner. At 85 C, the condition of the stretch
+row hold_hot_ratio, the hold ratio is 0.823 at tt, 0.525 at ff_hot, 0.915 at ss_cold, 0.733 at sf
+and 0.869 at fs in the same run, so the stretch row is not met. The droop at tt is compared with
+an estimate from the leakage of the chain in section 5.1.
+
+Nearly all of the standby power goes into the lv sequencer. An operating point of the pump at ff,
+27 C and VDD 1.2 V with each lv instance on a supply source of its own (a scratch copy of the
+standby deck of the run above, not kept) gives 43.290 nW, against 43.290 nW from the bench's
+average, and splits it as below. The stages and the power-on reset take the remaining 0.37 nW.
+
+=================================== ======= ===========
+Cells                               Count   Power (nW)
+=================================== ======= ===========
+lv_nor2_d1                          71      13.67
+lv_delay_n6_d4_l2_c1p5_fall (p_k)   15      9.36
+lv_delay_nor_n6_d4_l2_c1p5_fall     5       8.26
+lv_delay_n4_d2_l2_c1                6       3.70
+lv_delay_n4_d1_l0p5_c0              15      3.59
+lv_delay_n6_d4_l2_c1p5_rise         2       2.50
+lv_delay_n6_d4_l2_c1p5 (e_1)        1       1.83
+=================================== ======= ===========
+
+A gate load whose node is low at rest is an inverted PMOS that draws current through its oxide,
+0.50 nA for one 1.5 um load at ff, 27 C and VDD 1.2 V (primitives datasheet, section 4.1). The
+release delays carry their loads on nodes high at rest (section 3), so each
+lv_delay_n6_d4_l2_c1p5_fall draws 0.62 nW there. The settling cell of stage 1 and the cell of q_1
+hold back a departure from rest, so two of their loads are inverted at rest, 1.8 nW each. The cell
+of ready draws 0.71 nW.
 
 5.1 Hold droop estimate
 -----------------------
@@ -381,7 +422,7 @@ one measure per net at 514.8 us and writes ``analysis/hold_bias.csv`` (``make ho
 both). The estimate comes from ``make hold-estimate`` of 2026-12-24. The per-node table groups the
 parts that the estimate prints (the wells of MP2 with S_VDD). The copy of the bench with ten
 measures was run before the bench got its rshunt and before XPXO was added to the stage. The
-hold bench was then moved to gmin 1e-14 and gives 43.8 mV at tt (table above). The estimate was
+hold bench was then moved to gmin 1e-14 and gives 43.9 mV at tt (table above). The estimate was
 not run again against that figure.
 
 6. Device stress
@@ -394,7 +435,7 @@ that ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's V
 us and falling 300 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin
 1e-18. The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped ngspice at ff_hot,
 and EN rises once the sequencer has woken into rest (section 10). No operating point is taken
-(design review table, section 7). The fall takes about 0.75 us at ss_cold, so the run ends at
+(design review table, section 7). The fall takes about 0.7 us at ss_cold, so the run ends at
 4.3 us, and it uses gear integration with reltol 1e-4, which carries it through the floating mid
 nodes of the switch pairs on the fall. Every device net is saved from 2.5 us on, because the
 wake of the sequencer after a start from zero is no operating condition of the pump. A device's
@@ -440,11 +481,11 @@ below.
 ======== ============ ================ ====== ========= ============= ================ ==========
 Corner   stress_ratio Device           Pair   Volts (V) At (ns)       Junction         Forward (V)
 ======== ============ ================ ====== ========= ============= ================ ==========
-tt       0.901        XMP1 of stage 5  d-s    2.974     3033.0        XPD2 of stage 5  0.129
-ss_cold  0.943        XMP1 of stage 5  d-s    3.112     3033.7        XPD2 of stage 5  0.126
-ff_hot   0.850        XMP1 of stage 5  d-s    2.804     3030.3        XPD2 of stage 5  0.130
-sf       0.899        XMP1 of stage 5  d-s    2.967     3033.3        XPD2 of stage 5  0.128
-fs       0.902        XMP1 of stage 5  d-s    2.975     3032.8        XPD2 of stage 5  0.131
+tt       0.901        XMP1 of stage 5  d-s    2.973     3033.0        XPD2 of stage 5  0.129
+ss_cold  0.943        XMP1 of stage 5  d-s    3.111     3033.9        XPD2 of stage 5  0.126
+ff_hot   0.849        XMP1 of stage 5  d-s    2.803     3030.5        XPD2 of stage 5  0.131
+sf       0.899        XMP1 of stage 5  d-s    2.967     3033.0        XPD2 of stage 5  0.127
+fs       0.901        XMP1 of stage 5  d-s    2.975     3033.0        XPD2 of stage 5  0.131
 ======== ============ ================ ====== ========= ============= ================ ==========
 
 The worst pair at every corner is S_VDD of stage 5 across its channel, from A_5 at the peak to
@@ -460,8 +501,8 @@ and peak_ratio_1v2 (at least 3.0) are therefore met on the schematic at every co
 The timing bench (``benches/timing.sp``) runs the two switching sequences of one Enable pulse.
 It starts from zero with the supply ramped over 1 us (uic), EN rising at 3 us, gear integration
 and reltol 1e-4, at every corner and sample, and takes no operating point (design review table,
-section 7). EN is high for 300 ns, and its fall is taken once q_1 has risen, about 0.25 us into
-the pulse at ss_cold. The release then takes about 0.75 us. gmin is 1e-15, as in the pulse
+section 7). EN is high for 300 ns, and q_1 has risen about 0.12 us into the pulse at ss_cold, so
+the fall is taken as EN falls. The release then takes about 0.66 us to the last closing of S_GND. gmin is 1e-15, as in the pulse
 bench. The figures of the tables below come from the CI run named with them. The start from the
 operating point that was dropped read the least non-overlap at tt as 7.47 ns against 6.83 ns of
 that run, and 4.10 ns against 3.96 ns at ff_hot (``signoff sim`` runs of 2026-12-24), a
@@ -511,14 +552,14 @@ Corner   enlow_vout_mv enlow_vout_us enlow_vout_vdd enlow_closings
                                      (V)
 ======== ============= ============= ============== ==============
 tt       92.4          0.808         0.646          0
-ss_cold  92.2          0.953         0.762          0
-ff_hot   87.9          0.649         0.520          0
-sf       103.5         0.838         0.671          0
-fs       81.1          0.778         0.623          0
+ss_cold  92.2          0.952         0.762          0
+ff_hot   87.9          0.650         0.520          0
+sf       103.6         0.838         0.670          0
+fs       81.1          0.778         0.622          0
 ======== ============= ============= ============== ==============
 
-Over the 40 samples no S_CPL closes, and enlow_vout_mv lies between 90.9 mV (sample 30) and
-94.1 mV (sample 27). No stage is switched into series with EN low, but VOUT peaks inside the
+Over the 40 samples no S_CPL closes, and enlow_vout_mv lies between 91.1 mV (sample 13) and
+93.6 mV (sample 2). No stage is switched into series with EN low, but VOUT peaks inside the
 ramp, before S_GND of stage 5 conducts (section 3), so enlow_closings and enlow_closings_mc are
 met and enlow_vout_mv and enlow_vout_mc_mv are missed.
 
@@ -531,7 +572,7 @@ the 40 mismatch samples that the bench runs for nonoverlap_ns. At VDD 1.2 V the 
 which has the same Enable pulse.
 
 Every figure of this section and of section 8 comes from the ``signoff run
-signoff/pulse_pump.toml`` of 2026-12-25 on the schematic of commit b99502e, but where named
+signoff/pulse_pump.toml`` of 2026-12-26 on the schematic of commit 171591a, but where named
 otherwise. The event times at VDD 0.8 V are given below in ns, the first three from EN rising
 through VDD/2 and the last three from EN falling through VDD/2.
 
@@ -539,31 +580,31 @@ through VDD/2 and the last three from EN falling through VDD/2.
 Corner   Stage  S_GND    S_CPL    S_VDD    S_CPL    S_GND    S_VDD
                 opens    closes   opens    opens    closes   closes
 ======== ====== ======== ======== ======== ======== ======== ========
-tt       5      3.1      11.7     20.7     644.7    673.2    645.4
-         4      7.4      15.9     27.0     485.5    515.2    484.7
-         3      12.9     21.8     34.7     327.4    357.3    326.7
-         2      24.8     31.9     44.4     169.4    199.4    168.9
-         1      36.8     43.6     78.9     10.3     41.4     12.8
-ss_cold  5      4.2      30.5     47.2     730.0    748.0    738.4
-         4      10.4     34.4     53.0     473.7    572.6    555.4
-         3      18.3     43.2     61.3     305.2    397.4    378.5
-         2      33.0     50.8     69.7     146.6    222.1    203.2
-         1      47.7     65.0     109.8    20.7     46.8     25.7
-ff_hot   5      2.3      6.9      13.5     513.5    538.7    512.9
-         4      5.4      10.0     17.7     386.4    412.3    385.2
-         3      9.3      14.1     23.7     259.9    285.8    258.9
-         2      18.5     22.5     31.1     133.4    159.4    132.6
-         1      27.6     31.5     60.5     6.6      33.0     7.0
-sf       5      3.0      12.8     22.0     609.5    634.4    612.8
-         4      7.3      17.0     27.8     459.6    485.6    460.5
-         3      12.8     22.8     35.0     310.3    336.8    311.8
-         2      24.3     32.2     43.4     161.4    188.0    163.4
-         1      35.8     43.5     73.0     11.7     39.3     16.7
-fs       5      3.1      11.0     20.5     685.0    716.9    684.0
-         4      7.5      15.4     27.4     514.9    548.6    513.7
-         3      13.2     21.4     34.9     347.0    380.4    345.2
-         2      25.7     32.3     46.3     178.7    212.2    177.0
-         1      38.2     44.5     84.1     9.5      44.0     10.2
+tt       5      3.1      11.7     20.7     564.7    588.2    565.3
+         4      7.4      15.9     27.0     425.5    450.2    424.6
+         3      12.9     21.7     34.7     287.4    312.3    286.6
+         2      24.8     31.9     44.4     149.4    174.4    148.9
+         1      36.8     43.6     78.8     10.3     36.4     12.8
+ss_cold  5      4.2      30.5     47.2     649.0    662.4    657.7
+         4      10.4     34.4     52.9     429.5    507.3    495.3
+         3      18.3     43.2     61.3     282.9    352.1    338.6
+         2      33.0     50.8     69.7     141.6    196.9    183.8
+         1      47.7     64.9     109.7    20.6     41.8     25.7
+ff_hot   5      2.3      6.9      13.5     403.4    421.8    402.8
+         4      5.4      10.0     17.7     303.9    322.8    302.6
+         3      9.3      14.1     23.7     204.8    223.9    203.8
+         2      18.5     22.5     31.2     105.9    125.0    105.0
+         1      27.6     31.6     60.5     6.6      26.1     7.0
+sf       5      3.0      12.8     22.0     533.9    554.0    537.1
+         4      7.3      17.0     27.8     403.0    424.2    403.8
+         3      12.8     22.8     35.1     272.7    294.4    274.1
+         2      24.3     32.2     43.4     142.5    164.5    144.5
+         1      35.8     43.5     73.0     11.7     34.5     16.7
+fs       5      3.1      11.0     20.6     595.3    621.8    594.3
+         4      7.5      15.4     27.4     447.7    475.9    446.5
+         3      13.2     21.3     34.9     302.0    330.0    300.3
+         2      25.7     32.2     46.4     156.1    184.1    154.4
+         1      38.3     44.5     84.1     9.5      38.3     10.2
 ======== ====== ======== ======== ======== ======== ======== ========
 
 The four spacings at each corner are given below in ns, with the stage that sets each in
@@ -572,21 +613,21 @@ parentheses. The rows at VDD 1.2 V come from the stress runs.
 ======== ======= ============= ============= ============= =============
 Corner   VDD (V) nonoverlap    handoff       release_order reclose
 ======== ======= ============= ============= ============= =============
-tt       0.8     6.81 (1)      -5.22 (4)     28.45 (5)     127.31 (3)
-         1.2     1.43 (1)      -1.53 (5)     14.80 (5)     53.00 (2)
-ss_cold  0.8     17.26 (1)     -12.80 (5)    17.95 (5)     156.36 (3)
-         1.2     1.60 (1)      -1.59 (5)     14.43 (5)     53.03 (3)
-ff_hot   0.8     3.96 (1)      -3.62 (4)     25.23 (5)     99.36 (4)
-         1.2     1.22 (1)      -1.60 (5)     13.33 (5)     47.55 (4)
-sf       0.8     7.71 (1)      -4.99 (4)     24.86 (5)     123.63 (4)
-         1.2     1.43 (1)      -1.48 (5)     14.90 (5)     53.41 (4)
-fs       0.8     6.25 (1)      -6.07 (4)     31.96 (5)     133.03 (2)
-         1.2     1.43 (1)      -1.61 (5)     14.77 (5)     52.80 (2)
+tt       0.8     6.81 (1)      -5.26 (4)     23.51 (5)     112.17 (3)
+         1.2     1.43 (1)      -1.53 (5)     11.15 (5)     42.06 (2)
+ss_cold  0.8     17.19 (1)     -12.80 (5)    13.37 (5)     141.67 (3)
+         1.2     1.60 (1)      -1.59 (4)     11.57 (5)     44.27 (4)
+ff_hot   0.8     3.96 (1)      -3.63 (4)     18.40 (5)     78.68 (4)
+         1.2     1.22 (1)      -1.60 (5)     9.54 (5)      36.05 (3)
+sf       0.8     7.71 (1)      -5.01 (5)     20.16 (5)     109.36 (4)
+         1.2     1.43 (1)      -1.48 (5)     11.33 (5)     42.68 (4)
+fs       0.8     6.26 (1)      -6.14 (4)     26.46 (5)     116.07 (2)
+         1.2     1.43 (1)      -1.61 (5)     11.06 (5)     41.58 (2)
 ======== ======= ============= ============= ============= =============
 
-Over the 40 mismatch samples at tt the least non-overlap lies between 6.64 ns (sample 6) and
-7.03 ns (mean 6.82 ns, sigma 0.09 ns), and the peak ratio between 3.355 (sample 39) and 3.376
-(mean 3.364, sigma 0.005). The
+Over the 40 mismatch samples at tt the least non-overlap lies between 6.55 ns (sample 12) and
+7.01 ns (mean 6.82 ns, sigma 0.11 ns), and the peak ratio between 3.352 (sample 1) and 3.371
+(mean 3.363, sigma 0.005). The
 non-overlap, the release order and the re-close hold at every corner and at both supplies. The
 hand-off is missed everywhere: S_VDD_k opens after S_CPL_(k-1) has closed. At ss_cold and
 VDD 0.8 V the pull-up of MP1's gate, XPU1, has A_k at VDD on its source and VSS on its gate, 64 mV
@@ -596,7 +637,7 @@ the design review table, section 6, and the rows stand in ``signoff/pending``.
 
 On the fall the events of a stage follow in the order S_VDD, S_CPL and S_GND, so the release
 order is set by the release delay d_k and the re-close by the three cells of p_k, at least
-17.9 ns and 99.4 ns at VDD 0.8 V and 13.3 ns and 47.6 ns at 1.2 V.
+13.4 ns and 78.7 ns at VDD 0.8 V and 9.5 ns and 36.1 ns at 1.2 V.
 
 7.1 Event check
 ---------------
@@ -612,8 +653,8 @@ Every run of the bench also measures the closing of S_CPL_5 a second time, with 
 VOUT before EN rises is measured a second time in the same way, and the run fails if the two
 differ by more than 1 uV.
 ngspice prints the measured time to seven digits, 1 ps at 3 us, so the two differ by the
-rounding of that print. They differed by 0.49 ps at most over the runs of this section, and
-the two VOUT peaks by 0.005 uV.
+rounding of that print. They differed by 0.48 ps at most over the runs of this section, and
+the two VOUT peaks by 0.007 uV.
 
 8. Repeat, burst and energy
 ===========================
@@ -622,8 +663,9 @@ The energy bench (``benches/energy.sp``) drives two Enable pulses of 50 us at 10
 rising at 20 ns and 100.02 us. It starts from the operating point with EN low, found by source
 stepping or by ngspice's transient op with its own 1 us supply ramp, and keeps gmin 1e-14,
 gear integration and reltol 1e-4, because at 1e-3 ngspice stopped in a release at some corner
-for every largest step tried. Its largest step is 50 ns, because at 100 ns ngspice stopped in
-the release of stage 5 at sf. It prints the figures below.
+for every largest step tried. Its largest step is 20 ns, because ngspice stopped in a release
+at 100 ns at sf, and at 50 ns at tt on a draft of the present sequencer. It prints the figures
+below.
 
 ============ ========================================================================
 Figure       Meaning
@@ -636,29 +678,29 @@ energy_pj    supply energy from the first rise to the second, one pulse at 10 kH
 standby_pj   supply energy of the last 10 us before the second rise
 ============ ========================================================================
 
-The figures at each corner, from ``signoff sim --schematic`` runs of 2026-12-25 of commit
-b99502e, are given below.
+The figures at each corner, from the ``signoff run signoff/pulse_pump.toml`` of 2026-12-26 on
+the schematic of commit 171591a, are given below.
 
 ======== =========== ========== =========== ========== ===========
 Corner   peak1       rest_mv    peak2       energy_pj  standby_pj
 ======== =========== ========== =========== ========== ===========
-tt       3.367       1.8e-05    3.367       8.24       0.0364
-ss_cold  3.304       7.9e-08    3.300       5.74       0.0064
-ff_hot   3.263       0.0027     3.262       24.51      1.412
-sf       3.339       4.4e-05    3.338       8.34       0.0564
-fs       3.365       7.8e-06    3.366       7.91       0.0388
+tt       3.366       1.8e-05    3.366       7.38       0.0250
+ss_cold  3.305       6.3e-08    3.301       5.29       0.0035
+ff_hot   3.262       0.0027     3.261       22.78      1.381
+sf       3.338       4.4e-05    3.337       7.42       0.0370
+fs       3.364       7.8e-06    3.365       7.16       0.0323
 ======== =========== ========== =========== ========== ===========
 
 Both repeat rows are met at every corner, so the pump is back at rest 50 us after a pulse and
 pulses again as high. The standby energy of the last 10 us agrees with the standby bench
-(section 5), whose power over 10 us gives 0.0346 pJ at tt, 0.0546 pJ at sf and 0.0371 pJ at fs,
-against 0.0364, 0.0564 and 0.0388 pJ here. At ss_cold (-40 C) and ff_hot (85 C) the two run at
-other temperatures. The energy of a pulse is largest at ff_hot, 24.5 pJ, where 141 nW of
-leakage over the period add 14.1 pJ.
+(section 5), whose power over 10 us gives 0.0232 pJ at tt, 0.0351 pJ at sf and 0.0306 pJ at fs,
+against 0.0250, 0.0370 and 0.0323 pJ here, 50 us after a pulse rather than 5 ms after the start.
+At ss_cold (-40 C) and ff_hot (85 C) the two run at other temperatures. The energy of a pulse is
+largest at ff_hot, 22.8 pJ, where 138 nW of leakage over the period add 13.8 pJ.
 
 The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest. The run
-starts from the operating point with EN low (source stepping, else the transient op) with
-reltol 1e-3 and steps of at most 0.5 ns, and the reference devices of the timing bench, and the
+starts from the operating point with EN low (source stepping, else the transient op in steps of
+at most 1 ns) with reltol 1e-3 and steps of at most 0.5 ns, and the reference devices of the timing bench, and the
 schedule below is shifted 3.98 us earlier. The counts are those of the ramp-started bench at every corner (16 at
 tt, ss_cold and fs, 12 at ff_hot and sf, in ``signoff sim`` runs of commit a7c87df). ``benches/switch_events.tcl``
 reads the same events and counts order faults over the whole run. A fault is an interval in
@@ -701,15 +743,15 @@ before this one gave the same four overlaps in each sequence and no other fault.
 Each fault is a patch of the schematic descriptions or of the primitives' netlists in
 ``tests/faults/``, applied by signoff to a copy of the project, whose netlists are written again.
 The faults and their figures are listed below, from the ``signoff run signoff/pulse_pump.toml`` of
-2026-12-25 on commit b99502e.
+2026-12-26 on commit 171591a.
 
 ====================== ================================================ ============================== ==========
 Fault                  Patch                                            Figure                         Caught
 ====================== ================================================ ============================== ==========
-mp2_narrow             MP2 of every stage 100 um to 12.5 um             rise_ns 342.5 ns at ss_cold    yes
-stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS       peak_ratio 1.90 at ss_cold     yes
-mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)   peak_ratio 2.61 at ss_cold     yes
-iso_on_top             every pair's isolation well on A_k               peak_ratio 3.099 at ss_cold    no
+mp2_narrow             MP2 of every stage 100 um to 12.5 um             rise_ns 343.5 ns at ss_cold    yes
+stack_midnode_ground   mid node of the stage 5 S_GND stack on VSS       peak_ratio 1.89 at ss_cold     yes
+mp2_driver_one_vdd     MP2 driver's low rail O_(k-2) moved to O_(k-1)   peak_ratio 2.60 at ss_cold     yes
+iso_on_top             every pair's isolation well on A_k               peak_ratio 3.088 at ss_cold    no
 stack_midnode_short    mid node of the stage 5 S_GND stack on VOUT      stress_ratio 1.301 at ss_cold  yes
 mn3_bulk_ground_stress MN3's bulk on VSS in every switch pair           stress_ratio 1.271 at ss_cold  yes
 rise_chain_short       S_CPL command of every stage from r_k, not b_k   nonoverlap_ns 3.62 at ff_hot   no
@@ -817,39 +859,39 @@ command          Metal2    39.5 um   2.97 fF    each CGND, CCPL, CVDD, RST: 5 um
 
 The pulse bench runs through ``signoff sim`` at ss_cold, ff_hot and the crossing ss_cold_bcs (ss,
 -40 C, 0.8 V, small MIM corner), which gave the least peak on the schematic. The figures below
-come from ``make extracted-pump`` of 2026-12-25 on commit b99502e, whose stage layout is that of
+come from ``make extracted-pump`` of 2026-12-26 on commit 171591a, whose stage layout is that of
 commit a27b321, and which runs the schematic at the same corners beside it.
 
 =========== ========== =========== =========== ========= ======= ======= ======= ======= =======
 Corner      Netlist    peak_ratio  rise_ns     Peak loss tau_5   tau_4   tau_3   tau_2   tau_1
                                                (%)       (ns)    (ns)    (ns)    (ns)    (ns)
 =========== ========== =========== =========== ========= ======= ======= ======= ======= =======
-ss_cold     schematic  3.329       96.9                  7.82    6.77    3.81    9.00    24.92
-ss_cold     extracted  3.222       103.8       3.2       6.96    6.64    3.87    9.13    30.82
-ff_hot      schematic  3.250       32.1                  2.22    3.12    3.82    3.75    3.96
-ff_hot      extracted  3.223       30.4        0.8       2.10    2.31    3.33    3.84    4.17
-ss_cold_bcs schematic  3.121       94.6                  8.33    7.01    4.55    10.26   23.30
-ss_cold_bcs extracted  3.044       100.3       2.5       7.28    6.79    4.18    9.79    28.16
+ss_cold     schematic  3.324       96.6                  7.88    6.56    3.96    9.43    24.95
+ss_cold     extracted  3.218       103.3       3.2       6.94    6.37    3.95    9.23    30.86
+ff_hot      schematic  3.263       34.3                  2.22    3.34    3.98    3.67    3.95
+ff_hot      extracted  3.232       32.8        0.9       2.11    2.32    3.60    3.86    4.15
+ss_cold_bcs schematic  3.110       94.5                  8.41    6.79    4.76    10.81   23.35
+ss_cold_bcs extracted  3.037       99.9        2.3       7.29    6.55    4.37    9.89    28.24
 =========== ========== =========== =========== ========= ======= ======= ======= ======= =======
 
-On five extracted stages rise_ns misses its 100 ns at ss_cold by 3.8 ns and at the crossing by
-0.3 ns, and the peak at the crossing keeps 1.5% of margin over 3.0, under 3%. ff_hot meets both
-rows. The wiring of stage 1 slows its step most (tau_1 from 24.9 ns to 30.8 ns at ss_cold), since
-that step lifts the whole chain.
+On five extracted stages rise_ns misses its 100 ns at ss_cold by 3.3 ns and meets it at the
+crossing with 0.07 ns to spare, and the peak at the crossing keeps 1.2% of margin over 3.0, under
+3%. ff_hot meets both rows. The wiring of stage 1 slows its step most (tau_1 from 25.0 ns to
+30.9 ns at ss_cold), since that step lifts the whole chain.
 
 ``make extracted-sensitivity`` runs the same bench with the stage's wiring capacitance on one net
 group left out at a time. The groups that cost most are the chain nets, then the commands, A and
-the gates, as the run of 2026-12-25 on commit b99502e gave below.
+the gates, as the run of 2026-12-26 on commit 171591a gave below.
 
 =================================== ==================== ===================== ====================
 Left out                            rise_ns at ss_cold   peak at ss_cold_bcs   Gain in peak
 =================================== ==================== ===================== ====================
-nothing                             103.8                3.044
-O, OPREV, LO                        93.5                 3.178                 0.134
-CGND, CCPL, CVDD, RST, TAP, PRE     99.6                 3.139                 0.096
-A                                   100.1                3.132                 0.088
-G1, G2                              100.0                3.121                 0.077
-X, MX, M1, M2, MID                  101.2                3.093                 0.049
+nothing                             103.3                3.037
+O, OPREV, LO                        92.9                 3.173                 0.136
+CGND, CCPL, CVDD, RST, TAP, PRE     99.4                 3.137                 0.100
+A                                   99.5                 3.127                 0.090
+G1, G2                              99.3                 3.117                 0.080
+X, MX, M1, M2, MID                  100.7                3.088                 0.050
 =================================== ==================== ===================== ====================
 
 11.3 Area
@@ -857,7 +899,8 @@ X, MX, M1, M2, MID                  101.2                3.093                 0
 
 ``make area`` projects the pump from the stage and the sequencer cells of
 ``netlist/pulse_pump.spice``. Five stages in a row are 345.2 um long and 63.78 um high. The 116
-sequencer cells hold 4391 um2 and, at 70% fill, need a strip 18.2 um high under the row, so the
-pump is about 28,300 um2 against the stretch row area_um2 of 10,000 um2, which it misses. The
+sequencer cells hold 3947 um2 and, at 70% fill, need a strip 16.3 um high under the row, so the
+pump is about 27,700 um2 (``make area`` of 2026-12-26 on commit 171591a) against the stretch row
+area_um2 of 10,000 um2, which it misses. The
 five pump capacitors alone take 9,870 um2 of Metal5 sheet, and the stage row takes 2.2 times that
 area, since the devices and their channels spread beyond the capacitor.

@@ -13,7 +13,8 @@ the same primitives follow in the next release.
 
 The hv switch pair (S_GND), the well-tied hv PMOS (S_VDD and S_CPL), the MIM capacitor array
 (C_k), the guard ring, and the lv delay cell, NOR and their combination for the sequencer are
-drawn at three sizes each, in `signoff/primitives.toml`. Every cell passes the kit's DRC deck, and
+drawn at three sizes each, with three more delay sizes that hold back one edge for the sequencer,
+in `signoff/primitives.toml`. Every cell passes the kit's DRC deck, and
 every cell but the guard rings passes LVS. signoff's LVS refuses a schematic with no device, so the rings are held by an own extraction test and a `tool:` row of
 `signoff/pending`, and the primitives end `SIGNOFF OPEN`. `checks/well_junctions.tcl` writes the
 kit diodes of every cell's wells, which extraction does not see, into `netlist/wells/`. The hand
@@ -21,7 +22,7 @@ analysis (`analysis/pump_budget.tcl`, `doc/budget.rst`) estimates the stage time
 settling delays, the peak and the rise of the pump from the primitives' figures. The pump exists as
 an xschem schematic (`xschem/pump_stage.sch`, `xschem/pulse_pump.sch`, datasheet `doc/pulse_pump.rst`),
 which meets peak_ratio, rise_ns, peak_ratio_mc, hold_ratio, standby_power_nw and, at VDD 1.2 V,
-stress_ratio, well_forward_v and peak_ratio_1v2 at every corner of the specification. The timing
+standby_power_1v2_nw, stress_ratio, well_forward_v and peak_ratio_1v2 at every corner of the specification. The timing
 bench reads every switch event against the threshold of a reference device and meets the
 non-overlap, release order and re-close rows at every corner and at VDD 1.2 V, but S_VDD_k opens
 after S_CPL_(k-1) closes at every corner, so handoff_ns and, through the same overlaps,
@@ -32,7 +33,7 @@ before the hv switches conduct, which misses enlow_vout_mv. The hold droop is co
 chain node (`analysis/hold_estimate.tcl`), which accounts for about half of it, a listed miss.
 The stage is drawn in Magic from its description (`magic/pump_stage.tcl`) and passes signoff's DRC,
 LVS and extraction as the second cell of `signoff/pulse_pump.toml`. On five extracted stages the
-pulse bench misses rise_ns at ss_cold (103.8 ns) and keeps 1.5% of peak margin at the weakest
+pulse bench misses rise_ns at ss_cold (103.3 ns) and keeps 1.2% of peak margin at the weakest
 crossing (pump datasheet, section 11). The layout of the whole pump is not drawn yet. Every open row, cell, bench and fault is listed in `signoff/pending`,
 which CI prints first. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
