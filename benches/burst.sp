@@ -6,13 +6,12 @@
 * The run starts at the rest state with EN low and ends once the train has
 * released. ngspice finds that state by source stepping at tt, ff and fs, and
 * at ss and sf, where the stepped supply meets a fold near 70 mV, by its
-* transient operating point: 3 us from zero with the supply at VDD, in steps
-* of at most 1 ns, since in 10 ns steps it stopped at sf on a draft of the
-* present sequencer. Options and reference devices are those of the timing
-* bench from rest. The largest step is 0.5 ns, as there: at 1 ns the timing
-* bench stopped in the release in 2 of 3 mismatch samples (time step too
-* small on the well of MP1 of stage 5). Enable is the sum of single pulses in
-* series, one source each. At ss_cold a lone rise is released once q_1 has
+* transient operating point: 3 us from zero with the supply at VDD. Options
+* and reference devices are those of the timing bench from rest. The largest
+* step is 0.5 ns, as there: at 1 ns the timing bench stopped in the release
+* in 2 of 3 mismatch samples (time step too small on the well of MP1 of
+* stage 5). Enable is the sum of single pulses in series, one source each.
+* At ss_cold a lone rise is released once q_1 has
 * risen, about 0.12 us after it is taken, and the release and the delay of
 * ready take about 0.85 us more, so every point starts from rest 1.3 us after
 * a lone rise.
@@ -64,7 +63,7 @@ xrefp2 0    refg ref ref sg13_hv_pmos w=100u l=0.5u ng=10
 set num_threads=1
 set filetype=binary
 
-optran 1 0 1 1n 3u 0
+optran 1 0 1 10n 3u 0
 tran 0.1n 5.22u 0 0.5n
 write burst.raw
 let vth_sgnd = @n.xrefn.nsg13_hv_nmos[vth][0]

@@ -10,8 +10,8 @@
 * 1e-3: at 1e-3 the release stopped at one corner or another for each
 * largest step tried from 10 ns to 100 ns (time step too small on the well of
 * MP1 of stage 5), and the energy read 0.7% low at ff_hot. At 1e-4 a largest
-* step of 100 ns stopped in the same way at sf, and 50 ns at tt on a draft
-* of the present sequencer, so the largest step is 20 ns.
+* step of 100 ns stopped in the same way at sf, and 50 ns at ss_cold, so the
+* largest step is 20 ns.
 *
 * Enable is high for half of each 100 us period. The rest level is the output
 * 1 ns before the second rise, printed as its magnitude because it may sit a

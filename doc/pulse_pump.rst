@@ -664,8 +664,7 @@ rising at 20 ns and 100.02 us. It starts from the operating point with EN low, f
 stepping or by ngspice's transient op with its own 1 us supply ramp, and keeps gmin 1e-14,
 gear integration and reltol 1e-4, because at 1e-3 ngspice stopped in a release at some corner
 for every largest step tried. Its largest step is 20 ns, because ngspice stopped in a release
-at 100 ns at sf, and at 50 ns at tt on a draft of the present sequencer. It prints the figures
-below.
+at 100 ns at sf and at 50 ns at ss_cold. It prints the figures below.
 
 ============ ========================================================================
 Figure       Meaning
@@ -699,8 +698,8 @@ At ss_cold (-40 C) and ff_hot (85 C) the two run at other temperatures. The ener
 largest at ff_hot, 22.8 pJ, where 138 nW of leakage over the period add 13.8 pJ.
 
 The burst bench (``benches/burst.sp``) sweeps the Enable stimuli below, each from rest. The run
-starts from the operating point with EN low (source stepping, else the transient op in steps of
-at most 1 ns) with reltol 1e-3 and steps of at most 0.5 ns, and the reference devices of the timing bench, and the
+starts from the operating point with EN low (source stepping, else the transient op) with
+reltol 1e-3 and steps of at most 0.5 ns, and the reference devices of the timing bench, and the
 schedule below is shifted 3.98 us earlier. The counts are those of the ramp-started bench at every corner (16 at
 tt, ss_cold and fs, 12 at ff_hot and sf, in ``signoff sim`` runs of commit a7c87df). ``benches/switch_events.tcl``
 reads the same events and counts order faults over the whole run. A fault is an interval in

@@ -122,8 +122,8 @@ for {set k 5} {$k >= 1} {incr k -1} {
     delay    XDP${k}_1 n6_d4_l2_c1p5_fall d$k p${k}_1
     delay    XDP${k}_2 n6_d4_l2_c1p5_fall p${k}_1 p${k}_2
     delay    XDP${k}_3 n6_d4_l2_c1p5_fall p${k}_2 p$k
-    # q_1 holds back its rise as well, so that a fall of EN is taken only
-    # after S_VDD_1 has opened (Enable latch)
+    # The cell of q_1 holds back the rise instead, so that a fall of EN is
+    # taken only after S_VDD_1 has opened (Enable latch)
     delay    XDQ$k [expr {$k == 1 ? "n6_d4_l2_c1p5_rise" : "n4_d2_l2_c1"}] p$k q$k
     inverter XNQ$k q$k nq$k
     nor      XRC$k r$k nq$k rst$k
