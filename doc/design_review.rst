@@ -171,10 +171,12 @@ rows in ``signoff/pulse_pump.toml``, pending until its bench exists.
        a 40 ns pulse and 68 ns while stages 4 and 3 are lifted. The sequencer must therefore latch
        Enable, accepting a fall only after stage 1 has switched and a rise only after stage 5 has
        released and recharged. The schematic latches Enable and takes a fall only once q_1 has
-       risen (pump datasheet, section 3). The burst bench sweeps pulses of 5 ns and 40 ns, gaps of
-       5 ns and 40 ns and a train of three 40 ns pulses from rest into burst_order_faults. Every
-       pulse gives one ordered sequence, and the only faults counted are the four hand-off
-       overlaps of every sequence (section 6), so the row is missed on the schematic.
+       risen (pump datasheet, section 3). The burst bench sweeps a 5 ns pulse, a 5 ns gap and a
+       train of three 40 ns pulses from rest into burst_order_faults. The pulse and the train
+       each give one sequence and the gap two: the later pulses of the train rise and fall while
+       the first sequence runs and are ignored (pump datasheet, section 8). The only faults
+       counted are the hand-off overlaps of every sequence, three at ff_hot and sf and four
+       elsewhere (section 6), so the row is missed on the schematic.
      - latch works, row missed through the hand-off
    * - 2. No row checks that the pump returns to rest and can pulse again
      - The repeat bench runs two pulses of 50 us at 10 kHz. The output 1 ns before the second

@@ -18,7 +18,11 @@ The ports of pulse_pump are listed below.
 ====== ========= ========= ==================================================================
 Port   Direction Domain    Function
 ====== ========= ========= ==================================================================
-EN     input     VDD       Enable. One pulse of any width gives one ordered output pulse.
+EN     input     VDD       Enable. A pulse long enough to set the Enable latch starts one
+                           output pulse (5 ns at every corner, section 8). A pulse that
+                           rises and falls while a sequence runs is ignored. EN high as the
+                           supply comes up gives no pulse until it falls and rises again
+                           (section 3).
 VOUT   output    pumped    output, held at VSS by S_GND of stage 5 while EN is low, once VDD has
                            passed the hv threshold (section 3)
 VDD    supply    0.8 V     supply of the stages and of the lv timing (rated 0.8 V to 1.2 V)
@@ -214,6 +218,20 @@ the threshold of the hv NMOS. Below it S_GND cannot conduct, and VOUT is pulled 
 rises with the supply, through the drain junction and the leakage of S_CPL_5. VOUT therefore peaks
 at 81 mV to 103 mV inside the ramp, at VDD 0.52 V to 0.76 V, and returns to VSS as S_GND turns on,
 and the rows enlow_vout_mv and enlow_vout_mc_mv are missed (``signoff/pending``).
+
+With EN already high as the supply comes up, the pump gives no output pulse. The Enable latch is
+set once ready has risen, and the lv sequence runs as por falls, at VDD 0.39 V (ff_hot) to 0.71 V
+(ss_cold) on the 1 us ramp, below the threshold of the hv switches and before the capacitors have
+charged. It ends with every r_k high, every S_GND open and the A and O nodes at 0.51 V to 0.80 V,
+so VOUT is not held at VSS while EN stays high: 3 us after the ramp it lay at 0.13 V (ss_cold) to
+0.30 V (ff_hot). When EN falls the pump releases and VOUT returns to VSS, and the
+next rise of EN gives a whole output pulse, whose largest VOUT in its first microsecond lay at
+3.26 (ff_hot) to 3.37 (tt) times VDD. Over the 100 us ramp VOUT lay at 0.18 V at tt and 0.13 V at
+ss_cold 3 us after the ramp, and the second rise at tt gave 3.37 times VDD. The figures come from
+``signoff sim --schematic`` runs of 2026-12-26 on commit 5bf3e00, at the five corners over the
+1 us ramp and at tt and ss_cold over the 100 us ramp, with scratch copies of the timing deck
+whose EN follows the supply, falls 3 us after the ramp and rises 2 us later. The decks are not
+kept. The run at ss_cold over the 100 us ramp stopped as EN fell (time step too small).
 
 4. Schematic figures
 ====================
@@ -434,7 +452,7 @@ the hierarchy below the testbench instance ``xdut en vout vdd 0 pulse_pump`` wit
 that ngspice gives (``xdut.xs1.g2``). It runs one Enable pulse at the corner's VDD, rising at 3
 us and falling 300 ns later, with the well diodes of ``netlist/pulse_pump_wells.spice`` and gmin
 1e-18. The supply ramps over 1 us, because a 10 ns ramp at VDD 1.2 V stopped ngspice at ff_hot,
-and EN rises once the sequencer has woken into rest (section 10). No operating point is taken
+and EN rises once the sequencer has woken into rest (section 3). No operating point is taken
 (design review table, section 7). The fall takes about 0.7 us at ss_cold, so the run ends at
 4.3 us, and it uses gear integration with reltol 1e-4, which carries it through the floating mid
 nodes of the switch pairs on the fall. Every device net is saved from 2.5 us on, because the
@@ -730,11 +748,16 @@ sf       12            6              4
 fs       16            6              4
 ======== ============= ============== ==========
 
-The short pulse and the train each give one whole sequence and the gap point two, so the latch
-takes each pulse once and in order. The faults counted are the hand-off overlaps of every
-sequence and no other kind, and burst_order_faults stands missed with handoff_ns. A run of the
-bench with two more points (a lone 40 ns pulse and a 40 ns gap) in the CI run of 2026-12-24
-before this one gave the same four overlaps in each sequence and no other fault.
+The short pulse and the train each give one whole sequence and the gap point two. A 5 ns pulse
+therefore sets the Enable latch at every corner on the schematic and starts one output pulse,
+whose fall waits for q_1 (section 3). No bench runs a shorter pulse, which may not set the latch
+at ss_cold. The two pulses of the train that rise and fall while the first sequence runs are
+ignored. At the gap point the 5 ns gap ends the first sequence, and EN, high again before the
+release has ended, starts the second once stage 5 is back at rest. The faults counted are the
+hand-off overlaps of every sequence and no other kind, and burst_order_faults stands missed with
+handoff_ns. A run of the bench with two more points (a lone 40 ns pulse and a 40 ns gap) in the
+CI run of 2026-12-24 before this one gave the same four overlaps in each sequence and no other
+fault.
 
 9. Faults on the schematic
 ==========================
