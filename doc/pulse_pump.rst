@@ -224,9 +224,9 @@ set once ready has risen, and the lv sequence runs as por falls, at VDD 0.39 V (
 (ss_cold) on the 1 us ramp, below the threshold of the hv switches and before the capacitors have
 charged. It ends with every r_k high, every S_GND open and the A and O nodes at 0.51 V to 0.80 V,
 so VOUT is not held at VSS while EN stays high: 3 us after the ramp it lay at 0.13 V (ss_cold) to
-0.30 V (ff_hot). When EN falls the pump releases and VOUT returns to VSS, and the
-next rise of EN gives a whole output pulse, whose largest VOUT in its first microsecond lay at
-3.26 (ff_hot) to 3.37 (tt) times VDD. Over the 100 us ramp VOUT lay at 0.18 V at tt and 0.13 V at
+0.30 V (ff_hot). When EN falls the pump releases and VOUT returns to VSS, and the next rise of EN
+gives a whole output pulse, whose largest VOUT in its first microsecond lay at 3.26 (ff_hot) to
+3.37 (tt) times VDD. Over the 100 us ramp VOUT lay at 0.18 V at tt and 0.13 V at
 ss_cold 3 us after the ramp, and the second rise at tt gave 3.37 times VDD. The figures come from
 ``signoff sim --schematic`` runs of 2026-12-26 on commit 5bf3e00, at the five corners over the
 1 us ramp and at tt and ss_cold over the 100 us ramp, with scratch copies of the timing deck
@@ -756,8 +756,7 @@ ignored. At the gap point the 5 ns gap ends the first sequence, and EN, high aga
 release has ended, starts the second once stage 5 is back at rest. The faults counted are the
 hand-off overlaps of every sequence and no other kind, and burst_order_faults stands missed with
 handoff_ns. A run of the bench with two more points (a lone 40 ns pulse and a 40 ns gap) in the
-CI run of 2026-12-24 before this one gave the same four overlaps in each sequence and no other
-fault.
+CI run of 2026-12-24 before this one gave hand-off overlaps in each sequence and no other fault.
 
 9. Faults on the schematic
 ==========================
